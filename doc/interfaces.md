@@ -1,0 +1,44 @@
+# EMELD block interfaces
+
+Ports, polarities and bias conventions that every leaf in spice/ keeps. The plan of record
+(architecture, sections 3 and 4) gives the intent; this page fixes the details the leaves share.
+
+## Supplies and enable
+- VIN: the 1.0 to 1.2 V rail (corner `vdd`). VSS: ground. VOUT: the 0.9 V lane, 200 pF on the bench.
+- EN: high (VIN) enables. Each block makes its own ENB with a local inverter where it needs one.
+  With EN low every block draws no static current, every PMOS gate it drives is at VIN and every
+  NMOS gate at VSS.
+
+## Bias (emeld_bias outputs, voltages)
+- NB: gate voltage at which one unit NMOS, `sg13_lv_nmos w=1u l=1u` with source at VSS, sinks
+  1 uA at the typical corner. Consumers mirror it with multiples of that unit (separate
+  instances where matching matters). EN low: NB at VSS.
+- PB: gate voltage at which one unit PMOS, `sg13_lv_pmos w=2u l=1u` with source at VIN, sources
+  1 uA at the typical corner. EN low: PB at VIN.
+- READY: digital (0 / VIN), high once the bias current is up; low while EN is low.
+
+## Codes (controller outputs, digital 0 / VIN, thermometer)
+- F[15:0]: fine array, 0 to 16 units on. C[15:0]: coarse array, 0 to 16 units on. D high turns a
+  unit on. One coarse unit carries 16 fine units' current.
+- Port order on a subcircuit: bit 0 first (F0 F1 ... F15).
+
+## Cells and ports
+| cell | ports (in order) |
+|---|---|
+| emeld_fvf | VIN VOUT X VSET EN VSS NB PB C0..C15 |
+| emeld_c1 | P N |
+| emeld_replica | VIN X VSET XR EN VSS NB PB C0..C15 F0..F15 |
+| emeld_ea | VIN INP INN OUT EN VSS NB PB |
+| emeld_cmp | VIN INP INN CLK EN OUTP OUTN VSS |
+| emeld_cmp_win | VIN INP INN CLK EN OUTP OUTN VSS |
+| emeld_sw_fine, emeld_sw_coarse | VIN VOUT EN VSS NB PB D0..D15 |
+| emeld_bias | VIN EN VSS READY NB PB |
+
+- emeld_ea: OUT (VSET) rises when INP (VREF) rises above INN (VOUT).
+- emeld_replica: XR swings high when the MPA current (mirrored through MPr at X) exceeds
+  IA_DC(C, F) = IA_DC(0) + alpha x (array current of code C, F), alpha about 0.25.
+- emeld_cmp: on the falling CLK edge it decides INP > INN; OUTP high, OUTN low if so. Its SR
+  latch holds the decision until the next falling edge. EN low forces OUTP low, OUTN high.
+- emeld_cmp_win: as emeld_cmp, but OUTP goes high only when INP > INN + W (W about 15 mV) from
+  a sized imbalance of its input pair. CH: INP = VOUT, INN = VREF. CL: INP = VREF, INN = VOUT.
+- CF: emeld_cmp with INP = XR, INN = VSET: high means the fine code steps up.
