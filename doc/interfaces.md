@@ -25,7 +25,7 @@ Ports, polarities and bias conventions that every leaf in spice/ keeps. The plan
 ## Cells and ports
 | cell | ports (in order) |
 |---|---|
-| emeld_fvf | VIN VOUT X VSET EN VSS NB PB C0..C15 |
+| emeld_fvf | VIN VOUT X VSET CN EN VSS NB PB C0..C15 |
 | emeld_c1 | P N |
 | emeld_replica | VIN X VSET XR EN VSS NB PB C0..C15 F0..F15 |
 | emeld_ea | VIN INP INN OUT EN VSS NB PB |
@@ -42,3 +42,5 @@ Ports, polarities and bias conventions that every leaf in spice/ keeps. The plan
 - emeld_cmp_win: as emeld_cmp, but OUTP goes high only when INP > INN + W (W about 15 mV) from
   a sized imbalance of its input pair. CH: INP = VOUT, INN = VREF. CL: INP = VREF, INN = VOUT.
 - CF: emeld_cmp with INP = XR, INN = VSET: high means the fine code steps up.
+- emeld_fvf: CN is the fast-path gain stage's input, the bottom plate of C1 (emeld_c1 P = VOUT,
+  N = CN); the stage biases CN itself.
