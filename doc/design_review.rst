@@ -1,0 +1,79 @@
+EMELD design review
+===================
+
+Before any design work the plan of record (architecture) was reviewed by reviewers who had no part
+in it; a second review of the plan and the specification followed. Each finding below is one failing
+case, its severity, what the design does about it, and the bench, row or test of this repository that
+covers it. A row marked *pending* is in signoff/pending with its reason.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - fatal
+     - 0 to 10 mA in 5 ns from zero load: a fixed-bias pull-down of X needs 78 to 93 mV of droop to
+       reach 0.3 mA; VOUT passes 100 mV in 4.5 ns
+     - C1 feeds a self-biased gain stage driving a class-B NMOS pull-down of X, off at rest; MPA
+       sized at VSD = 125 mV
+     - row ``undershoot`` (benches/load_step.sp, every corner); block bench benches/fvf_fast.sp
+       (X fall against droop)
+   * - R2
+     - fatal
+     - FVF with 200 pF at 0 and 1 mA: X dominant, phase margin about 10 deg
+     - M2's bias rises with the load (adaptive bias), damping at VOUT where needed
+     - row ``fvf_stability`` (benches/fvf_loop.sp at 0, 1, 10 mA, every corner)
+   * - R3
+     - fatal
+     - enable into zero load with a fine preset of 8: VOUT rises to VIN, the code never comes down
+     - fine preset 0; (0,0) saturates; a window trip at coarse 0 moves fine; class-B output sink
+     - rows ``zero_load_accuracy`` and ``zero_load_quiet``; RTL smoke bench
+       tests/rtl/tb_ctrl_smoke.sv (window trip at coarse 0, saturation)
+   * - R4
+     - serious
+     - escalation with a residual between 4 LSB and one coarse step cycles coarse up and down
+     - a reversal disarms escalation until the next window trip; carry and borrow finish the residual
+     - rows ``ripple_1ma`` and ``ripple_10ma``; RTL smoke bench (disarm case)
+   * - R5
+     - serious
+     - a unit step with a sub-ns edge sees sqrt(L_eq/C_L), 4 to 15 mV a toggle; latching on the acting
+       edge adds a clock of latency
+     - current-starved drivers (30 to 100 ns gate edges), IF <= 150 uA, comparators decide on the
+       falling edge
+     - ripple rows with mismatch; benches/sw_array.sp (gate edge time, unit currents)
+   * - R6
+     - serious
+     - PSR at fast_hot: a fixed IREP step leaves IA_DC 0.6 to 0.8 mA, IA clips on ripple: 13 to 15 dB
+     - IREP mirrored from a replica of a switch unit: IA_DC tracks the array current
+     - row ``psr`` (benches/psr.sp, every corner); benches/replica_dc.sp (IA_DC and alpha)
+   * - R7
+     - serious
+     - mode changes leave VSET unguarded (wake, release, EN low)
+     - EN low pulls VSET and X to VIN; VSET precharged and clamped at wake; class-B output sink
+     - row ``wake``; load_step's overshoot figure; row ``power_down``
+   * - R8
+     - serious
+     - EN as the only reset: a supply ramp with EN high leaves flops unknown, SR latches metastable
+     - rst_n = EN AND READY from the bias block; preset on release; SR latches forced while EN is low;
+       first decision discarded
+     - row ``bias_startup`` (supply ramp with EN high); row ``logic_reset`` (pending: the reset test
+       comes with the logic bench)
+   * - R9
+     - serious
+     - CPU: about 30 whole-circuit transients per CI run at 5 core-minutes each
+     - budget of 2 core-minutes a whole-circuit transient, 150 core-minutes a CI run
+     - README's table of CPU per bench; CI time
+   * - R10
+     - serious
+     - power-down at ff, 85 C, 1.2 V: 1000 um of short-L PMOS leaks 6 to 10 uA
+     - full scale sized to the slow corner's need, MPA and arrays under 800 um; one unit's leakage
+       measured first
+     - row ``power_down`` (benches/power_down.sp); benches/leak_unit.sp and benches/leak_mpa.sp

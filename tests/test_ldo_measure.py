@@ -1,0 +1,132 @@
+"""Short tests of benches/ldo_measure.py: known answers, worst-of picks both ways, bad input."""
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import ldo_measure as lm  # noqa: E402
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+
+
+def grid(t1, n=20001):
+    return np.linspace(0.0, t1, n)
+
+
+def test_max_error_known_answer():
+    t = grid(10e-6)
+    v = 0.9 + 0.005 + 0.002 * np.sin(2 * math.pi * 5e6 * t)
+    assert lm.max_error(t, v, 0.9, 2e-6, 6e-6) == pytest.approx(0.007, abs=5e-5)
+
+
+def test_peak_to_peak_known_answer():
+    t = grid(10e-6)
+    v = 0.9 + 0.001 * np.sin(2 * math.pi * 5e6 * t)
+    assert lm.peak_to_peak(t, v, 1e-6, 9e-6) == pytest.approx(0.002, rel=0.01)
+
+
+def test_undershoot_and_overshoot_signs():
+    t = grid(10e-6)
+    v = np.full_like(t, 0.9)
+    v[(t > 5e-6) & (t < 5.1e-6)] = 0.85   # a 50 mV dip
+    v[(t > 7e-6) & (t < 7.1e-6)] = 0.93   # a 30 mV bump
+    assert lm.undershoot(t, v, 5e-6, 6e-6) == pytest.approx(0.050, abs=1e-4)
+    assert lm.overshoot(t, v, 6.5e-6, 8e-6) == pytest.approx(0.030, abs=1e-4)
+    # A dip read as an overshoot is not positive: a swapped sign shows.
+    assert lm.overshoot(t, v, 5e-6, 6e-6) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_unit_toggles_counts_each_array():
+    t = grid(4e-6, 4001)
+    vdd = 1.1
+    fine = np.where(t < 2e-6, 16, 1) * vdd      # carry: fine 16 -> 1 (15 units)
+    coarse = np.where(t < 2e-6, 3, 4) * vdd     # and coarse 3 -> 4 (1 unit)
+    assert lm.unit_toggles(t, [fine, coarse], vdd, 0, 4e-6) == 16
+    assert lm.unit_toggles(t, [np.full_like(t, 2 * vdd)], vdd, 0, 4e-6) == 0
+
+
+def test_unit_toggles_counts_an_edge_once():
+    t = grid(1e-6, 1001)
+    vdd = 1.0
+    s = np.clip((t - 0.5e-6) / 50e-9, 0, 1) * vdd   # one unit turning on over 50 ns
+    assert lm.unit_toggles(t, [s], vdd, 0, 1e-6) == 1
+
+
+def test_tone_amplitude_known_answer():
+    t = grid(10e-6, 100001)
+    y = 0.5 + 0.02 * np.sin(2 * math.pi * 1e6 * t + 0.3) + 0.01 * np.sin(2 * math.pi * 3e6 * t)
+    assert lm.tone_amplitude(t, y, 1e6, 2e-6, 9e-6) == pytest.approx(0.02, rel=1e-3)
+
+
+def test_psr_sign():
+    t = grid(12e-6, 120001)
+    vin = 1.1 + 0.02 * np.sin(2 * math.pi * 1e6 * t)
+    vout = 0.9 + 0.002 * np.sin(2 * math.pi * 1e6 * t)
+    assert lm.psr_figures(t, {"vin": vin, "vout": vout})["psr_db"] == pytest.approx(20.0, abs=0.01)
+    assert lm.psr_figures(t, {"vin": vout, "vout": vin})["psr_db"] == pytest.approx(-20.0, abs=0.01)
+
+
+def test_settle_time_known_answer():
+    t = grid(10e-6, 100001)
+    en = np.where(t > 1e-6, 1.1, 0.0)
+    # 0.9 V reached with a 0.5 us time constant: within 10 mV after 0.5 us x ln(90).
+    v = np.where(t > 1e-6, 0.9 * (1 - np.exp(-(t - 1e-6) / 0.5e-6)), 0.0)
+    got = lm.wake_figures(t, {"vout": v, "en": en}, 1.1)["wake_us"]
+    assert got == pytest.approx(0.5 * math.log(90), rel=0.01)
+
+
+def test_settle_time_fails_when_not_settled():
+    t = grid(10e-6)
+    v = 0.9 + 0.05 * np.sin(2 * math.pi * 1e6 * t)
+    with pytest.raises(lm.MeasureError):
+        lm.settle_time(t, v, 1e-6, 0.01)
+
+
+def _load_step_waves(e0, e10, e1):
+    t = grid(16.5e-6, 33001)
+    vout = np.full_like(t, 0.9)
+    vout[(t > 2e-6) & (t < 6e-6)] += e0
+    vout[(t >= 6e-6) & (t < 11e-6)] += e10
+    vout[(t >= 11e-6)] += e1
+    return t, {"vout": vout, "iin": np.full_like(t, 50e-6), "fsum": np.zeros_like(t),
+               "csum": np.zeros_like(t)}
+
+
+@pytest.mark.parametrize("errs,worst", [((0.002, 0.006, 0.001), 6.0), ((0.006, 0.002, 0.001), 6.0),
+                                         ((0.001, 0.002, -0.006), 6.0)])
+def test_reg_err_picks_the_worst_in_any_order(errs, worst):
+    t, w = _load_step_waves(*errs)
+    f = lm.load_step_figures(t, w, 0.9, 1.1)
+    assert f["reg_err_mv"] == pytest.approx(worst, abs=0.01)
+    assert f["iq_ua"] == pytest.approx(50.0, rel=1e-6)
+
+
+def test_missing_and_garbled_input_fail(tmp_path):
+    with pytest.raises(lm.MeasureError):
+        lm.read_wrdata(str(tmp_path / "none.dat"), ["a"])
+    bad = tmp_path / "bad.dat"
+    bad.write_text("0 0.9\n1e-9 zz\n")
+    with pytest.raises(lm.MeasureError):
+        lm.read_wrdata(str(bad), ["a"])
+    short = tmp_path / "short.dat"
+    short.write_text("".join(f"{i}e-9 0.9\n" for i in range(10)))
+    with pytest.raises(lm.MeasureError):
+        lm.read_wrdata(str(short), ["a", "b"])   # two vectors asked, one present
+
+
+def test_window_outside_data_fails():
+    t = grid(1e-6)
+    with pytest.raises(lm.MeasureError):
+        lm.max_error(t, np.zeros_like(t), 0.9, 2e-6, 3e-6)
+
+
+def test_command_fails_without_its_file(tmp_path):
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VREF="0.9", SIGNOFF_VDD="1.1")
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "ldo_measure.py"),
+                        "load_step"], env=env, capture_output=True, text=True)
+    assert r.returncode == 1
+    assert "load_step.dat" in r.stderr
