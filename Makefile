@@ -10,7 +10,26 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: rtl
 
-# ---- controller RTL (see the rtl rules below)
+# ---- controller RTL
+#   make rtl       compiles what d_cosim loads: build/rtl/emeld_ctrl.vvp (emeld_ctrl_cosim on top)
+#   make rtl-test  runs the Icarus smoke bench tests/rtl/tb_ctrl_smoke.sv (exits non-zero on a failure)
+.PHONY: rtl rtl-test
+IVERILOG ?= iverilog
+VVP ?= vvp
+RTL_SRC := rtl/emeld_ctrl.sv
+
+rtl: build/rtl/emeld_ctrl.vvp
+
+build/rtl/emeld_ctrl.vvp: $(RTL_SRC) rtl/emeld_ctrl_cosim.sv
+	@mkdir -p build/rtl
+	$(IVERILOG) -g2012 -Wall -s emeld_ctrl_cosim -o $@ $^
+
+build/rtl/tb_ctrl_smoke.vvp: $(RTL_SRC) tests/rtl/tb_ctrl_smoke.sv
+	@mkdir -p build/rtl
+	$(IVERILOG) -g2012 -Wall -s tb_ctrl_smoke -o $@ $^
+
+rtl-test: build/rtl/tb_ctrl_smoke.vvp
+	$(VVP) -n $<
 
 # ---- tests of the project's own code
 pytest:

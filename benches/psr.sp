@@ -1,0 +1,29 @@
+* EMELD psr: the whole circuit at 10 mA with 40 mVpp of 1 MHz ripple on VIN (the rail through its
+* 0.1 ohm), 200 pF lane capacitance. The load rises to 10 mA at 1 us with 5 ns edges, the ripple
+* starts at 4 us, and psr_db = 20 log10(ripple at VIN / ripple at VOUT) at 1 MHz over 6 to 10 us
+* (benches/ldo_measure.py). PRESET = 4: a coarse code below every corner's 10 mA code (it errs low).
+.include spice/emeld_top.spice
+
+Vsup vsup 0 dc {vdd} sin({vdd} 20m 1meg 4u 0 0)
+Rsup vsup vin 0.1
+Vref vrefs 0 {vref}
+Rref vrefs vref 1k
+Cref vref 0 1p
+Vclk clks 0 pulse(0 {vdd} 50n 1n 1n 99n 200n)
+Rclk clks clk 100
+Ven ens 0 pwl(0 0 100n 0 105n {vdd})
+Ren ens en 1k
+Cl vout 0 200p
+Iload vout 0 pwl(0 0 1u 0 1.005u 10m)
+Vp2 p2 0 {vdd}
+
+Xtop vin 0 vout vref clk en 0 0 p2 0 emeld_top
+
+.save v(vout) v(vin)
+.control
+set num_threads=1
+tran 1n 10.2u 0 5n
+wrdata psr.dat v(vout) v(vin)
+rusage totcputime
+.endc
+.end

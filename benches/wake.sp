@@ -1,0 +1,28 @@
+* EMELD wake: the whole circuit wakes from EN with 5 mA applied (a 180 ohm lane load, which
+* draws 5 mA at 0.9 V and nothing while the lane is unpowered), 200 pF lane capacitance.
+* wake_us: from EN crossing VIN/2 to VOUT within 10 mV of its final value (benches/ldo_measure.py).
+.include spice/emeld_top.spice
+
+Vsup vsup 0 {vdd}
+Rsup vsup vin 0.1
+Vref vrefs 0 {vref}
+Rref vrefs vref 1k
+Cref vref 0 1p
+Vclk clks 0 pulse(0 {vdd} 50n 1n 1n 99n 200n)
+Rclk clks clk 100
+Ven ens 0 pwl(0 0 200n 0 205n {vdd})
+Ren ens en 1k
+Cl vout 0 200p
+Rl vout 0 180
+
+* PRESET = 0: the coarse code starts low and climbs (every preset errs low).
+Xtop vin 0 vout vref clk en 0 0 0 0 emeld_top
+
+.save v(vout) v(en)
+.control
+set num_threads=1
+tran 1n 6u 0 5n
+wrdata wake.dat v(vout) v(en)
+rusage totcputime
+.endc
+.end
