@@ -34,7 +34,9 @@ VEB veb 0 {vdd}
 VENB enbs 0 PWL(0 0 1u 0 1.002u {vdd})
 RENB enbs enb 1k
 XBB vbb enb 0 rdyb nbb pbb emeld_bias
-XEB veb inp innb outb enb 0 nbb pbb emeld_ea
+VREFB refb 0 {vref}
+RREFB refb inpb 1k
+XEB veb inpb innb outb enb 0 nbb pbb emeld_ea
 CLB outb 0 2p
 EFB fb 0 outb 0 1
 VSHB innb fb 0.5
@@ -100,18 +102,19 @@ echo "out_lo_v = $lo"
 echo "gain_at_015_db = $g015"
 echo "gain_at_070_db = $g070"
 alter VSH dc = 0.5
-* ---- transient: wake and idle current (instance B)
+* ---- transient: wake and idle current (instance B); instance A's loop-break elements are
+* made small first (they only stiffen the transient, A is not measured in it)
+alter @lbrk[inductance] = 1e-6
+alter @cbrk[capacitance] = 1e-9
 tran 2n 5u
 meas tran iqb avg i(VEB) from=4.5u to=5u
 meas tran ioffb avg i(VEB) from=0.8u to=0.99u
 meas tran voutf avg v(outb) from=4.8u to=5u
 meas tran minout min v(outb) from=1u to=5u
 meas tran ten when v(enb)=0.5 rise=1
-let vhi = voutf + 0.01
-let vlo = voutf - 0.01
-meas tran tlastlo when v(outb)=$&vlo cross=last
-meas tran tlasthi when v(outb)=$&vhi cross=last
-let tset = (tlastlo gt tlasthi ? tlastlo : tlasthi) - ten
+let verr = abs(v(outb) - voutf)
+meas tran tin when verr=0.01 fall=last
+let tset = tin - ten
 let settle = tset*1e6
 let iq = -iqb*1e6
 let ioff = -ioffb*1e9

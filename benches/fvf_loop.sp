@@ -4,8 +4,10 @@
 * circuit, Z_X(open) that of an identical copy whose VOUT is held at AC ground by 1 F (the loop's
 * only return is through VOUT). Both copies share the DC point (the 1 F is open at DC). This
 * needs no ideal element inside the macro; a toy loop with a known return ratio (tests/cases)
-* checks the method. PM is taken at every 0 dB crossing of |T| from above; pm_deg is the lowest
-* over both codes: (0,0) and the settled code for this load.
+* checks the method (tests/cases/fvf_loop_method.sp). PM is taken at every 0 dB crossing of |T|
+* from above; pm_deg is the lowest over both codes: (0,0) and the settled code for this load; a
+* code whose |T| stays under 1 has no crossing and adds none; no crossing at all prints no pm_deg.
+* ugf_mhz is the highest crossing frequency.
 * Bench elements (outside the macro): VIN, 1 uA into diode-connected unit bias devices (NB, PB),
 * the load current, 200 pF, and VSET: a bench servo (gain 30 from VREF - VOUT) through 1 Mohm
 * onto 1 F standing in for the error amplifier's output, so VSET is AC-fixed (loop 2 is far slower).
@@ -90,7 +92,7 @@ op
 let ia = -i(vam_cs)
 echo "array_ma = $&ia"
 print v(vout_c0) v(vout_cs) v(x_c0) v(x_cs)
-ac dec 40 100 10g
+ac dec 100 100 10g
 let tc0 = v(x_o0)/v(x_c0) - 1
 let tcs = v(x_os)/v(x_cs) - 1
 let pmmin = 360
@@ -107,7 +109,6 @@ foreach tv tc0 tcs
       if mag[j] < 1
         let pmx = 180 + ph[j]
         let fx = real(frequency[j])
-        echo "cross $tv f = $&fx pm = $&pmx"
         let ncross = ncross + 1
         if pmx < pmmin
           let pmmin = pmx
@@ -122,7 +123,12 @@ foreach tv tc0 tcs
 end
 let ugfm = ugf/1e6
 echo "crossings = $&ncross"
-echo "pm_deg = $&pmmin"
-echo "ugf_mhz = $&ugfm"
+* no 0 dB crossing at all means the break or the operating point is wrong: print no pm_deg
+if ncross > 0
+  echo "pm_deg = $&pmmin"
+  echo "ugf_mhz = $&ugfm"
+else
+  echo "fvf_loop: no 0 dB crossing of the loop gain found"
+end
 .endc
 .end
