@@ -25,7 +25,7 @@ Xtop vin 0 vout vref clk en 0 0 0 0 emeld_top
 .save v(vout) i(vsup)
 .control
 set num_threads=1
-tran 1n 6u 0 5n
+tran 10n 6u 0 20n
 let iin = -i(vsup)
 meas tran ipd avg iin from=5.5u to=6u
 if ipd = 0
@@ -33,6 +33,6 @@ if ipd = 0
 end
 let ipd_ua = ipd * 1e6
 echo "ipd_ua = $&ipd_ua"
-rusage totcputime
+shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

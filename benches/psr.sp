@@ -22,8 +22,8 @@ Xtop vin 0 vout vref clk en 0 0 p2 0 emeld_top
 .save v(vout) v(vin)
 .control
 set num_threads=1
-tran 1n 10.2u 0 5n
+tran 10n 10.2u 0 20n
 wrdata psr.dat v(vout) v(vin)
-rusage totcputime
+shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

@@ -21,8 +21,8 @@ Xtop vin 0 vout vref clk en 0 0 0 0 emeld_top
 .save v(vout) v(en)
 .control
 set num_threads=1
-tran 1n 6u 0 5n
+tran 10n 6u 0 20n
 wrdata wake.dat v(vout) v(en)
-rusage totcputime
+shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 .end
