@@ -41,6 +41,8 @@ Ports, polarities and bias conventions that every leaf in spice/ keeps. The plan
   latch holds the decision until the next falling edge. EN low forces OUTP low, OUTN high.
 - emeld_cmp_win: as emeld_cmp, but OUTP goes high only when INP > INN + W (W about 15 mV) from
   a sized imbalance of its input pair. CH: INP = VOUT, INN = VREF. CL: INP = VREF, INN = VOUT.
-- CF: emeld_cmp with INP = XR, INN = VSET: high means the fine code steps up.
+- CF: emeld_cmp with INP = XR, INN = NB (about 0.3 V, a fixed level inside XR's rail-to-rail
+  swing): high means the fine code steps up. (The plan compared XR with VSET; VSET collapses
+  to 0 V when the arrays overdrive VOUT, and CF then asked for more current: doc/design_notes.md.)
 - emeld_fvf: CN is the fast-path gain stage's input, the bottom plate of C1 (emeld_c1 P = VOUT,
   N = CN); the stage biases CN itself.
