@@ -59,8 +59,9 @@ XMN2 E2 D1 VSS VSS sg13_lv_nmos w=6u l=10u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMCR VCN PB VIN VIN sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMCB VCN VCN VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* ---- compensation: 1.5 pF MIM (31 x 31 um, 1.5 fF/um2), OUT to VSS
-XCC OUT VSS cap_cmim w=31u l=31u
+* ---- compensation: 9 pF MIM (77 x 77 um, 1.5 fF/um2), OUT to VSS: the EA loop (ea_loop) must cross over
+*      well below the FVF loop and the EA's own second pole; 1.5 pF gave 10 deg at 1 mA, 6 pF 43 deg at 0 mA (typical)
+XCC OUT VSS cap_cmim w=77u l=77u
 
 * ---- enable: local inverter; OUT to VIN while EN is low
 XMI1N ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -32,6 +32,11 @@ XMIEN ENB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.2
 * (2.6 mA per 100 um at X = 0.1 V); 80 fingers of 5 um (MPr in emeld_replica is one finger);
 * off current 1.3 uA at fast_hot (benches/leak_mpa.sp); MPA plus arrays stay under 800 um
 XMPA VOUT X VIN VIN sg13_lv_pmos w=400u l=0.13u ng=80 as=77.5p ad=76p ps=441u pd=430.4u
+* minimum MPA current: a 16-unit NB sink at VOUT (about 20 uA at typical; 0.7x slow_cold, 1.5x
+* fast_hot). At zero load MPA otherwise carries only the fold's few uA and the FVF loop crosses over
+* at 0.56 MHz, under the error-amplifier loop (ea_loop: 9 deg at 0 mA, typical); the bleed keeps
+* gm_A up so loop 2 sees a fast follower at every load. Costs ~20 uA of the 80 uA quiescent budget.
+XMBLD VOUT NB VSS VSS sg13_lv_nmos w=16u l=1u ng=4 as=3.4p ad=2.72p ps=21.36u pd=17.36u
 * M2: 4 uA at 1 uA/um, L = 0.5 um (gm/ID about 16, gm/gds about 50); body at VOUT (no body effect)
 XM2 F VSET VOUT VOUT sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * Ib = 8 uA: eight NB units (w=1u l=1u, 1 uA each); weak inversion, saturated from F = 0.1 V
