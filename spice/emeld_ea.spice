@@ -94,4 +94,23 @@ XMPRE PDG PRE VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.
 * ~0.1 us, instead of the ~0.7 us that 1 uA takes on the pair's gate capacitance
 XMSPP SP PRE VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMSPN SN PRE VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* ---- VSET lower clamp (review R7: VSET is held within its working range). While the arrays
+* overdrive VOUT the amplifier pulls OUT (VSET) down; without a clamp it winds to 0 V and, when the
+* excess is gone, M2 holds VOUT near VSET + VSG2 = 0.5 V until OUT slews back (2 uA into 9 pF,
+* 2 us): a 100+ mV dip and a CL/CH relaxation cycle at zero load (load_step, typical). MK copies
+* M2 (same L, 1/4 of its width, source at INN = VOUT, gate at OUT): in regulation it carries
+* 1 uA against the 2 uA of MKS, so K sits low and the clamp is off. When OUT falls about 25 mV
+* below VOUT - VSG2, MK's current passes 2 uA, K rises, KB falls and MKSW passes the 4 uA of MKC
+* into OUT, twice what the pair can sink: OUT stops there and recovers by tens of mV, not 0.4 V.
+XMK K OUT INN INN sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* two NB units: the clamp's threshold current (2x MK's share in regulation)
+XMKS K NB VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* EN low: K to VSS so the inverter below never sits mid-rail
+XMKE K ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* inverter K -> KB, long L to limit its through-current while K passes mid-rail
+XMKIP KB K VIN VIN sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMKIN KB K VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* four PB units: 4 uA into OUT through the switch MKSW when KB is low
+XMKC KS PB VIN VIN sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMKSW OUT KB KS VIN sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends emeld_ea
