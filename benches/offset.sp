@@ -1,0 +1,32 @@
+* offset: the combined offset of the error amplifier (with its level shift), the FVF and the
+* replica, with the digital integral loop frozen (benches/emeld_core_frozen.inc, every analog
+* block as transistors), 1 mA load, code (0,0). Run once for each fixed-seed mismatch sample.
+* offset_mv = VOUT - VREF at the operating point: the loop-2 error referred to the output, which
+* is where the error amplifier's and the FVF's offsets land. The replica's offset moves IA_DC,
+* not VOUT; it is printed apart as ia_dc_ua (the MPA current at which XR crosses NB, found by
+* sweeping the load at code (0,0)), not folded into offset_mv.
+.include benches/emeld_core_frozen.inc
+.include benches/frozen_code.inc
+.param iload = 1m
+Vsup vin 0 {vdd}
+Ven en 0 {vdd}
+Vref vrefs 0 {vref}
+Rref vrefs vref 1k
+Cl vout 0 200p
+Il vout 0 {iload}
+Xc vin 0 vout vref vout x vset xr en f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 emeld_core_frozen
+* starting guesses for the operating point (the comparators and the wake logic make it hard)
+.nodeset v(vout)=0.9 v(vset)=0.42 v(x)=0.65 v(xc.nb)=0.31 v(xc.pb)=0.66
+.save v(vout) v(vref) v(xr) v(xc.nb)
+.control
+set num_threads=1
+op
+let off = (v(vout) - v(vref)) * 1000
+echo "offset_mv = $&off"
+dc il 0.1m 0.4m 10u
+let d = v(xr) - v(xc.nb)
+meas dc ia_dc when d=0 rise=1
+let ia_dc_ua = ia_dc * 1e6
+echo "ia_dc_ua = $&ia_dc_ua"
+.endc
+.end
