@@ -77,3 +77,41 @@ First review of the plan
      - full scale sized to the slow corner's need, MPA and arrays under 800 um; one unit's leakage
        measured first
      - row ``power_down`` (benches/power_down.sp); benches/leak_unit.sp and benches/leak_mpa.sp
+
+Second review of the plan
+-------------------------
+
+Cases found by reading the plan and the specification; each was checked against the built
+circuit by the run named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - severity
+     - failing case
+     - what the design does
+     - covered by
+   * - S1
+     - serious
+     - fast_hot, zero load: in a plain FVF X cannot rise above VOUT, so MPA keeps VSG >= 0.3 V and
+       leaks 0.1 mA or more, and VOUT climbs far above VREF
+     - fixed: M2's current is folded through an NMOS cascode into X, which has a PMOS current-source
+       load from VIN; X rests at VIN - 0.10 V at fast_hot, zero load (emeld_fvf)
+     - rows ``zero_load_accuracy`` and ``function`` at fast_hot (benches/load_step.sp)
+   * - S2
+     - serious
+     - IREP jumps at each carry: (C,16) and (C+1,0) have different replica targets, so about one load
+       in five toggles a coarse unit for ever
+     - fixed: the replica takes the fine bits too (F0..F15), each sinking 1/16 of a coarse bit's IREP,
+       so both codes have the same target (emeld_replica)
+     - benches/replica_dc.sp (alpha at codes (4,0) and (8,8)); ripple rows
+   * - S3
+     - serious
+     - after a load step the code is still low while MPA carries up to 10 mA at M2's low-code bias; the
+       FVF margin in that state was not measured
+     - the adaptive M2 bias was not built (a sink driven from X through MPr is positive feedback on X;
+       a code-driven one lags); X is damped by a load-following network instead, and fvf_loop runs at
+       code (0,0) and at the settled code for each load and prints the lower margin
+     - row ``fvf_stability`` (benches/fvf_loop.sp, both codes at 0, 1 and 10 mA)

@@ -21,7 +21,11 @@
 //      cycling coarse up and down for ever.
 // Reset (rst_n low, asynchronous; rst_n = EN AND READY is made outside): fine 0, coarse shows
 // preset at once; the first rising edge after release loads preset into the coarse register
-// and discards that edge's decision. Every flip-flop resets to a constant.
+// and discards that edge's decision, and the next WAKE_HOLD - 1 decisions are discarded too
+// (wake hold): the analog loop brings VOUT up from 0 V in about 1 us, and a window trip taken
+// while it does (VOUT still below VREF - W) stepped the coarse code into a lane that draws
+// nothing (load_step, typical: VOUT to VIN and a CL/CH cycle; doc/design_notes.md). Every
+// flip-flop resets to a constant.
 
 `timescale 1ns / 1ps
 
@@ -36,10 +40,12 @@ module emeld_ctrl (
     output logic [15:0] c         // coarse thermometer code, bit 0 first on
 );
 
-  localparam logic [2:0] ESC_RUN = 3'd4;  // equal fine decisions before escalation
+  localparam logic [2:0] ESC_RUN = 3'd4;    // equal fine decisions before escalation
+  localparam logic [2:0] WAKE_HOLD = 3'd5;  // decisions discarded after release (1 us at 5 MHz)
 
   logic [15:0] f_q, c_q;      // codes
   logic        loaded_q;      // low from reset until the first edge after release
+  logic [2:0]  hold_q;        // decisions discarded so far after release, up to WAKE_HOLD
   logic        armed_q;       // escalation armed by a window trip
   logic        dir_q;         // direction of the last acting fine decision (1: up)
   logic [2:0]  run_q;         // equal acting fine decisions in a row, saturates at ESC_RUN
@@ -120,13 +126,15 @@ module emeld_ctrl (
       f_q      <= 16'h0000;
       c_q      <= 16'h0000;
       loaded_q <= 1'b0;
+      hold_q   <= 3'd0;
       armed_q  <= 1'b0;
       dir_q    <= 1'b0;
       run_q    <= 3'd0;
-    end else if (!loaded_q) begin
-      // First edge after release: load the preset, discard the decision.
-      c_q      <= therm4(preset);
+    end else if (hold_q != WAKE_HOLD) begin
+      // First WAKE_HOLD edges after release: load the preset, discard the decisions.
+      c_q      <= loaded_q ? c_q : therm4(preset);
       loaded_q <= 1'b1;
+      hold_q   <= hold_q + 3'd1;
     end else begin
       f_q     <= f_d;
       c_q     <= c_d;

@@ -65,6 +65,13 @@ module tb_ctrl_smoke;
     rst_n = 1'b1;
     @(posedge clk);
     #1 check(p, 0, "first decision after release discarded");
+    // Wake hold: the next four decisions are discarded too, window trips and fine steps alike.
+    for (int k = 2; k <= 5; k++) begin
+      @(negedge clk);
+      cf = k[0]; ch = k[1]; cl = ~k[1];
+      @(posedge clk);
+      #1 check(p, 0, "decision discarded while the wake hold lasts");
+    end
   endtask
 
   initial begin
