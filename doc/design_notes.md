@@ -80,3 +80,26 @@ Each design failure met while building EMELD: what failed, its cause, its fix. F
   VSET: CF voted up (found by an operating-point sweep of the frozen-code core, typical, 1 mA: XR
   0.0496 V, VSET 0.001 V at code (1,0)). Cause: the plan compared XR with VSET, which is not a fixed
   level. Fix: CF compares XR with NB (about 0.3 V), a fixed level inside XR's rail-to-rail swing.
+- **Loop 2 rang at 10 deg of margin.** benches/ea_loop.sp (whole analog core, typical) gave 10 deg
+  at 1 mA with 1.5 pF of compensation: the amplifier's own second pole (about 1.6 MHz) sat near the
+  loop's 1.4 MHz crossing. With 6 pF, 46 to 53 deg at 1 and 10 mA but 9 deg at zero load. Cause at
+  zero load: MPA carried only the fold's few uA, so the FVF, the follower inside loop 2, crossed
+  over at 0.56 MHz. Fix: a 20 uA minimum MPA current (a 16-unit NB sink at VOUT in emeld_fvf) and
+  9 pF of compensation: ea_loop 60 / 65 / 58 deg at 0 / 1 / 10 mA, typical.
+- **VSET wound to 0 V while the arrays overdrove VOUT, then VOUT dipped.** With one coarse unit too
+  many at zero load VOUT rose to VIN, the amplifier pulled VSET to 0 V, and when the code came down
+  M2 held VOUT near VSET + VSG2 until VSET slewed back (2 uA into 9 pF): VOUT fell to 0.82 V, CL
+  tripped, and a 2.5 us CL/CH cycle followed (load_step, typical). Fix (review R7, "clamped to its
+  working range"): a clamp in emeld_ea holds VSET >= VOUT - VSG2 - about 25 mV (a 1/4-width copy
+  of M2 from VOUT against 2 uA, which switches 4 uA into VSET); a frozen-code step bench (one coarse
+  unit over a 1 mA load for 1 us) then showed no dip on recovery.
+- **Window trips during wake stepped the code into an empty lane.** VOUT rises from 0 V at wake,
+  so CL tripped on the first decisions and the coarse code rose at zero load (load_step, typical).
+  Fix: the controller discards the first five decisions after release (1 us, the wake hold), the
+  plan's "first decision discarded" widened; tests/rtl/tb_ctrl_smoke.sv checks it.
+- **Wake is slow: X starts at VIN.** With EN low X is held at VIN; at wake the fold pulls it down with
+  4 uA into the 6 pF damping capacitor, so MPA starts conducting after about 0.8 us and VOUT reaches
+  its band late (wake, typical: 4.3 us against 3 us). Open: listed in signoff/pending.
+- **Supply rejection far short.** psr, typical: 6.7 dB at 1 MHz against 16 dB: the FVF's loop gain at
+  1 MHz (crossover 10 to 17 MHz) leaves an output impedance of about 10 ohm against the arrays'
+  VIN-modulated current (about 2 mApp). Open: listed in signoff/pending.
