@@ -15,8 +15,6 @@ Rref vrefs vref 1k
 Cl vout 0 200p
 Il vout 0 {iload}
 Xc vin 0 vout vref vout x vset xr en f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 emeld_core_frozen
-* starting guesses for the operating point (the comparators and the wake logic make it hard)
-.nodeset v(vout)=0.9 v(vset)=0.42 v(x)=0.65 v(xc.nb)=0.31 v(xc.pb)=0.66
 .save v(vout) v(vref) v(xr) v(xc.nb)
 .control
 set num_threads=1
