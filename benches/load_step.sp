@@ -23,6 +23,8 @@ Ren ens en 1k
 Cl vout 0 200p
 Iload vout 0 pwl(0 0 6u 0 6.005u 10m 11u 10m 11.005u 1m)
 
+* The lane is discharged before wake (a power-gated domain starts at 0 V).
+.ic v(vout)=0
 Xtop vin 0 vout vref clk en 0 0 0 0 emeld_top
 
 .save v(vout) i(vsup)

@@ -20,6 +20,8 @@ Vgate gate 0 pwl(0 0 3.5u 0 3.51u 1)
 Sgate vout 0 gate 0 swlane
 .model swlane sw vt=0.5 vh=0.1 ron=10 roff=1e12
 
+* The lane is discharged before wake (a power-gated domain starts at 0 V).
+.ic v(vout)=0
 Xtop vin 0 vout vref clk en 0 0 0 0 emeld_top
 
 .save v(vout) i(vsup)

@@ -17,6 +17,8 @@ Cl vout 0 200p
 Iload vout 0 pwl(0 0 1u 0 1.005u 10m)
 Vp2 p2 0 {vdd}
 
+* The lane is discharged before wake (a power-gated domain starts at 0 V).
+.ic v(vout)=0
 Xtop vin 0 vout vref clk en 0 0 p2 0 emeld_top
 
 .save v(vout) v(vin)

@@ -16,6 +16,8 @@ Cl vout 0 200p
 Rl vout 0 180
 
 * PRESET = 0: the coarse code starts low and climbs (every preset errs low).
+* The lane is discharged before wake (a power-gated domain starts at 0 V).
+.ic v(vout)=0
 Xtop vin 0 vout vref clk en 0 0 0 0 emeld_top
 
 .save v(vout) v(en)
