@@ -2,7 +2,6 @@
 outside ngspice, which must fail and print no figure."""
 import os
 import re
-import shutil
 import subprocess
 
 import pytest
@@ -26,7 +25,6 @@ shell sh {script}
 """
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_cpu_known_answer(tmp_path):
     deck = tmp_path / "cpu.sp"
     deck.write_text(DECK.format(script=SCRIPT))

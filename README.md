@@ -24,7 +24,22 @@ Zero Minimum Load Current" (2018), moved from 65 nm to SG13G2 (see doc/datasheet
 
 ## Results
 
-RESULTS_TABLE
+State: first cut, schematic only (no block is drawn yet), every analog block as transistors and
+the controller cosimulated. The whole circuit regulates 0.9 V at 1 mA at the typical corner but
+not yet at zero load (a wake overshoot) nor at 10 mA (coarse steps are not absorbed), so the main
+function row `function_typical` is **not met**; signoff/pending lists every unmet row with its
+reason, and doc/design_notes.md each failure with its cause. Only `SIGNOFF PASS` is signed off;
+this state gives `SIGNOFF OPEN`.
+
+Figures below are from `signoff run signoff/emeld.toml` (schematic netlists; build/signoff/emeld/
+spec/table.md of that run holds every value) unless the line names another run.
+
+FIGURES_TABLE
+
+CPU time of one run of each bench (one ngspice thread, this machine; `cpu_s` printed by the
+whole-circuit decks through tools/ngspice_cpu.sh, the rest from signoff's run times):
+
+CPU_TABLE
 
 ## Set-up and use
 

@@ -103,3 +103,16 @@ Each design failure met while building EMELD: what failed, its cause, its fix. F
 - **Supply rejection far short.** psr, typical: 6.7 dB at 1 MHz against 16 dB: the FVF's loop gain at
   1 MHz (crossover 10 to 17 MHz) leaves an output impedance of about 10 ohm against the arrays'
   VIN-modulated current (about 2 mApp). Open: listed in signoff/pending.
+- **Zero-load wake drives VOUT to VIN (open).** load_step, typical, with the VSET clamp and the
+  wake hold: the code stays at (0,0), yet VOUT passes VREF during wake, reaches VIN and comes down
+  only through the 20 uA minimum current (back in band by 3.5 us; err0 131 mV over 2 to 6 us). The
+  fast path bursts at about 20 MHz while VOUT rises. Two attempts, on a 4 us cut of the load_step
+  deck (build-only debug deck, typical), did not mend it and were taken back: (1) holding the X
+  pull-down's gate (AG) at VSS for 0.4 us after EN, against the kick of A through CAG; (2) a
+  10x smaller output sink (1 um). With both and the lane starting from 0 V, VOUT rose to 0.45 V
+  in 1.2 us and then sat at VIN to 4 us. Cause not yet found; suspects: the fast path's two
+  class-B devices driving each other, and X held low while VOUT is high.
+- **A coarse step is not absorbed at 10 mA (open).** load_step, typical: each escalated coarse step
+  (1.27 mA, gate edge about 50 ns) lifts VOUT by about 100 mV, CH trips and takes it back, and the
+  escalation re-arms: the code climbs by fine steps only (err10 22.9 mV, lco10 33 mV). Cause: X rises
+  only on the fold's 4 uA, so MPA cannot hand 1.27 mA over within the gate edge.
