@@ -34,12 +34,50 @@ this state gives `SIGNOFF OPEN`.
 Figures below are from `signoff run signoff/emeld.toml` (schematic netlists; build/signoff/emeld/
 spec/table.md of that run holds every value) unless the line names another run.
 
-FIGURES_TABLE
+| row (limit) | typical | slow_cold | fast_hot | state |
+|---|---|---|---|---|
+| function_typical: worst VOUT error, 0/10/1 mA windows (<= 15 mV) | 200.1 | | | unmet (zero-load wake) |
+| function, every corner (<= 15 mV) | 200.1 | no value (timestep) | 214.6 | unmet |
+| undershoot, 0 to 10 mA in 5 ns (<= 100 mV) | 92.8 | no value | 84.2 | pending (slow_cold) |
+| accuracy at 10 mA (<= 8 mV) | 3.5 | no value | 9.6 | unmet |
+| ripple at 10 mA (<= 4 mVpp) | 6.2 | no value | 15.5 | unmet |
+| accuracy at 1 mA (<= 8 mV) | 6.8 | no value | 5.9 | pending (slow_cold) |
+| ripple at 1 mA (<= 4 mVpp) | 11.5 | no value | 11.0 | unmet |
+| accuracy / ripple with mismatch, 10 samples (<= 8 mV, <= 4 mVpp) | up to 37.6 / 188 | | | unmet |
+| zero-load accuracy (<= 15 mV) | 200.1 | no value | 214.6 | unmet |
+| zero-load toggles, last 20 clocks (0) | 0 | no value | 0 | pending (slow_cold) |
+| PSR, 40 mVpp at 1 MHz, 10 mA (>= 16 dB) | 6.8 | -1.0 | 11.5 | unmet |
+| wake with 5 mA (<= 3 us) | 3.71 | 5.65 | not settled | unmet |
+| power-down current (<= 10 uA, fast_hot) | | | 2.59 | met |
+| quiescent current at zero load (<= 80 uA, typical) | 53.1 | | | met |
+| FVF phase margin at 0 / 1 / 10 mA (>= 45 deg) | 105.6 / 73.1 / 111.7 | no value (op) | 87.7 / 45.8 / 71.3 | pending (slow_cold) |
+| error-amplifier loop margin at 0 / 1 / 10 mA (>= 45 deg) | 60.3 / 63.3 / 58.0 | no value (op) | 51.4 / 57.7 / 54.2 | pending (slow_cold) |
+| bias start-up (<= 1 us) | 0.024 | 0.036 | 0.018 | met |
+| offset, 3 sigma of 30 samples (stretch, +-5 mV) | -4.02 to 3.45 | | | met (stretch) |
+| model, logic bench, reset test, flow | | | | not built |
+
+The main job's plot (`make main`; doc/load_step_typical.png, made by tools/plot_load_step.py from
+the typical load_step run of that signoff run): VOUT and the switch code.
+
+![load step at typical](doc/load_step_typical.png)
 
 CPU time of one run of each bench (one ngspice thread, this machine; `cpu_s` printed by the
 whole-circuit decks through tools/ngspice_cpu.sh, the rest from signoff's run times):
 
-CPU_TABLE
+| bench | runs in a sign-off | CPU a run (s) | note |
+|---|---|---|---|
+| load_step (16.2 us) | 13 (3 corners + 10 samples) | 795 to 1531; one sample over 1800 (stopped at signoff's 30-minute limit) | over the plan's 120 s budget (review R9) |
+| psr (10.2 us) | 3 | 515 to 784 | |
+| wake (6 us) | 3 | 453 to 493 | |
+| power_down (6 us) | 1 | 403 | |
+| fvf_loop, ea_loop (operating-point search and AC) | 9 each | about 60 to 90 | |
+| offset (operating point and a 31-point DC sweep) | 30 | about 16 | |
+| bias_startup | 3 | under 30 | |
+
+The whole `signoff run` took 2644 s of wall time on 8 cores (about 330 core-minutes): past the
+30-minute aim and too long for a 2-core machine's 120 minutes. The whole-circuit transients are
+slow because the fast path bursts at about 20 MHz during wake and every overshoot; that is the
+first thing the next issue mends (doc/design_notes.md).
 
 ## Set-up and use
 

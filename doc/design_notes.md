@@ -116,3 +116,18 @@ Each design failure met while building EMELD: what failed, its cause, its fix. F
   (1.27 mA, gate edge about 50 ns) lifts VOUT by about 100 mV, CH trips and takes it back, and the
   escalation re-arms: the code climbs by fine steps only (err10 22.9 mV, lco10 33 mV). Cause: X rises
   only on the fold's 4 uA, so MPA cannot hand 1.27 mA over within the gate edge.
+- **The digital loop does not take the DC current over (open).** signoff run, load_step at typical:
+  at 10 mA the fine code dithers between 3 and 4 units (0.3 mA) and MPA carries about 9.7 mA; the
+  frozen-code operating-point search of the same core (benches/settle_code.inc, typical) puts the
+  settled code at 100 units. So CF votes down in the running circuit where the replica, at DC,
+  says up. Suspects, not yet run apart: CF's decision with XR against NB under the clock, and
+  the replica's XR during the fast-path bursts. The analog loop holds VOUT meanwhile (err10
+  3.5 mV at typical), which is why the 10 mA rows are close while the integral loop is not working.
+- **Two wake attempts on the error amplifier, taken back.** A frozen-core wake bench (code 0, zero
+  load, lane from 0 V, typical) showed the cause of the zero-load overshoot: VOUT ramps for about
+  1 us, the amplifier winds VSET up to 0.85 V meanwhile (VOUT is below VREF), and when VOUT passes
+  VREF the FVF drives it to VIN. (1) A 3x longer precharge pulse (CD 0.6 pF, 1.2 us) held VSET to
+  0.64 V; (2) with a 3x wider precharge diode as well, 0.58 V: VOUT still reached 1.09 V, then came
+  back to 0.88 V by 3 us instead of staying at VIN. Both were taken back before the sign-off run so
+  that the recorded figures stand for one design; the precharge level (a PMOS diode carrying the
+  amplifier's whole 2 uA) is the part to rework.
