@@ -45,7 +45,7 @@ signoff: rtl
 check: test signoff
 
 main: rtl
-	signoff sim signoff/emeld.toml load_step --corner typical
+	signoff sim signoff/emeld.toml load_step --corner typical --samples 0
 	$(PYTHON) tools/plot_load_step.py build/signoff/emeld.sim.load_step/spec/load_step/typical doc/load_step_typical.png
 
 tables:

@@ -97,8 +97,10 @@ circuit by the run named.
      - serious
      - fast_hot, zero load: in a plain FVF X cannot rise above VOUT, so MPA keeps VSG >= 0.3 V and
        leaks 0.1 mA or more, and VOUT climbs far above VREF
-     - fixed: M2's current is folded through an NMOS cascode into X, which has a PMOS current-source
-       load from VIN; X rests at VIN - 0.10 V at fast_hot, zero load (emeld_fvf)
+     - fixed in the block: M2's current is folded through an NMOS cascode into X, which has a PMOS
+       current-source load from VIN; X rests at VIN - 0.10 V at fast_hot, zero load (emeld_fvf, a
+       block operating point). The whole-circuit zero-load row is still unmet at every corner for
+       another cause, the wake overshoot (pending)
      - rows ``zero_load_accuracy`` and ``function`` at fast_hot (benches/load_step.sp)
    * - S2
      - serious
