@@ -8,7 +8,7 @@ amplifier sets the FVF's operating point so VOUT = VREF; a replica of the FVF cu
 clocked StrongARM comparators drive a 16 + 16 unit coarse/fine PMOS switch array, which takes the
 DC current over from the FVF (the digital integral loop). The technique follows M. Huang and Y. Lu,
 "An Analog-Proportional Digital-Integral Multi-Loop Digital LDO with Fast Response, Improved PSR and
-Zero Minimum Load Current" (2018), moved from 65 nm to SG13G2 (see doc/datasheet.md).
+Zero Minimum Load Current" (2018), moved from 65 nm to SG13G2 (what changed is listed below; the datasheet comes with the model).
 
 ```
  VIN ──┬──────────────┬───────────────────┬────────────────────┐
@@ -78,6 +78,18 @@ The whole `signoff run` took 2644 s of wall time on 8 cores (about 340 core-minu
 30-minute aim and too long for a 2-core machine's 120 minutes. The whole-circuit transients are
 slow because the fast path bursts at about 20 MHz during wake and every overshoot; that is the
 first thing the next issue mends (doc/design_notes.md).
+
+## What changed from the 65 nm original, and why
+
+| item | here | why |
+|---|---|---|
+| supply, dropout | 1.0 to 1.2 V in, 0.9 V out: 100 mV of dropout at slow_cold | the transceiver's shared rail; MPA (400 um, L 0.13 um) carries 10 mA at VSD 125 mV with X near 0.1 V |
+| FVF | M2's current folded through an NMOS cascode into X, PMOS source at X | X must rise close to VIN to turn MPA off at 1.2 V (second review, case 1) |
+| array split, unit current | 16 fine + 16 coarse thermometer units, one coarse unit = 16 fine; IF 35 / 80 / 138 uA (slow / typical / fast), L 0.18 um | full scale sized to the slow corner's need (9.5 mA) and no more, for power-down leakage; L 0.13 um spread the unit current 4.8x over corners |
+| replica | IREP mirrored from switch-unit replicas, coarse and fine bits | IA_DC tracks the array current at every corner (R6) and (C,16) equals (C+1,0) (case 2) |
+| fine comparator | CF compares XR with NB, a fixed level | VSET collapses when the arrays overdrive VOUT |
+| capacitors | cap_cmim (1.5 fF/um2): C1 2 pF, EA compensation 9 pF, X damping 6 pF | the kit's MIM; the EA loop must cross over below the FVF loop at zero load |
+| error amplifier | PMOS pair behind NMOS source followers, cascoded NMOS mirror, VSET lower clamp | an NMOS pair at 0.9 V has no room for its load at 1.0 V; the clamp stops VSET winding to 0 V (R7) |
 
 ## Set-up and use
 
