@@ -131,3 +131,13 @@ Each design failure met while building EMELD: what failed, its cause, its fix. F
   back to 0.88 V by 3 us instead of staying at VIN. Both were taken back before the sign-off run so
   that the recorded figures stand for one design; the precharge level (a PMOS diode carrying the
   amplifier's whole 2 uA) is the part to rework.
+
+## Bench traps met (ngspice control language)
+- `>` in a control-section `if` is output redirection: it silently wrote files. Use `gt`, `lt`.
+- Each `op`, `ac` or `tran` makes a new plot, and `let` vectors of earlier plots are out of reach
+  by plain name: keep loop state in `set` variables, and reach an earlier plot's vector as
+  `{$name}.v(x)` with the plot's name saved from `$curplot` (plot numbers are not predictable).
+- A DC operating point of the whole core with its comparators clocked low (evaluating) did not
+  converge and fell back to ngspice's transient operating point (1.5 minutes a point); with the
+  clocks held high (precharge, one DC state) it converges directly (16 s a run).
+- `rusage` cannot hand its times to `echo`; tools/ngspice_cpu.sh reads the process's CPU time.
