@@ -74,7 +74,7 @@ whole-circuit decks through tools/ngspice_cpu.sh, the rest from signoff's run ti
 | offset (operating point and a 31-point DC sweep) | 30 | about 16 | |
 | bias_startup | 3 | under 30 | |
 
-The whole `signoff run` took 2644 s of wall time on 8 cores (about 340 core-minutes, the sum of the runs' cpu_s and run times): past the
+The whole `signoff run` took 2644 s of wall time on 8 cores (2744 s inside `.ci/run` on a fresh clone) (about 340 core-minutes, the sum of the runs' cpu_s and run times): past the
 30-minute aim and too long for a 2-core machine's 120 minutes. The whole-circuit transients are
 slow because the fast path bursts at about 20 MHz during wake and every overshoot; that is the
 first thing the next issue mends (doc/design_notes.md).
