@@ -8,10 +8,10 @@ Each design failure met while building EMELD: what failed, its cause, its fix. F
   to fast_hot; the window (IF >= 35 uA at slow, <= 150 uA at fast) allows 4.3x. Cause: VSD moves
   from 0.1 to 0.3 V and the threshold spreads. Fix: L = 0.18 um (3.95x, and 3x less leakage a um).
   benches/sw_array.sp: IF 35.1 / 79.7 / 138.0 uA at slow_cold / typical / fast_hot.
-- **EN low drew 31.6 uA at typical.** With the bias still on, each starved pull-down fought the EN
+- **EN low drew 31.6 uA at typical** (benches/sw_array.sp). With the bias still on, each starved pull-down fought the EN
   pull-up. Cause: EN was not in the pull-down path. Fix: an EN NMOS in series; it also cut a driver's
   leakage at fast_hot from 7.4 to 0.2 nA.
-- **Gate edges too fast with the real bias.** The fine turn-on edge was 29.2 ns at fast_hot, under
+- **Gate edges too fast with the real bias** (benches/sw_array.sp, fast_hot). The fine turn-on edge was 29.2 ns at fast_hot, under
   the 30 ns floor. Cause: emeld_bias gives more current hot, and the falling edge was 1.4x faster.
   Fix: fine pull-down NMOS at L = 2.8 um, coarse slew capacitor 13 to 24 fF: edges 37.6 to 82.6 ns.
 
@@ -21,7 +21,7 @@ Each design failure met while building EMELD: what failed, its cause, its fix. F
   as the adc_bridge does in the cosimulation.
 
 ## FVF core (emeld_fvf, emeld_c1, emeld_replica)
-- **MPA headroom.** 100 um at VSD 125 mV, slow_cold, carries 1.70 mA with X at 0.2 V and 2.63 mA
+- **MPA headroom** (a block operating point of emeld_fvf, slow_cold). 100 um at VSD 125 mV, carries 1.70 mA with X at 0.2 V and 2.63 mA
   with X at 0.1 V. Cause: the 800 um leakage budget caps MPA at 400 um, so X must reach about 0.1 V.
   Fix: the cascode bias holds the fold node at 0.12 to 0.17 V and the fast path pulls X lower still.
 - **X could not rise above VOUT (second review, case 1).** A plain FVF leaves MPA at VSG >= 0.3 V at
@@ -34,16 +34,16 @@ Each design failure met while building EMELD: what failed, its cause, its fix. F
   through an MPr copy is positive feedback on X and can flip the sign of the FVF loop; a code-driven
   bias lags a load step and does nothing at code (0,0). The X damping network above takes its place;
   fvf_loop takes the lower margin of code (0,0) and the settled code at each load.
-- **Fast path, first version: 278 mV undershoot.** The gain stage's output carried about 50 fF of
+- **Fast path, first version: 278 mV undershoot** (benches/fvf_fast.sp, typical). The gain stage's output carried about 50 fF of
   L = 1 um gates on 2 uA and slewed at 40 mV/ns. Fix: a class-AB stage with short devices there.
 - **A bang-bang boost stage turned on at rest** at typical (VOUT went to VIN) and oscillated at
   fast_hot: its threshold sat too near the resting level. Fix: removed for a proportional pull-down.
 - **The X pull-down, driven directly, relied on Vt offset alone.** Its idle current broke the DC
   point at slow_cold and its idle gm made a 30 to 40 MHz crossing (PM 14 to 32 deg at fast_hot). Fix:
   its gate is AC-coupled and its DC level set by a mirror (idle 0.13 uA at every corner).
-- **X stuck low after an undershoot.** The 4 uA pull-up against 6 pF left VOUT at 1.01 V for 0.5 us.
+- **X stuck low after an undershoot** (benches/fvf_fast.sp, typical). The 4 uA pull-up against 6 pF left VOUT at 1.01 V for 0.5 us.
   Fix: a small pull-up of X by the overshoot detector, and the proportional pull-down.
-- **Replica XR stuck at 0.495 V at slow_cold.** The replica fold's 0.2 uA margin (1 uA sink against
+- **Replica XR stuck at 0.495 V at slow_cold** (benches/replica_dc.sp). The replica fold's 0.2 uA margin (1 uA sink against
   0.8 uA source) was lost to the sink's DIBL at low VDS. Fix: source 0.5 uA, M2r 0.5 um wide.
 - **Replica unit current 4x the estimate.** The device stack carries about IF/11, not IF/39. Fix: the
   mirror diode set from the measured alpha (benches/replica_dc.sp: alpha 0.22 to 0.26).
@@ -52,26 +52,26 @@ Each design failure met while building EMELD: what failed, its cause, its fix. F
   fast_hot (block bench, code (0,0)). Open: listed in signoff/pending through the undershoot row.
 
 ## Error amplifier, bias, comparators (emeld_ea, emeld_bias, emeld_cmp, emeld_cmp_win)
-- **EA gain stuck near 34.5 dB.** An uncascoded 5T: an lv NMOS has an Early voltage of 1 to 4 V at any
+- **EA gain stuck near 34.5 dB** (benches/ea_open.sp, typical). An uncascoded 5T: an lv NMOS has an Early voltage of 1 to 4 V at any
   length. Fix: a low-voltage cascode on the NMOS mirror.
-- **Cascode mirror in triode (38 dB).** Biased only by its own two voltages, the bottom devices sat at
+- **Cascode mirror in triode (38 dB, benches/ea_open.sp, typical).** Biased only by its own two voltages, the bottom devices sat at
   VDS 0.13 V. Fix: a separate cascode bias diode.
 - **NMOS pair not possible, PMOS pair chosen.** The plan's NMOS pair behind a level shift; the pair
   in the built amplifier is PMOS (40/4 um, gm/ID about 23) with an NMOS cascoded mirror, behind matched
   NMOS source followers (4/20 um, about 0.4 V shift). With 2/40 um followers the shift was 0.56 V and
   at fast_hot the pair had 0.18 V of VSD (38.5 dB, offset -3 mV).
-- **EA systematic offset -3.1 mV.** A weakly inverted mirror put the diode-side cascode in triode.
+- **EA systematic offset -3.1 mV** (benches/ea_open.sp, typical). A weakly inverted mirror put the diode-side cascode in triode.
   Fix: mirror at 6/10 um.
-- **Slow wake (VSET settling 1.8 us).** The precharge switch sat above its diode with little drive,
+- **Slow wake (VSET settling 1.8 us, benches/ea_open.sp, typical).** The precharge switch sat above its diode with little drive,
   and the follower outputs floated to VIN while EN was low. Fix: diode at OUT with the switch at VSS,
   and the precharge pulse also pulls the followers down (VSET settles in 0.43 to 0.51 us).
-- **Comparator hysteresis 14 mV.** A latch gate hung on one regeneration node, so its load depended on
+- **Comparator hysteresis 14 mV** (benches/cmp.sp, typical). A latch gate hung on one regeneration node, so its load depended on
   the stored state. Fix: identical NAND2 isolation gates feeding a NOR SR latch (2.8 mV left).
 - **ea_open transient stopped on 'timestep too small'** at slow_cold: the 1 GH / 1 F break elements
   with uic. Fix: start from the EN-low operating point and shrink the elements before tran.
-- **Bias reference read 40% high** with the consumer's drain at VIN (NMOS DIBL). Fix: the bench
+- **Bias reference read 40% high** (benches/bias_startup.sp, typical) with the consumer's drain at VIN (NMOS DIBL). Fix: the bench
   measures consumers at mid-rail.
-- **EA gain 49.6 to 54.8 dB against a 60 dB target.** The PMOS pair's own output resistance limits
+- **EA gain 49.6 to 54.8 dB against a 60 dB target** (benches/ea_open.sp at typical, slow_cold and fast_hot). The PMOS pair's own output resistance limits
   it and a telescopic cascode has no headroom at 1.0 V. Open.
 
 ## Whole circuit
