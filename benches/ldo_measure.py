@@ -92,6 +92,11 @@ def overshoot(t, v, t_step, t_end, pre=100e-9):
     return float(np.max(after) - level)
 
 
+def ringing(t, v, edges, t0=50e-9, t1=200e-9):
+    """Worst peak to peak of v from t0 to t1 after each edge time, in volts."""
+    return max(peak_to_peak(t, v, e + t0, e + t1) for e in edges)
+
+
 def unit_toggles(t, sums, vdd, t0, t1):
     """Switch units turned on or off in the window.
 
@@ -166,8 +171,8 @@ def crossing_time(t, y, level, rising=True):
 # load_step timing (architecture, section 6): enable at 0 with zero load; zero-load window
 # 2 to 6 us; 0 to 10 mA at 6 us; 10 mA window 10 to 11 us; 10 to 1 mA at 11 us; 1 mA window
 # 15 to 16 us.
-LOAD_STEP = {"w0": (2e-6, 6e-6), "step10": 6e-6, "w10": (10e-6, 11e-6), "step1": 11e-6,
-             "w1": (15e-6, 16e-6)}
+LOAD_STEP = {"wake": (0.0, 2e-6), "w0": (2e-6, 6e-6), "step10": 6e-6, "w10": (10e-6, 11e-6),
+             "step1": 11e-6, "w1": (15e-6, 16e-6)}
 LOAD_STEP_VECTORS = ["vout", "iin", "fsum", "csum"]
 
 
@@ -186,6 +191,9 @@ def load_step_figures(t, w, vref, vdd):
     f["iq_ua"] = 1e6 * time_mean(ti, ii)
     f["undershoot_mv"] = 1e3 * undershoot(t, w["vout"], ls["step10"], ls["w10"][0])
     f["overshoot_mv"] = 1e3 * overshoot(t, w["vout"], ls["step1"], ls["w1"][0])
+    f["ring_mvpp"] = 1e3 * ringing(t, w["vout"], (ls["step10"], ls["step1"]))
+    _, wake = window(t, w["vout"], *ls["wake"])
+    f["wake_peak_mv"] = 1e3 * (float(np.max(wake)) - vref)
     return f
 
 

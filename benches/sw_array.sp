@@ -21,12 +21,13 @@ XB vbias en 0 rdy nb pb emeld_bias
 * EN high from 10 ns until 5 us, then low; bench edges 2 ns through 1 kohm.
 VEN en_s 0 PWL(0 0 10n 0 12n {vdd} 5u {vdd} 5.002u 0)
 REN en_s en 1k
-* Code bits from bench sources through 1 kohm, 2 ns edges.
-VF0 f0_s 0 PWL(0 0 1u 0 1.002u {vdd} 2u {vdd} 2.002u 0 4u 0 4.002u {vdd})
+* Code bits from bench sources through 1 kohm, 2 ns edges; they fall with EN, as the
+* controller's reset makes them.
+VF0 f0_s 0 PWL(0 0 1u 0 1.002u {vdd} 2u {vdd} 2.002u 0 4u 0 4.002u {vdd} 5u {vdd} 5.002u 0)
 RF0 f0_s f0 1k
-VC0 c0_s 0 PWL(0 0 2u 0 2.002u {vdd} 3u {vdd} 3.002u 0 4u 0 4.002u {vdd})
+VC0 c0_s 0 PWL(0 0 2u 0 2.002u {vdd} 3u {vdd} 3.002u 0 4u 0 4.002u {vdd} 5u {vdd} 5.002u 0)
 RC0 c0_s c0 1k
-VALL all_s 0 PWL(0 0 4u 0 4.002u {vdd})
+VALL all_s 0 PWL(0 0 4u 0 4.002u {vdd} 5u {vdd} 5.002u 0)
 RALL all_s all 1k
 
 XF vin vout en 0 nb pb f0 all all all all all all all all all all all all all all all emeld_sw_fine

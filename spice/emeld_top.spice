@@ -6,6 +6,19 @@
 * edge, the comparators decide on the falling edge. rst_n = EN AND READY is made in the cosim top.
 .include spice/emeld_ctrl_cosim.spice
 .subckt emeld_top VIN VSS VOUT VREF CLK EN P0 P1 P2 P3
+
+* ROUTES BETWEEN BLOCKS (floorplan estimate, doc/interfaces.md)
+CPARASITIC_VOUT VOUT VSS 100f
+CPARASITIC_VIN VIN VSS 100f
+CPARASITIC_NB NB VSS 160f
+CPARASITIC_PB PB VSS 160f
+CPARASITIC_EN EN VSS 120f
+CPARASITIC_VREF VREF VSS 40f
+CPARASITIC_CLK CLK VSS 60f
+CPARASITIC_VSET VSET VSS 30f
+CPARASITIC_X X VSS 20f
+CPARASITIC_XR XR VSS 10f
+
 * Bias reference, EN-gated, with READY for the controller's reset.
 XBIAS VIN EN VSS READY NB PB emeld_bias
 * Error amplifier: VSET rises when VREF is above VOUT.

@@ -40,6 +40,20 @@ def test_undershoot_and_overshoot_signs():
     assert lm.overshoot(t, v, 5e-6, 6e-6) == pytest.approx(0.0, abs=1e-9)
 
 
+def test_ringing_picks_the_worse_edge_in_either_order():
+    t = grid(12e-6, 240001)
+    v = np.full_like(t, 0.9)
+    first = (t > 6.05e-6) & (t < 6.2e-6)
+    second = (t > 11.05e-6) & (t < 11.2e-6)
+    v[first] += 0.004 * np.sin(2 * math.pi * 100e6 * t[first])
+    v[second] += 0.002 * np.sin(2 * math.pi * 100e6 * t[second])
+    assert lm.ringing(t, v, (6e-6, 11e-6)) == pytest.approx(0.008, rel=0.02)
+    assert lm.ringing(t, v, (11e-6, 6e-6)) == pytest.approx(0.008, rel=0.02)
+    # The edge itself (before 50 ns) is not ringing.
+    v[(t > 6e-6) & (t < 6.04e-6)] -= 0.09
+    assert lm.ringing(t, v, (6e-6, 11e-6)) == pytest.approx(0.008, rel=0.02)
+
+
 def test_unit_toggles_counts_each_array():
     t = grid(4e-6, 4001)
     vdd = 1.1
@@ -103,6 +117,14 @@ def test_reg_err_picks_the_worst_in_any_order(errs, worst):
     f = lm.load_step_figures(t, w, 0.9, 1.1)
     assert f["reg_err_mv"] == pytest.approx(worst, abs=0.01)
     assert f["iq_ua"] == pytest.approx(50.0, rel=1e-6)
+
+
+def test_wake_peak_is_signed_against_vref():
+    t, w = _load_step_waves(0.0, 0.0, 0.0)
+    w["vout"][t < 2e-6] = np.linspace(0.0, 0.93, np.count_nonzero(t < 2e-6))
+    assert lm.load_step_figures(t, w, 0.9, 1.1)["wake_peak_mv"] == pytest.approx(30.0, abs=0.1)
+    w["vout"][t < 2e-6] = np.linspace(0.0, 0.88, np.count_nonzero(t < 2e-6))
+    assert lm.load_step_figures(t, w, 0.9, 1.1)["wake_peak_mv"] == pytest.approx(-20.0, abs=0.1)
 
 
 def test_missing_and_garbled_input_fail(tmp_path):

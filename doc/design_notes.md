@@ -141,3 +141,19 @@ Each design failure met while building EMELD: what failed, its cause, its fix. F
   converge and fell back to ngspice's transient operating point (1.5 minutes a point); with the
   clocks held high (precharge, one DC state) it converges directly (16 s a run).
 - `rusage` cannot hand its times to `echo`; tools/ngspice_cpu.sh reads the process's CPU time.
+
+## CPU of the whole-circuit transient
+- **A 3 us slice of the first cut cost 285 s at typical** (benches/cpu_slice.sp: EN at 10 ns, 1 mA,
+  lane from 0.9 V; run through a temporary bench entry with `signoff sim`). 12,574 timepoints at
+  23 ms each (3.3 iterations a point). After the wake, 110 to 160 accepted points sat within
+  30 ns of each clock edge, rising and falling alike, and only 6 to 20 in the quiet between. The
+  same slice with the clock held high took 10 points every 200 ns after the wake, so the clock
+  edges (comparator precharge and regeneration, their latches) are the cost. With reltol 1e-3 the
+  slice took 3,506 timepoints but 8.2 iterations a point, and it stopped on 'timestep too small'
+  at 0.77 us, inside the fast path's bursts.
+- **The array drivers were 42% of the devices.** Each unit had an EN pull-up and an EN device in
+  its pull-down. Fix: one enable gate per array drives the starved pull-ups' bias (PBS: PB while
+  EN is high, VSS while EN is low), which holds every gate at VIN; D is low whenever EN is low
+  because the controller is then in reset. 64 devices fewer. benches/sw_array.sp (bits now fall
+  with EN, as the controller's reset makes them): IF 79.7 / 138.1 uA, gate edges 45 to 58 /
+  36 to 44 ns, EN-low current 0.01 / 0.38 uA at typical / fast_hot.

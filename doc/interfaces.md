@@ -46,3 +46,25 @@ Ports, polarities and bias conventions that every leaf in spice/ keeps. The plan
   to 0 V when the arrays overdrive VOUT, and CF then asked for more current: doc/design_notes.md.)
 - emeld_fvf: CN is the fast-path gain stage's input, the bottom plate of C1 (emeld_c1 P = VOUT,
   N = CN); the stage biases CN itself.
+
+## Wire loads between blocks
+The leaves sit in a floorplan of about 250 x 200 um: MPA and the arrays along the VOUT edge, the
+error amplifier's 9 pF and the FVF's capacitors in the middle, bias, comparators and controller
+on the far side. Each route between blocks gets a cparasitic to VSS in spice/emeld_top.spice at
+0.2 fF/um (minimum-width metal over substrate, fringe included); the VIN and VOUT buses are wide
+straps at about 0.25 fF/um. Loads inside a leaf are listed in that leaf.
+
+| node | route | length (um) | load (fF) |
+|---|---|---|---|
+| VOUT | MPA, 32 array units, sense taps | 400 | 100 |
+| VIN | MPA, 32 array units, every block | 400 | 100 |
+| NB, PB | bias to every block and 32 drivers | 800 | 160 each |
+| EN | pin to every block | 600 | 120 |
+| VREF | pin to the error amplifier and the window comparators | 200 | 40 |
+| CLK | pin to the comparators and the controller | 300 | 60 |
+| VSET | error amplifier to M2 and M2r | 150 | 30 |
+| X | MPA's gate to MPr in the replica | 100 | 20 |
+| XR | replica to CF | 50 | 10 |
+| PBS | array enable gate to 16 starved pull-ups | 200 | 40 (in each array) |
+| F0..F15, C0..C15 | controller to the array drivers | 100 | 20 each (spice/emeld_ctrl_cosim.spice) |
+| CF, CH, CL, READY | comparators and bias to the controller | 50 | 10 each (spice/emeld_ctrl_cosim.spice) |
