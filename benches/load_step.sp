@@ -27,7 +27,7 @@ Iload vout 0 pwl(0 0 6u 0 6.005u 10m 11u 10m 11.005u 1m)
 .ic v(vout)=0
 Xtop vin 0 vout vref clk en 0 0 0 0 emeld_top
 
-.save v(vout) i(vsup)
+.save v(vout) i(vsup) v(xtop.x) v(xtop.vset) v(xtop.xr) v(xtop.cf) v(xtop.ch) v(xtop.cl)
 .save v(xtop.f0) v(xtop.f1) v(xtop.f2) v(xtop.f3) v(xtop.f4) v(xtop.f5) v(xtop.f6) v(xtop.f7) v(xtop.f8) v(xtop.f9) v(xtop.f10) v(xtop.f11) v(xtop.f12) v(xtop.f13) v(xtop.f14) v(xtop.f15)
 .save v(xtop.c0) v(xtop.c1) v(xtop.c2) v(xtop.c3) v(xtop.c4) v(xtop.c5) v(xtop.c6) v(xtop.c7) v(xtop.c8) v(xtop.c9) v(xtop.c10) v(xtop.c11) v(xtop.c12) v(xtop.c13) v(xtop.c14) v(xtop.c15)
 .control
@@ -38,6 +38,7 @@ let iin = -i(vsup)
 let fsum = v(xtop.f0)+v(xtop.f1)+v(xtop.f2)+v(xtop.f3)+v(xtop.f4)+v(xtop.f5)+v(xtop.f6)+v(xtop.f7)+v(xtop.f8)+v(xtop.f9)+v(xtop.f10)+v(xtop.f11)+v(xtop.f12)+v(xtop.f13)+v(xtop.f14)+v(xtop.f15)
 let csum = v(xtop.c0)+v(xtop.c1)+v(xtop.c2)+v(xtop.c3)+v(xtop.c4)+v(xtop.c5)+v(xtop.c6)+v(xtop.c7)+v(xtop.c8)+v(xtop.c9)+v(xtop.c10)+v(xtop.c11)+v(xtop.c12)+v(xtop.c13)+v(xtop.c14)+v(xtop.c15)
 wrdata load_step.dat v(vout) iin fsum csum
+wrdata load_step_nodes.dat v(xtop.x) v(xtop.vset) v(xtop.xr) v(xtop.cf) v(xtop.ch) v(xtop.cl)
 shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 .end
