@@ -1,50 +1,72 @@
-* fvf_fast: the fast path of the FVF core (emeld_fvf + emeld_c1) on a 0 to 10 mA load step.
-* Code (0,0): no array current, MPA alone carries the step. 200 pF at VOUT; the load current
-* steps 0 -> 10 mA with a 5 ns edge at t = 100 ns.
-* Bench elements (outside the macro): VIN, 1 uA into diode-connected unit bias devices (NB, PB),
-* the load, and VSET: it stands in for the error amplifier's output: a bench source (a servo of
-* gain 30 on VREF - VOUT that only sets the DC point) through 1 Mohm onto 10 pF, so during the
-* 300 ns run VSET holds its DC value as the EA's compensated output would (loop 2 is far slower).
-* Prints: undershoot_mv (VOUT before the step minus its minimum), x_fall_v (X before the step
-* minus its minimum), droop_at_x_fall_mv (VOUT droop at the moment X has fallen 0.3 V) and
-* x_fall_ns (from the start of the load edge to that moment). A run in which X never falls
-* 0.3 V prints no droop_at_x_fall_mv and fails.
-.param tstep = 100n
-VVIN vin 0 {vdd}
-VEN en 0 {vdd}
-IBN vin nb 1u
-XBN nb nb 0 0 sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-IBP pb 0 1u
-XBP pb pb vin vin sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-VREF vref 0 {vref}
-BSRV vs 0 v = max(0, min({vdd}, 0.45 + 30*(v(vref)-v(vout))))
-RSET vs vset 1meg
-CSET vset 0 10p
-XF vin vout x vset cn en 0 nb pb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 emeld_fvf
-XC1 vout cn emeld_c1
-CL vout 0 200p
-IL vout 0 pwl(0 0 {tstep} 0 {tstep+5n} 10m)
-.save v(vout) v(x) v(cn) v(xf.a) v(xf.b) v(xf.g) v(xf.gs) v(vset)
+* fvf_fast: FVF core and fast path on load edges, code frozen at (0,0)
+.include benches/frozen_code.inc
+.param tstep = 0.5u
+.param tstep2 = 2u
+
+* BLOCKS UNDER TEST
+.subckt fast_core VIN VSS VOUT VREF X VSET XR EN F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15
+XBIAS VIN EN VSS READY NB PB emeld_bias
+XEA VIN VREF VOUT VSET EN VSS NB PB emeld_ea
+XFVF VIN VOUT X VSET CN EN VSS NB PB C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 emeld_fvf
+XC1 VOUT CN emeld_c1
+XREP VIN X VSET XR EN VSS NB PB C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 emeld_replica
+.ends fast_core
+
+* BENCH
+Vsup vsup 0 {vdd}
+Rsup vsup vin 0.1
+Ven en 0 {vdd}
+Vref vrefs 0 {vref}
+Rref vrefs vref 1k
+Cref vref 0 1p
+Cl vout 0 200p
+Il vout 0 pwl(0 0 {tstep} 0 {tstep+5n} 10m {tstep2} 10m {tstep2+5n} 1m)
+Xc vin 0 vout vref x vset xr en f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 fast_core
+
+.save v(vout) v(x) v(vset) v(xc.cn) v(xc.xfvf.a) v(xc.xfvf.pg) v(xc.xfvf.sg) i(vsup)
 .control
 set num_threads=1
-tran 20p 400n
-meas tran vout0 avg v(vout) from=80n to=100n
-meas tran x0 avg v(x) from=80n to=100n
-meas tran voutmin min v(vout) from=100n to=400n
-meas tran xmin min v(x) from=100n to=400n
+tran 50p 2.5u 0 0.2n
+
+* LEVELS BEFORE EACH EDGE
+meas tran vout0 avg v(vout) from=0.4u to=0.5u
+meas tran x0 avg v(x) from=0.4u to=0.5u
+meas tran iq avg i(vsup) from=0.4u to=0.5u
+meas tran vout1 avg v(vout) from=1.9u to=2u
+meas tran voutmin min v(vout) from=0.5u to=2u
+meas tran voutmax max v(vout) from=2u to=2.5u
 let undershoot_mv = (vout0 - voutmin)*1000
-let x_fall_v = x0 - xmin
+let overshoot_mv = (voutmax - vout1)*1000
+let iq_ua = -iq*1e6
+
+* RINGING, 50 TO 200 NS AFTER EACH EDGE
+meas tran r1max max v(vout) from=0.55u to=0.7u
+meas tran r1min min v(vout) from=0.55u to=0.7u
+meas tran r2max max v(vout) from=2.05u to=2.2u
+meas tran r2min min v(vout) from=2.05u to=2.2u
+let ring1 = (r1max - r1min)*1000
+let ring2 = (r2max - r2min)*1000
+let ring_mvpp = ring1
+if ring2 gt ring1
+  let ring_mvpp = ring2
+end
+
+* X FALL: FROM THE EDGE TO X 0.3 V LOWER
 let xth = x0 - 0.3
-meas tran tx when v(x)=xth fall=1 from=100n
-meas tran vx find v(vout) when v(x)=xth fall=1 from=100n
+meas tran tx when v(x)=xth fall=1 from=0.5u
+meas tran vx find v(vout) when v(x)=xth fall=1 from=0.5u
+let x_fall_ns = (tx - 0.5u)*1e9
 let droop_at_x_fall_mv = (vout0 - vx)*1000
-let x_fall_ns = (tx - 100n)*1e9
-meas tran vout_end avg v(vout) from=380n to=400n
-let settle_mv = (vout0 - vout_end)*1000
+
+echo "vout0_v = $&vout0"
+echo "iq_ua = $&iq_ua"
 echo "undershoot_mv = $&undershoot_mv"
-echo "x_fall_v = $&x_fall_v"
-echo "droop_at_x_fall_mv = $&droop_at_x_fall_mv"
+echo "overshoot_mv = $&overshoot_mv"
+echo "ring1_mvpp = $&ring1"
+echo "ring2_mvpp = $&ring2"
+echo "ring_mvpp = $&ring_mvpp"
 echo "x_fall_ns = $&x_fall_ns"
-echo "droop_end_mv = $&settle_mv"
+echo "droop_at_x_fall_mv = $&droop_at_x_fall_mv"
+wrdata fvf_fast.dat v(vout) v(x) v(xc.xfvf.a) v(xc.xfvf.pg) v(xc.xfvf.sg) v(xc.cn) v(vset)
 .endc
 .end
