@@ -1,6 +1,7 @@
-* Frozen-code sources for the loop benches: F0..F15 and C0..C15 at VIN for the first nf
-* and nc units (thermometer), else 0 V; nf and nc are .params the deck sets (alterparam).
+* frozen_code.inc: code sources F0..F15, C0..C15 (thermometer, nf and nc units on)
+* nf and nc are set by the deck (alterparam); vhalf is CF's threshold for settle_code.inc.
 .param nf = 0 nc = 0
+.csparam vhalf = {vdd/2}
 VF0 f0 0 {(nf > 0) ? vdd : 0}
 VF1 f1 0 {(nf > 1) ? vdd : 0}
 VF2 f2 0 {(nf > 2) ? vdd : 0}

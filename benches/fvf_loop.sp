@@ -1,19 +1,16 @@
-* fvf_loop: loop gain of the FVF loop (loop 1) of the whole analog core (benches/
-* emeld_core_frozen.inc: every analog block as transistors, the error amplifier closing loop 2,
-* code frozen), 200 pF lane, load {iload} (signoff sets 0, 1 mA, 10 mA).
-* Method: the loop is broken at its own node X (the gate of MPA) by the impedance ratio
-* T = Z_X(open) / Z_X(closed) - 1 (Blackman): Z_X(closed) is the impedance into X of the running
-* core (an AC current into X), Z_X(open) the same with VOUT held at AC ground by 1 F (every return
-* to X runs through VOUT). The 1 F (Cho, {cbig}) is swapped in by alterparam between two AC runs of
-* one copy, so both see the same DC point. No element is added inside the macro;
-* tests/cases/fvf_loop_method.sp checks the method on a toy loop with a known return ratio.
-* pm_deg is the lowest phase margin over every 0 dB crossing from above, at code (0,0) and at the
-* settled code for this load (benches/settle_code.inc); ugf_mhz is the highest crossing. No
-* crossing at all prints no pm_deg.
+* fvf_loop: loop gain of loop 1 of the whole analog core, 200 pF lane, load {iload}
+* The loop is broken at X by the impedance ratio T = Z_X(open) / Z_X(closed) - 1 (Blackman):
+* Z_X(closed) is the impedance into X of the running core, Z_X(open) the same with VOUT held at
+* AC ground by 1 F ({cbig}, swapped in by alterparam so both runs share one DC point).
+* tests/cases/fvf_loop_method.sp checks the method on a toy loop. pm_deg is the lowest phase
+* margin over every 0 dB crossing at code (0,0) and at the settled code for this load
+* (benches/settle_code.inc); ugf_mhz is the highest crossing. loop1_gain_1mhz is |v(X)/v(VOUT)|
+* at 1 MHz at the settled code with an AC current into VOUT: loop 1's gain from VOUT to X.
 .include benches/emeld_core_frozen.inc
 .include benches/frozen_code.inc
 .param iload = 0
 .param cbig = 1e-18
+.param acx = 1 acv = 0
 Vsup vin 0 {vdd}
 Ven en 0 {vdd}
 Vref vrefs 0 {vref}
@@ -22,7 +19,8 @@ Cl vout 0 200p
 Cho vout 0 {cbig}
 Il vout 0 {iload}
 Xc vin 0 vout vref vout x vset xr en f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 emeld_core_frozen
-Ii 0 x dc 0 ac 1
+Ii 0 x dc 0 ac {acx}
+Iv 0 vout dc 0 ac {acv}
 .save v(x) v(xr) v(vset) v(xc.nb) v(vout)
 .control
 set num_threads=1
@@ -50,6 +48,13 @@ alterparam cbig = 1
 reset
 ac dec 50 1k 10g
 set po2 = $curplot
+alterparam cbig = 1e-18
+alterparam acx = 0
+alterparam acv = 1
+reset
+ac lin 1 1meg 1meg
+let g1 = abs(v(x)/v(vout))
+set loop1 = "$&g1"
 foreach k 1 2
   if $k eq 1
     set pcl = $pc1
@@ -68,6 +73,9 @@ foreach k 1 2
     if mag[j-1] ge 1
       if mag[j] lt 1
         let pmx = 180 + ph[j]
+        if pmx gt 180
+          let pmx = pmx - 360
+        end
         let fx = fr[j]
         let nc1 = $ncross + 1
         set ncross = $&nc1
@@ -88,6 +96,7 @@ echo "crossings = $ncross"
 if $ncross gt 0
   echo "pm_deg = $pmmin"
   echo "ugf_mhz = $&ugfm"
+  echo "loop1_gain_1mhz = $loop1"
 else
   echo "fvf_loop: no 0 dB crossing of the loop gain found"
 end

@@ -1,19 +1,15 @@
-* replica_dc: XR of emeld_replica against the MPA current IA at codes (0,0), (4,0) and (8,8).
-* One emeld_fvf (with emeld_c1 and 200 pF) carries a DC load swept 0 to 8 mA; VSET comes from a
-* bench servo (gain 30 on VREF - VOUT, standing in for the error amplifier) so that VOUT stays at
-* VREF. Three emeld_replica instances share its X and VSET, one at each code. IA is taken as the
-* load current (IA = load + I2, and I2 is 4 uA: under 2 % of IA_DC(0)).
-* The array current of a code is measured on bench PMOS devices of the switch unit's geometry
-* (w = 1.45 um per unit, l = 0.18 um, gate on, drain held at VREF): 64 units for (4,0), 136 for (8,8).
-* Prints: ia_dc0_ma (IA at which XR crosses VSET, code (0,0)), ia_dc40_ma, ia_dc88_ma,
-* iarr40_ma, iarr88_ma, alpha (from (8,8)) and alpha40 (from (4,0)): alpha = (IA_DC(C,F) - IA_DC(0)) / I_array(C,F).
+* replica_dc: IA_DC of emeld_replica at codes (0,0), (4,0) and (8,8)
+* XR is read against VIN/2 (CF samples it as a logic level). A bench servo on VSET holds VOUT at
+* VREF; NB and PB come from emeld_bias. IA is taken as the load current (IA = load + I2, I2 a few uA). The array current of a code
+* is measured on bench PMOS devices of the switch unit's geometry (gate on, drain at VREF):
+* alpha = (IA_DC(C,F) - IA_DC(0)) / I_array(C,F). ia_dc10_ma is IA_DC at the code where
+* IA_DC + I_array = 10 mA.
+.csparam vhalf = {vdd/2}
 VVIN vin 0 {vdd}
 VEN en 0 {vdd}
 VLO lo 0 0
-IBN vin nb 1u
-XBN nb nb 0 0 sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-IBP pb 0 1u
-XBP pb pb vin vin sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XBIAS vin en 0 ready nb pb emeld_bias
+.nodeset v(nb)=0.3 v(pb)=0.65
 VREF vref 0 {vref}
 BSRV vs 0 v = max(0, min({vdd}, 0.45 + 30*(v(vref)-v(vout))))
 RSET vs vset 1k
@@ -41,10 +37,10 @@ echo "iarr40_ma = $&iarr40_ma"
 echo "iarr88_ma = $&iarr88_ma"
 set i40v = $&iarr40
 set i88v = $&iarr88
-dc IL 0 8m 10u
-let d00 = v(xr00) - v(vset)
-let d40 = v(xr40) - v(vset)
-let d88 = v(xr88) - v(vset)
+dc IL 0 12m 10u
+let d00 = v(xr00) - vhalf
+let d40 = v(xr40) - vhalf
+let d88 = v(xr88) - vhalf
 meas dc ia00 when d00=0 rise=1
 meas dc ia40 when d40=0 rise=1
 meas dc ia88 when d88=0 rise=1
@@ -58,5 +54,7 @@ echo "ia_dc40_ma = $&ia_dc40_ma"
 echo "ia_dc88_ma = $&ia_dc88_ma"
 echo "alpha = $&alpha"
 echo "alpha40 = $&alpha40"
+let ia_dc10_ma = (ia00 + alpha*10m)/(1 + alpha)*1000
+echo "ia_dc10_ma = $&ia_dc10_ma"
 .endc
 .end

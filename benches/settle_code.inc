@@ -1,15 +1,15 @@
-* settle_code.inc: control lines (inlined into a deck's .control) that find the settled code for
-* the deck's load: the smallest code n = 16 nc + nf (units) at which the replica says IA <= IA_DC,
-* i.e. XR below NB (the level CF compares it with), by bisection over 0..272 with the code sources of benches/frozen_code.inc.
-* Leaves the code there (alterparam; the next analysis runs at it) and sets $ncode, $ncv, $nfv.
-* ngspice forgets `let` vectors at each new analysis, so the search keeps its state in `set`.
+* settle_code.inc: control lines that find the settled code for the deck's load
+* The smallest code n = 16 nc + nf at which the replica says IA <= IA_DC, XR below VIN/2 (CF's
+* logic threshold), by bisection over 0..272 on the sources of benches/frozen_code.inc. Leaves the
+* code there (the next analysis runs at it) and sets $ncode, $ncv, $nfv. Loop state is kept in
+* `set`, since ngspice forgets `let` vectors at each new analysis.
 set lo = 0
 set hi = 272
 alterparam nc = 0
 alterparam nf = 0
 reset
 op
-let xr0 = v(xr) - v(xc.nb)
+let xr0 = v(xr) - vhalf
 if xr0 lt 0
   set hi = 0
 end
@@ -25,7 +25,7 @@ while span gt 1
   alterparam nf = $nfv
   reset
   op
-  let above = v(xr) - v(xc.nb)
+  let above = v(xr) - vhalf
   if above lt 0
     set hi = $mid
   else

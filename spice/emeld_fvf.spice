@@ -41,38 +41,48 @@ XMZS X DMP XZ VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 XMZ X DMP Y VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 6 pF to VIN: corner 1/(R_X CZ) under the crossover
 XCZ Y VIN cap_cmim w=63u l=63u
+* 1 pF X to VIN: with MPA's 0.5 pF it sets the 10 mA crossover near 10 MHz, and X follows VIN
+XCX X VIN cap_cmim w=26u l=26u
 
 * FAST PATH, STAGE A
 * self-biased class-AB inverter at 2 uA: CN down (droop) drives A up
-XMAN A CN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2 as=2.04p ad=1.74p ps=14.68u pd=12.36u
-XMAL A CP VIN VIN sg13_lv_pmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMAN A CN VSS VSS sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMAL A CP VIN VIN sg13_lv_pmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * CP: PB through a pseudo-resistor, CN coupled in
 XMRP CP VSS PB VIN sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XCCP CN CP cap_cmim w=6u l=6u
-* DC feedback A to CN (pseudo-resistor): CN = A at DC
-XMRF A EN CN VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XCCP CN CP cap_cmim w=8u l=8u
+* DC feedback A to CN, two pseudo-resistors (a few Mohm): CN = A at DC
+XMRF A EN RF VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMRF2 RF EN CN VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMCNEN CN ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMAEN A ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * FAST PATH, X PULL-DOWN
-* a 1/7 copy of MAN on A: idles at 0.3 uA, about 0.5 mA with A at 0.8 V
-XMNX X A VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* AG: A coupled in, DC from the diode MXD on 0.04 uA, so MNX idles near 0.1 uA
+XCAG A AG cap_cmim w=6.5u l=6.5u
+XMXP AGB PB VIN VIN sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMXD AGB AGB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* gate at PB: several Mohm, AG holds its level for about 0.3 us
+XMXR AG PB AGB VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMAGEN AG ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 3u: about 0.5 mA with AG at 0.8 V, X falls 0.4 V in 2 ns
+XMNX X AG VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * FAST PATH, PG: A coupled onto the PMOS gates, DC from a diode
 XCAP A PG cap_cmim w=5u l=5u
-XMGS PGB NB VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMGD PGB PGB VIN VIN sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMGR PG VSS PGB VIN sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMGS PGB NB VSS VSS sg13_lv_nmos w=0.3u l=8u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMGD PGB PGB VIN VIN sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMGR PG NB PGB VIN sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMGEN PG EN VIN VIN sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * FAST PATH, X PULL-UP
 * a copy of MGD: idles at the diode's current, turns MPA off on an overshoot
-XMPXU X PG VIN VIN sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPXU X PG VIN VIN sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * FAST PATH, OUTPUT SINK
 * MBP (a quarter of MGD) into MSD, mirrored 1:20 by MNS: rises with VOUT
 XMBP SG PG VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMSD SG SG VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNS VOUT SG VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=3.4p ad=2.9p ps=24.68u pd=22.6u
+XMNS VOUT SG VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=1.7p ad=1.45p ps=12.34u pd=11.3u
 XMSGEN SG ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends emeld_fvf

@@ -1,23 +1,4 @@
-* emeld_replica: the replica FVF of EMELD (loop 3, the digital integral path's sensor).
-* Ports (doc/interfaces.md): VIN X VSET XR EN VSS NB PB C0..C15 F0..F15.
-* MPr copies the MPA current IA at 1/N into VOUTR; M2r and the same folded stage as emeld_fvf
-* turn the excess IA/N - IREP(C,F) into XR, which swings rail to rail: high when
-* IA > IA_DC(C,F) = N x (IREP0 + I2r) + alpha x (array current of code C,F).
-*
-* Scale N = 80: MPr is one 5 um finger of MPA (400 um, 80 fingers of 5 um, L = 0.13 um).
-* IA_DC(0) = N x (IREP0 + I2r) = 80 x (2.0 uA + 0.5 uA) = 0.2 mA by hand; 0.22 to 0.23 mA
-* measured (benches/replica_dc.sp; target 0.2 to 0.3 mA).
-* alpha = 0.25: a coarse bit adds 16 IF to the array, so its IREP unit is 0.25 x 16 IF / N =
-* 0.05 IF; a fine bit adds 0.25 x IF / N = 0.0031 IF, 1/16 of a coarse bit's, so that code
-* (C,16) and (C+1,0) have the same target.
-*
-* ---- The switch unit replicated (one place; helper C's emeld_sw_fine unit, Dec 2026):
-* fine unit = sg13_lv_pmos w=1.45u l=0.18u, IF = 35 uA at slow_cold (VSG 1.0 V, VSD 0.1 V).
-* The replica is four w=0.15u l=0.18u devices in series, gates on: each sees about a quarter
-* of VIN - VGS(MND), 0.1 to 0.2 V, the regime of a switch. The stack carries IU, measured at
-* about IF / 11 (benches/replica_dc.sp, as alpha; a first estimate of IF / 39 from the width
-* ratio alone was 4x off). IREP units are mirrored from IU through MND (14 um): coarse 7.8 um =
-* 0.557 IU = 0.05 IF, fine 0.49 um = 0.035 IU = 0.0031 IF.
+* emeld_replica: replica FVF, XR high when IA exceeds IA_DC(C,F)
 .subckt emeld_replica VIN X VSET XR EN VSS NB PB C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15
 * local enable inverter
 XMIEP ENB EN VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -39,8 +20,8 @@ XMCDR VCR VCR NCR VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u p
 XRCR NCR VSS VSS rppd w=0.5u l=230u
 XMVCEN VCR ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMXREN XR ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* IREP0 = 2.0 uA from NB (NB unit: w=1u l=1u, 1 uA): IA_DC(0) does not move with the array
-XMR0 VOUTR NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* IREP0, 24 NB units: IA_DC(0) = 80 x 24.5 uA, 1.3 mA at slow_cold where NB runs low
+XMR0 VOUTR NB VSS VSS sg13_lv_nmos w=24u l=1u ng=4 as=5.1p ad=4.08p ps=31.36u pd=25.36u
 * The unit replica runs only while some bit is on (C0 or F0 high in a thermometer code): at code
 * (0,0) every IREP unit is off and the replica's 5 to 8 uA would be wasted at zero load.
 * K = NOR(C0, F0); UG = NOR(K, ENB) inverted = OR(K, ENB): UG low (stack on) when EN and (C0 or F0).
