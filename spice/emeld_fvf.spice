@@ -62,8 +62,9 @@ XMAEN A ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28
 XCAG A AG cap_cmim w=6.5u l=6.5u
 XMXP AGB PB VIN VIN sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMXD AGB AGB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* gate at PB: several Mohm, AG holds its level for about 0.3 us
-XMXR AG PB AGB VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* two pseudo-resistors, about 2 Mohm at every corner: AG holds its level for about 0.1 us
+XMXR AG EN AGR VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMXR2 AGR EN AGB VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMAGEN AG ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * 3u: about 0.5 mA with AG at 0.8 V, X falls 0.4 V in 2 ns
 XMNX X AG VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
@@ -72,7 +73,8 @@ XMNX X AG VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6
 XCAP A PG cap_cmim w=5u l=5u
 XMGS PGB NB VSS VSS sg13_lv_nmos w=0.3u l=8u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMGD PGB PGB VIN VIN sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMGR PG NB PGB VIN sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMGR PG VSS PGR VIN sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMGR2 PGR VSS PGB VIN sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMGEN PG EN VIN VIN sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * FAST PATH, X PULL-UP
@@ -85,4 +87,16 @@ XMBP SG PG VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u p
 XMSD SG SG VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNS VOUT SG VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=1.7p ad=1.45p ps=12.34u pd=11.3u
 XMSGEN SG ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* WIRE LOADS, 0.2 fF/um (doc/interfaces.md)
+CPARASITIC_X X VSS 40f
+CPARASITIC_F F VSS 4f
+CPARASITIC_VC VC VSS 4f
+CPARASITIC_Y Y VSS 8f
+CPARASITIC_DMP DMP VSS 4f
+CPARASITIC_CN CN VSS 4f
+CPARASITIC_A A VSS 3f
+CPARASITIC_AG AG VSS 4f
+CPARASITIC_PG PG VSS 4f
+CPARASITIC_SG SG VSS 6f
 .ends emeld_fvf

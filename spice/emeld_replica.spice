@@ -109,4 +109,11 @@ XMRF14 NF14 ND VSS VSS sg13_lv_nmos w=0.49u l=1u ng=1 as=0.1666p ad=0.1666p ps=1
 XMSF14 VOUTR F14 NF14 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMRF15 NF15 ND VSS VSS sg13_lv_nmos w=0.49u l=1u ng=1 as=0.1666p ad=0.1666p ps=1.66u pd=1.66u
 XMSF15 VOUTR F15 NF15 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* WIRE LOADS, 0.2 fF/um (doc/interfaces.md)
+CPARASITIC_VOUTR VOUTR VSS 12f
+CPARASITIC_ND ND VSS 12f
+CPARASITIC_FR FR VSS 2f
+CPARASITIC_VCR VCR VSS 2f
+CPARASITIC_UG UG VSS 2f
 .ends emeld_replica
