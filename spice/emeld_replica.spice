@@ -20,8 +20,8 @@ XMCDR VCR VCR NCR VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u p
 XRCR NCR VSS VSS rppd w=0.5u l=230u
 XMVCEN VCR ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMXREN XR ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* IREP0, 24 NB units: IA_DC(0) = 80 x 24.5 uA, 1.3 mA at slow_cold where NB runs low
-XMR0 VOUTR NB VSS VSS sg13_lv_nmos w=24u l=1u ng=4 as=5.1p ad=4.08p ps=31.36u pd=25.36u
+* IREP0, 15 NB units: IA_DC(0) at least 1.3 mA at every corner (benches/replica_dc.sp)
+XMR0 VOUTR NB VSS VSS sg13_lv_nmos w=15u l=1u ng=2 as=2.55p ad=1.43p ps=17.68u pd=8.88u
 * The unit replica runs only while some bit is on (C0 or F0 high in a thermometer code): at code
 * (0,0) every IREP unit is off and the replica's 5 to 8 uA would be wasted at zero load.
 * K = NOR(C0, F0); UG = NOR(K, ENB) inverted = OR(K, ENB): UG low (stack on) when EN and (C0 or F0).

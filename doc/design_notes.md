@@ -47,9 +47,41 @@ Each design failure met while building EMELD: what failed, its cause, its fix. F
   0.8 uA source) was lost to the sink's DIBL at low VDS. Fix: source 0.5 uA, M2r 0.5 um wide.
 - **Replica unit current 4x the estimate.** The device stack carries about IF/11, not IF/39. Fix: the
   mirror diode set from the measured alpha (benches/replica_dc.sp: alpha 0.22 to 0.26).
-- **Fast path short of its target.** X falls 0.3 V in 3.7 to 4.2 ns at 66 to 88 mV of droop (target
-  2 ns at 30 mV); benches/fvf_fast.sp undershoot 91.7 / 67.6 / 99.3 mV at typical / slow_cold /
-  fast_hot (block bench, code (0,0)). Open: listed in signoff/pending through the undershoot row.
+- **Fast path short of its target (first cut).** X fell 0.3 V in 3.7 to 4.2 ns at 66 to 88 mV of
+  droop; that block bench had ideal bias and VSET and no replica, and its comparator made the
+  ringing of review R12.
+
+- **The class-AB fast path, first sizing: 198 mV undershoot** (benches/fvf_fast.sp, typical, code (0,0)).
+  The comparator, its inverters and the class-B devices were replaced by a class-AB path: stage A
+  drives the X pull-down MNX, and through PG the X pull-up MPXU and the output sink MNS. At 2 uA the
+  stage's output carried a 20 um drain and a 96 fF coupling capacitor, and X took 6.8 ns to fall
+  0.3 V. Fix: a 6 um input device, AG coupled from A through 63 fF, and the stage at 4.5 uA
+  (fast-path idle 5.8 uA in all). The figure is still 132 to 177 mV at typical (open, below).
+- **10 mA settled code crossed over at 32 to 40 MHz, PM 16 to 31 deg** (benches/fvf_loop.sp,
+  typical, 10 mA). With the damping off, X was dominant as planned, but the capacitance at X was
+  only 0.54 pF (from Z_X at 1 GHz), not the 1.5 pF estimated, and the fast path's idle
+  transconductance was four times M2's. Fix: fast-path idle currents of 0.1 to 0.2 uA and 1 pF
+  of MIM from X to VIN: 51.5 deg at 16.6 MHz, loop gain from VOUT to X 6.8 at 1 MHz.
+- **A derivative fast path let VOUT collapse** (benches/fvf_fast.sp, typical). With a 30 kohm
+  rppd in place of stage A's pseudo-resistor feedback, A follows only the rate of VOUT; once the
+  droop stopped falling, X was held by the damping capacitor's charge and the fold's 4 uA, and
+  VOUT fell below 0 V. Taken back; the stage keeps its Mohm feedback.
+- **slow_cold operating point settled with VOUT at 0.41 V** (frozen-code core, 0 mA). The PG
+  and AG pseudo-resistors had gates at NB and PB; at ss, -20 C they did not conduct, PG floated low
+  and MPXU held X up against the fold. The nodesets also put PB and X above VIN's working levels
+  at VIN = 1.0 V. Fix: pseudo-resistor gates at the rails, nodesets relative to vdd.
+- **fvf_loop printed a phase margin of 385 deg.** The margin 180 + phase was not wrapped. Fix:
+  margins above 180 deg are taken less 360.
+- **IA_DC(0) was 0.2 mA** (review R20). Fix: IREP0 of 15 NB units; benches/replica_dc.sp with
+  emeld_bias: 2.29 / 1.78 / 2.80 mA at typical / slow_cold / fast_hot.
+- **Fast path short (open).** benches/fvf_fast.sp, code (0,0): undershoot 177 / 207 / 158 mV,
+  overshoot 177 / 88 / 280 mV, ring 83 / 28 / 136 mVpp at typical / slow_cold / fast_hot. The stage
+  swings A rail to rail within 2 ns, X overshoots to about 0.16 V, and VOUT rings at 20 to 50 MHz.
+  On a release, A can fall only about 0.35 V, so PG falls 0.25 V and MPXU lifts X slowly. After the
+  0 to 10 mA edge X is pulled back by the damping capacitor CZ, which still holds X's zero-load
+  level, and only the fold's 4 uA recharges it. To be tried: a lower stage gain with a limited
+  MNX current, CZ precharged to X's level through a follower, a stronger fold while VOUT is out of
+  band.
 
 ## Error amplifier, bias, comparators (emeld_ea, emeld_bias, emeld_cmp, emeld_cmp_win)
 - **EA gain stuck near 34.5 dB** (benches/ea_open.sp, typical). An uncascoded 5T: an lv NMOS has an Early voltage of 1 to 4 V at any

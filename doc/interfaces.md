@@ -35,8 +35,10 @@ Ports, polarities and bias conventions that every leaf in spice/ keeps. The plan
 | emeld_bias | VIN EN VSS READY NB PB |
 
 - emeld_ea: OUT (VSET) rises when INP (VREF) rises above INN (VOUT).
-- emeld_replica: XR swings high when the MPA current (mirrored through MPr at X) exceeds
-  IA_DC(C, F) = IA_DC(0) + alpha x (array current of code C, F), alpha about 0.25.
+- emeld_replica: XR swings rail to rail, high when the MPA current (mirrored through MPr at X)
+  exceeds IA_DC(C, F) = IA_DC(0) + alpha x (array current of code C, F). IA_DC(0) is 1.8 to 2.8 mA
+  over the corners and alpha about 0.23 (benches/replica_dc.sp). CF reads XR as a logic level
+  against VIN/2; benches/settle_code.inc uses the same threshold.
 - emeld_cmp: on the falling CLK edge it decides INP > INN; OUTP high, OUTN low if so. Its SR
   latch holds the decision until the next falling edge. EN low forces OUTP low, OUTN high.
 - emeld_cmp_win: as emeld_cmp, but OUTP goes high only when INP > INN + W (W about 15 mV) from
@@ -45,4 +47,22 @@ Ports, polarities and bias conventions that every leaf in spice/ keeps. The plan
   swing): high means the fine code steps up. (The plan compared XR with VSET; VSET collapses
   to 0 V when the arrays overdrive VOUT, and CF then asked for more current: doc/design_notes.md.)
 - emeld_fvf: CN is the fast-path gain stage's input, the bottom plate of C1 (emeld_c1 P = VOUT,
-  N = CN); the stage biases CN itself.
+  N = CN); the stage biases CN itself. Of the coarse code only C3 is read: from four coarse units
+  up the X damping network is switched off and X becomes the loop's dominant pole. The ports are
+  unchanged.
+
+## Wire loads of the FVF core and replica
+Each node that leaves a device cluster carries a CPARASITIC capacitor to VSS at 0.2 fF/um of
+estimated route. VOUT, VIN and the nets between blocks (VSET, XR, NB, PB) belong to the top level.
+
+| cell | node | route (um) | load (fF) |
+|---|---|---|---|
+| emeld_fvf | X (along MPA's 80 fingers) | 200 | 40 |
+| emeld_fvf | F, VC (fold) | 20 each | 4 each |
+| emeld_fvf | Y (damping capacitor) | 40 | 8 |
+| emeld_fvf | DMP (damping switch gates) | 20 | 4 |
+| emeld_fvf | CN, A, AG, PG (fast path) | 15 to 20 | 3 to 4 |
+| emeld_fvf | SG (sink gate to the VOUT bus) | 30 | 6 |
+| emeld_replica | VOUTR (MPr to the 32 IREP units) | 60 | 12 |
+| emeld_replica | ND (mirror gate line) | 60 | 12 |
+| emeld_replica | FR, VCR, UG | 10 each | 2 each |
