@@ -1,6 +1,7 @@
-* Frozen-code sources for the loop benches: F0..F15 and C0..C15 at VIN for the first nf
-* and nc units (thermometer), else 0 V; nf and nc are .params the deck sets (alterparam).
+* frozen_code.inc: code sources F0..F15, C0..C15 (thermometer, nf and nc units on)
+* nf and nc are set by the deck (alterparam); vhalf is CF's threshold for settle_code.inc.
 .param nf = 0 nc = 0
+.csparam vhalf = {vdd/2}
 VF0 f0 0 {(nf > 0) ? vdd : 0}
 VF1 f1 0 {(nf > 1) ? vdd : 0}
 VF2 f2 0 {(nf > 2) ? vdd : 0}
@@ -33,7 +34,6 @@ VC12 c12 0 {(nc > 12) ? vdd : 0}
 VC13 c13 0 {(nc > 13) ? vdd : 0}
 VC14 c14 0 {(nc > 14) ? vdd : 0}
 VC15 c15 0 {(nc > 15) ? vdd : 0}
-* Starting guesses for the operating point: the bias reference is self-biased and has a
-* zero-current state that a DC solution can settle in (slow_cold did); these point it at the
-* running one.
-.nodeset v(xc.nb)=0.3 v(xc.pb)=0.65 v(vout)=0.9 v(vset)=0.42 v(x)=0.65
+* Starting guesses for the operating point: the bias reference has a zero-current state, and
+* the fixed guesses of the first cut put PB and X above VIN's working levels at slow_cold.
+.nodeset v(xc.nb)=0.33 v(xc.pb)={vdd-0.47} v(vout)=0.9 v(vset)=0.45 v(x)={vdd-0.4}
