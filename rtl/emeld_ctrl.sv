@@ -1,31 +1,4 @@
-// emeld_ctrl: EMELD's coarse-fine shift-register controller (architecture section 4).
-//
-// Two 16-bit thermometer shift registers hold the codes: f (fine array, 0..16 units on) and
-// c (coarse array, 0..16 units on). One coarse unit carries 16 fine units' current, so the
-// array current is (16 * C + F) fine units. Both codes come straight from flip-flops.
-//
-// The comparators evaluate on the falling CLK edge and hold their decision in SR latches;
-// the controller takes one decision on each rising edge:
-//   1. window first: cl (VOUT below the window) steps the coarse code up; ch (above) steps it
-//      down. A window trip that cannot move the coarse code moves the fine code instead
-//      (ch at coarse 0: fine - 1; cl at coarse 16: fine + 1). cl wins if both are high.
-//      A window trip arms escalation and restarts the count of equal fine decisions.
-//   2. else one fine step from cf (high: up), with carry (fine 16 stepping up: coarse + 1,
-//      fine 1) and borrow (fine 0 stepping down with coarse > 0: coarse - 1, fine 15). The code
-//      saturates at (0, 0) and at (16, 16): no borrow below zero, no wrap above full scale.
-//      A decision that cannot act changes nothing, not even the escalation count.
-//   3. escalation: after 4 equal fine decisions in a row, while armed, each further equal
-//      decision steps the coarse code (a fine step where the coarse code is at its end in that
-//      direction). A reversal disarms escalation until the next window trip, so that a
-//      residual between 4 LSB and one coarse step is finished by fine steps instead of
-//      cycling coarse up and down for ever.
-// Reset (rst_n low, asynchronous; rst_n = EN AND READY is made outside): fine 0, coarse shows
-// preset at once; the first rising edge after release loads preset into the coarse register
-// and discards that edge's decision, and the next WAKE_HOLD - 1 decisions are discarded too
-// (wake hold): the analog loop brings VOUT up from 0 V in about 1 us, and a window trip taken
-// while it does (VOUT still below VREF - W) stepped the coarse code into a lane that draws
-// nothing (load_step, typical: VOUT to VIN and a CL/CH cycle; doc/design_notes.md). Every
-// flip-flop resets to a constant.
+// Coarse-fine shift-register controller of the EMELD regulator.
 
 `timescale 1ns / 1ps
 
@@ -40,12 +13,10 @@ module emeld_ctrl (
     output logic [15:0] c         // coarse thermometer code, bit 0 first on
 );
 
-  localparam logic [2:0] ESC_RUN = 3'd4;    // equal fine decisions before escalation
-  localparam logic [2:0] WAKE_HOLD = 3'd5;  // decisions discarded after release (1 us at 5 MHz)
+  localparam logic [2:0] ESC_RUN = 3'd4;  // equal fine decisions before escalation
 
   logic [15:0] f_q, c_q;      // codes
   logic        loaded_q;      // low from reset until the first edge after release
-  logic [2:0]  hold_q;        // decisions discarded so far after release, up to WAKE_HOLD
   logic        armed_q;       // escalation armed by a window trip
   logic        dir_q;         // direction of the last acting fine decision (1: up)
   logic [2:0]  run_q;         // equal acting fine decisions in a row, saturates at ESC_RUN
@@ -121,20 +92,19 @@ module emeld_ctrl (
     end
   end
 
+  // rst_n is EN AND READY AND start-done, so release waits for the analog start
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       f_q      <= 16'h0000;
       c_q      <= 16'h0000;
       loaded_q <= 1'b0;
-      hold_q   <= 3'd0;
       armed_q  <= 1'b0;
       dir_q    <= 1'b0;
       run_q    <= 3'd0;
-    end else if (hold_q != WAKE_HOLD) begin
-      // First WAKE_HOLD edges after release: load the preset, discard the decisions.
-      c_q      <= loaded_q ? c_q : therm4(preset);
+    end else if (!loaded_q) begin
+      // First edge after release: load the preset and discard the decision.
+      c_q      <= therm4(preset);
       loaded_q <= 1'b1;
-      hold_q   <= hold_q + 3'd1;
     end else begin
       f_q     <= f_d;
       c_q     <= c_d;

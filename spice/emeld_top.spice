@@ -9,7 +9,7 @@
 * Bias reference, EN-gated, with READY for the controller's reset.
 XBIAS VIN EN VSS READY NB PB emeld_bias
 * Error amplifier: VSET rises when VREF is above VOUT.
-XEA VIN VREF VOUT VSET EN VSS NB PB emeld_ea
+XEA VIN VREF VOUT VSET EN VSS NB PB READY DONE emeld_ea
 * Flipped-voltage-follower power stage with its fast path; C1 couples VOUT into it.
 XFVF VIN VOUT X VSET CN EN VSS NB PB C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15  emeld_fvf
 XC1 VOUT CN emeld_c1
@@ -23,5 +23,5 @@ XCF VIN XR NB CLK EN CF CFB VSS emeld_cmp
 XCH VIN VOUT VREF CLK EN CH CHB VSS emeld_cmp_win
 XCL VIN VREF VOUT CLK EN CL CLB VSS emeld_cmp_win
 * Controller, cosimulated (Icarus through d_cosim), with its bridges.
-XCTL CLK EN READY CF CH CL P0 P1 P2 P3 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15  C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15  emeld_ctrl_cosim
+XCTL CLK EN DONE CF CH CL P0 P1 P2 P3 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15  C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15  emeld_ctrl_cosim
 .ends emeld_top

@@ -1,11 +1,4 @@
-// tb_ctrl_smoke: self-checking smoke bench of rtl/emeld_ctrl.sv in Icarus (make rtl-test).
-// Directed cases, each with the code written out by hand from the rules in architecture
-// section 4: reset value and no unknown output, the discarded first decision, up/down steps,
-// carry, borrow, saturation at (0, 0) and at (16, 16), a window trip at coarse 0 moving the fine
-// code, escalation (armed by a window trip, after 4 equal decisions), its disarm on a reversal,
-// a decision that cannot act not counting, both window outputs high, and an asynchronous
-// reset between edges. Every check also requires both outputs to be thermometer codes.
-// Prints PASS/FAIL counts; exits non-zero ($fatal) on any failure.
+// Self-checking smoke bench of the EMELD controller (make rtl-test).
 `timescale 1ns / 1ps
 
 module tb_ctrl_smoke;
@@ -65,13 +58,6 @@ module tb_ctrl_smoke;
     rst_n = 1'b1;
     @(posedge clk);
     #1 check(p, 0, "first decision after release discarded");
-    // Wake hold: the next four decisions are discarded too, window trips and fine steps alike.
-    for (int k = 2; k <= 5; k++) begin
-      @(negedge clk);
-      cf = k[0]; ch = k[1]; cl = ~k[1];
-      @(posedge clk);
-      #1 check(p, 0, "decision discarded while the wake hold lasts");
-    end
   endtask
 
   initial begin
@@ -159,6 +145,15 @@ module tb_ctrl_smoke;
     #1 check(3, 0, "asynchronous reset between edges");
     restart(4'd3);
     fine_up(3, 1, "up after reset");
+
+    // Release with a window trip pending: only the first decision is discarded.
+    @(negedge clk);
+    rst_n = 1'b0; preset = 4'd2; cf = 1'b0; ch = 1'b0; cl = 1'b1;
+    @(negedge clk);
+    rst_n = 1'b1;
+    @(posedge clk);
+    #1 check(2, 0, "cl at release discarded, preset loaded");
+    step(1'b0, 1'b0, 1'b1, 3, 0, "second decision acts: cl, coarse up");
 
     $display("PASS %0d FAIL %0d", n_pass, n_fail);
     if (n_fail != 0) $fatal(1, "tb_ctrl_smoke: %0d failed checks", n_fail);
