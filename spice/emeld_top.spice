@@ -19,9 +19,9 @@ XREP VIN X VSET XR EN VSS NB PB C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C1
 XSWF VIN VOUT EN VSS NB PB F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15  emeld_sw_fine
 XSWC VIN VOUT EN VSS NB PB C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15  emeld_sw_coarse
 * Comparators: CF (fine step: XR against NB, a fixed level, see doc/design_notes.md), CH (VOUT above VREF + W), CL (VOUT below VREF - W).
-XCF VIN XR NB CLK EN CF CFB VSS emeld_cmp
-XCH VIN VOUT VREF CLK EN CH CHB VSS emeld_cmp_win
-XCL VIN VREF VOUT CLK EN CL CLB VSS emeld_cmp_win
+XCF VIN XR CLK EN CF VSS emeld_cf
+XCH VIN VOUT VREF CLK EN CH CHB VSS NB emeld_cmp_win
+XCL VIN VREF VOUT CLK EN CL CLB VSS NB emeld_cmp_win
 * Controller, cosimulated (Icarus through d_cosim), with its bridges.
 XCTL CLK EN READY CF CH CL P0 P1 P2 P3 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15  C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15  emeld_ctrl_cosim
 .ends emeld_top

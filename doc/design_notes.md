@@ -51,7 +51,7 @@ Each design failure met while building EMELD: what failed, its cause, its fix. F
   2 ns at 30 mV); benches/fvf_fast.sp undershoot 91.7 / 67.6 / 99.3 mV at typical / slow_cold /
   fast_hot (block bench, code (0,0)). Open: listed in signoff/pending through the undershoot row.
 
-## Error amplifier, bias, comparators (emeld_ea, emeld_bias, emeld_cmp, emeld_cmp_win)
+## Error amplifier and bias (emeld_ea, emeld_bias)
 - **EA gain stuck near 34.5 dB** (benches/ea_open.sp, typical). An uncascoded 5T: an lv NMOS has an Early voltage of 1 to 4 V at any
   length. Fix: a low-voltage cascode on the NMOS mirror.
 - **Cascode mirror in triode (38 dB, benches/ea_open.sp, typical).** Biased only by its own two voltages, the bottom devices sat at
@@ -65,14 +65,51 @@ Each design failure met while building EMELD: what failed, its cause, its fix. F
 - **Slow wake (VSET settling 1.8 us, benches/ea_open.sp, typical).** The precharge switch sat above its diode with little drive,
   and the follower outputs floated to VIN while EN was low. Fix: diode at OUT with the switch at VSS,
   and the precharge pulse also pulls the followers down (VSET settles in 0.43 to 0.51 us).
-- **Comparator hysteresis 14 mV** (benches/cmp.sp, typical). A latch gate hung on one regeneration node, so its load depended on
-  the stored state. Fix: identical NAND2 isolation gates feeding a NOR SR latch (2.8 mV left).
 - **ea_open transient stopped on 'timestep too small'** at slow_cold: the 1 GH / 1 F break elements
   with uic. Fix: start from the EN-low operating point and shrink the elements before tran.
 - **Bias reference read 40% high** (benches/bias_startup.sp, typical) with the consumer's drain at VIN (NMOS DIBL). Fix: the bench
   measures consumers at mid-rail.
 - **EA gain 49.6 to 54.8 dB against a 60 dB target** (benches/ea_open.sp at typical, slow_cold and fast_hot). The PMOS pair's own output resistance limits
   it and a telescopic cascode has no headroom at 1.0 V. Open.
+
+## Comparators (emeld_cmp_win, emeld_cf)
+- **Comparator hysteresis 14 mV** (first cut, benches/cmp.sp, typical). A latch gate hung on one
+  regeneration node, so its load depended on the stored state. Fix: identical NAND2 isolation
+  gates feeding a NOR SR latch (2.8 mV left). The SR latch is kept in emeld_cmp_win.
+- **StrongARM kick collapsed the window (review R11).** The first cut's CH and CL put VREF on a
+  latch input, and the kick moved the bench's VREF pin by -56 / +53 mV each clock: CH tripped at
+  VREF + 0 mV. CF's StrongARM on NB kicked every current source. Fix: CH and CL take VOUT and VREF
+  on a continuous two-stage preamplifier ahead of the latch, and CF became a Schmitt trigger into
+  a static flip-flop on XR alone (emeld_cf). benches/window_trip.sp: 0.11 / 0.03 / 0.17 mVpp on
+  the VREF pin at typical / slow_cold / fast_hot.
+- **A width ratio alone made W PTAT.** A 2:3 pair of equal devices gave 15.2 / 12.2 / 19.1 mV at
+  typical / slow_cold / fast_hot (a DC sweep of the preamplifier on the real bias). Cause: n UT
+  ln(ratio). Fix: the INN device is also longer (6/3 um against 7.9/3.5 um), and its lower
+  threshold at long L falls with temperature: window_trip gives 15.2 / 15.2 / 15.2 mV for CH.
+- **The latch kicked the preamplifier into VREF: 5.9 mVpp** (window_trip, typical, one stage).
+  The latch inputs' channel charge moved the preamplifier outputs by 0.25 to 0.4 V at each clock
+  edge, and the pair's gate-drain capacitance carried it to VREF. Fix: latch inputs of 0.5/0.5 um,
+  a weak tail and weak precharge (TS falls in about 4 ns), long triode loads whose channel holds
+  the outputs: 0.5 mVpp.
+- **VREF kick 1.0 mVpp at fast_hot** (window_trip). The linear load's full swing left the VREF
+  device at VDS 0.05 V, in triode, where half its channel capacitance sits at the drain. Fix: a
+  lower load resistance, for 0.15 V of headroom at full swing.
+- **Mismatch: W from 7.7 to 23.2 mV** in six mismatch samples at typical (window_trip with the kit's
+  mismatch models, one preamplifier stage). A single stage has a gain of about 3.4, since its
+  swing is bounded by the pair's headroom, and the latch pair's 11 mV sigma stayed at 3 mV at the
+  input. Fix: a second stage of the same kind (gain about 12 in all): ten samples gave a mean of
+  15.5 mV and a sigma of 1.8 mV over CH and CL, 10.2 to 20.8 mV at 3 sigma.
+- **window_trip stopped on 'timestep too small' at a clock edge** (fast_hot and once at typical,
+  trouble at the supply node), with a 20 ns maximum step. A 10 pF rail capacitor, a larger gmin,
+  rshunt and itl4 did not help; a 5 or 10 ns maximum step, or trapezoidal integration, did. The
+  bench runs with a 10 ns maximum step. Cause not found.
+- **CF drew 8.2 uA with EN low** (benches/cf_sample.sp, typical). The slave's keeper, a weak
+  inverter from NAND(S, EN), fought the pass gate whenever EN was low. Fix: clocked keepers, off
+  while their pass gate drives: 34 nA with EN low, from the clock alone.
+- **CF's hysteresis 0.41 to 0.70 V** (cf_sample at typical and slow_cold). The Schmitt trigger's
+  output had to overwrite the master's weak keeper through the pass gate. Fix: the clocked
+  keeper above, and a stronger NMOS stack: CF rises at 0.60 / 0.65 / 0.57 VIN and falls at 0.42 /
+  0.35 / 0.45 VIN (typical / slow_cold / fast_hot).
 
 ## Whole circuit
 - **CF asked for more current when the arrays overdrove VOUT.** With the code above the load, VOUT

@@ -29,20 +29,25 @@ Ports, polarities and bias conventions that every leaf in spice/ keeps. The plan
 | emeld_c1 | P N |
 | emeld_replica | VIN X VSET XR EN VSS NB PB C0..C15 F0..F15 |
 | emeld_ea | VIN INP INN OUT EN VSS NB PB |
-| emeld_cmp | VIN INP INN CLK EN OUTP OUTN VSS |
-| emeld_cmp_win | VIN INP INN CLK EN OUTP OUTN VSS |
+| emeld_cf | VIN XR CLK EN CF VSS |
+| emeld_cmp_win | VIN INP INN CLK EN OUTP OUTN VSS NB |
 | emeld_sw_fine, emeld_sw_coarse | VIN VOUT EN VSS NB PB D0..D15 |
 | emeld_bias | VIN EN VSS READY NB PB |
 
 - emeld_ea: OUT (VSET) rises when INP (VREF) rises above INN (VOUT).
 - emeld_replica: XR swings high when the MPA current (mirrored through MPr at X) exceeds
   IA_DC(C, F) = IA_DC(0) + alpha x (array current of code C, F), alpha about 0.25.
-- emeld_cmp: on the falling CLK edge it decides INP > INN; OUTP high, OUTN low if so. Its SR
-  latch holds the decision until the next falling edge. EN low forces OUTP low, OUTN high.
-- emeld_cmp_win: as emeld_cmp, but OUTP goes high only when INP > INN + W (W about 15 mV) from
-  a sized imbalance of its input pair. CH: INP = VOUT, INN = VREF. CL: INP = VREF, INN = VOUT.
-- CF: emeld_cmp with INP = XR, INN = NB (about 0.3 V, a fixed level inside XR's rail-to-rail
-  swing): high means the fine code steps up. (The plan compared XR with VSET; VSET collapses
-  to 0 V when the arrays overdrive VOUT, and CF then asked for more current: doc/design_notes.md.)
+- emeld_cmp_win (CH: INP = VOUT, INN = VREF; CL: INP = VREF, INN = VOUT): OUTP goes high and
+  OUTN low when INP > INN + W. It decides on the falling CLK edge and holds the decision until the
+  next falling edge, so the controller samples it on the rising edge. W is 15 mV, built into the
+  first preamplifier pair, and stays within 1 mV of 15 mV at the three corners (sigma 1.8 mV from
+  mismatch). INP and INN reach only the gates of that pair. Two continuous stages of 0.43 uA each
+  (typical) from NB stand between them and the StrongARM latch, so the latch's kick does not reach
+  VREF. EN low forces OUTP low and OUTN high, and NB at VSS stops the preamplifier.
+- emeld_cf: CF is XR sampled on the falling CLK edge and held until the next falling edge. XR
+  enters a Schmitt trigger and a static master-slave flip-flop, so it sees only logic gates and CF
+  loads no reference or bias line. CF rises where XR passes 0.57 to 0.65 VIN and falls where it
+  drops below 0.35 to 0.45 VIN, about VIN/2 with 0.14 to 0.30 V of hysteresis over the corners.
+  CF high (XR high) steps the fine code up. EN low forces CF low at once.
 - emeld_fvf: CN is the fast-path gain stage's input, the bottom plate of C1 (emeld_c1 P = VOUT,
   N = CN); the stage biases CN itself.
