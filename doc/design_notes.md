@@ -83,6 +83,15 @@ Each design failure met while building EMELD: what failed, its cause, its fix. F
   MNX current, CZ precharged to X's level through a follower, a stronger fold while VOUT is out of
   band.
 
+- **Supply rejection short at every corner (open).** benches/psr_frozen.sp at the 10 mA settled
+  code: 11.6 / 4.1 / 4.9 dB at typical / slow_cold / fast_hot (codes 80, 192, 44 units); fvf_loop
+  gives loop 1's gain from VOUT to X at 1 MHz of 6.1 / 6.6 / 1.4. At fast_hot the 10 mA code has
+  only two coarse units, so C3 leaves the damping on and X is held near 5 kohm. At slow_cold the
+  gain is half of what 16 dB needs, and there, as at typical, the ripple exceeds what eq. (1)
+  predicts from the measured gain, so a second path from VIN to VOUT is left (suspects: VSET
+  through the amplifier's compensation, the fast path's bias nodes). Next: damping switched by
+  array current rather than one coarse bit, and M2's fold bias rising with the code.
+
 ## Error amplifier, bias, comparators (emeld_ea, emeld_bias, emeld_cmp, emeld_cmp_win)
 - **EA gain stuck near 34.5 dB** (benches/ea_open.sp, typical). An uncascoded 5T: an lv NMOS has an Early voltage of 1 to 4 V at any
   length. Fix: a low-voltage cascode on the NMOS mirror.
