@@ -92,6 +92,13 @@ Each design failure met while building EMELD: what failed, its cause, its fix. F
   through the amplifier's compensation, the fast path's bias nodes). Next: damping switched by
   array current rather than one coarse bit, and M2's fold bias rising with the code.
 
+- **FVF margin 42 deg at fast_hot, 1 mA (open).** benches/fvf_loop.sp with the fast path's idle
+  gain in the loop: 59.1 / 59.3 / 61.8 deg at typical, 57.0 / 62.0 / 96.0 deg at slow_cold and
+  48.9 / 42.2 / 70.8 deg at fast_hot (0 / 1 / 10 mA). At fast_hot, 1 mA, the crossing sits at
+  13 MHz, where MZ's resistance at X has not fallen far enough. The slow_cold operating point now
+  converges at every load.
+- **Wake (open).** X is still released only by the fold's 4 uA into the damping capacitor.
+
 ## Error amplifier, bias, comparators (emeld_ea, emeld_bias, emeld_cmp, emeld_cmp_win)
 - **EA gain stuck near 34.5 dB** (benches/ea_open.sp, typical). An uncascoded 5T: an lv NMOS has an Early voltage of 1 to 4 V at any
   length. Fix: a low-voltage cascode on the NMOS mirror.
