@@ -23,7 +23,7 @@ Cl vout 0 200p
 Il vout 0 pwl(0 0 {tstep} 0 {tstep+5n} 10m {tstep2} 10m {tstep2+5n} 1m)
 Xc vin 0 vout vref x vset xr en f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 fast_core
 
-.save v(vout) v(x) v(vset) v(xc.cn) v(xc.xfvf.a) v(xc.xfvf.pg) v(xc.xfvf.sg) v(xc.xfvf.ag) v(xc.xfvf.y) i(vsup)
+.save v(vout) v(x) v(vset) v(xc.cn) v(xc.xfvf.a) v(xc.xfvf.pg) v(xc.xfvf.f) v(xc.xfvf.ag) v(xc.xfvf.y) i(vsup) @n.xc.xfvf.xmfs.nsg13_lv_nmos[ids]
 .control
 set num_threads=1
 tran 50p 2.5u 0 0.2n
@@ -67,6 +67,6 @@ echo "ring2_mvpp = $&ring2"
 echo "ring_mvpp = $&ring_mvpp"
 echo "x_fall_ns = $&x_fall_ns"
 echo "droop_at_x_fall_mv = $&droop_at_x_fall_mv"
-wrdata fvf_fast.dat v(vout) v(x) v(xc.xfvf.a) v(xc.xfvf.pg) v(xc.xfvf.sg) v(xc.cn) v(vset) v(xc.xfvf.ag) v(xc.xfvf.y)
+wrdata fvf_fast.dat v(vout) v(x) v(xc.xfvf.a) v(xc.xfvf.pg) v(xc.xfvf.f) v(xc.cn) v(vset) v(xc.xfvf.ag) v(xc.xfvf.y) @n.xc.xfvf.xmfs.nsg13_lv_nmos[ids]
 .endc
 .end

@@ -24,6 +24,21 @@ XMCD VC VC NC VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.
 XRC NC VSS VSS rppd w=0.5u l=230u
 XMVCEN VC ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
+* CLASS-AB SINK FROM THE FOLD
+* Once I2 passes Ib, M3 is off and the excess lifts F onto MFD; MFS sinks K x (I2 - Ib), K = 240.
+* At rest F sits at 0.12 to 0.17 V, deep under MFD's threshold, so MFS only idles.
+XMFD F F VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* 120u: 8 mA near 0.55 V of gate
+XMFS VOUT F VSS VSS sg13_lv_nmos w=120u l=0.13u ng=24 as=23.3p ad=22.8p ps=132u pd=129u
+XMFEN F ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* X PULL-UP FROM THE FOLD
+* a 1:1 copy of MFD into the PMOS mirror MUD, MUX (1:4): X rises at once on an overshoot
+XMFU UD F VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMUD UD UD VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMUX X UD VIN VIN sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMUEN UD EN VIN VIN sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
 * ENABLE PULL-UPS
 XMPXEN X EN VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPSEN VSET EN VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -45,9 +60,9 @@ XCZ Y VIN cap_cmim w=63u l=63u
 XCX X VIN cap_cmim w=26u l=26u
 
 * FAST PATH, STAGE A
-* self-biased class-AB inverter at 2 uA: CN down (droop) drives A up
-XMAN A CN VSS VSS sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMAL A CP VIN VIN sg13_lv_pmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* self-biased class-AB inverter at 9 uA: CN down (droop) drives A up
+XMAN A CN VSS VSS sg13_lv_nmos w=7u l=0.5u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
+XMAL A CP VIN VIN sg13_lv_pmos w=6u l=0.25u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 * CP: PB through a pseudo-resistor, CN coupled in
 XMRP CP VSS PB VIN sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XCCP CN CP cap_cmim w=8u l=8u
@@ -59,15 +74,16 @@ XMAEN A ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28
 
 * FAST PATH, X PULL-DOWN
 * AG: A coupled in, DC from the diode MXD on 0.04 uA, so MNX idles near 0.1 uA
-XCAG A AG cap_cmim w=6.5u l=6.5u
+* 300 fF: about 90 % of A reaches AG
+XCAG A AG cap_cmim w=14u l=14u
 XMXP AGB PB VIN VIN sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMXD AGB AGB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * two pseudo-resistors, about 2 Mohm at every corner: AG holds its level for about 0.1 us
 XMXR AG EN AGR VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMXR2 AGR EN AGB VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMAGEN AG ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* 3u: about 0.5 mA with AG at 0.8 V, X falls 0.4 V in 2 ns
-XMNX X AG VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* 4u: about 0.7 mA with AG at 0.8 V, X falls 0.4 V in 2 ns
+XMNX X AG VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * FAST PATH, PG: A coupled onto the PMOS gates, DC from a diode
 XCAP A PG cap_cmim w=5u l=5u
@@ -81,16 +97,9 @@ XMGEN PG EN VIN VIN sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28
 * a copy of MGD: idles at the diode's current, turns MPA off on an overshoot
 XMPXU X PG VIN VIN sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* FAST PATH, OUTPUT SINK
-* MBP (a quarter of MGD) into MSD, mirrored 1:20 by MNS: rises with VOUT
-XMBP SG PG VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSD SG SG VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNS VOUT SG VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=1.7p ad=1.45p ps=12.34u pd=11.3u
-XMSGEN SG ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-
 * WIRE LOADS, 0.2 fF/um (doc/interfaces.md)
 CPARASITIC_X X VSS 40f
-CPARASITIC_F F VSS 4f
+CPARASITIC_F F VSS 8f
 CPARASITIC_VC VC VSS 4f
 CPARASITIC_Y Y VSS 8f
 CPARASITIC_DMP DMP VSS 4f
@@ -98,5 +107,5 @@ CPARASITIC_CN CN VSS 4f
 CPARASITIC_A A VSS 3f
 CPARASITIC_AG AG VSS 4f
 CPARASITIC_PG PG VSS 4f
-CPARASITIC_SG SG VSS 6f
+CPARASITIC_UD UD VSS 4f
 .ends emeld_fvf
