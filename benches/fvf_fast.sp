@@ -39,6 +39,14 @@ let undershoot_mv = (vout0 - voutmin)*1000
 let overshoot_mv = (voutmax - vout1)*1000
 let iq_ua = -iq*1e6
 
+* OUTPUT SINK: IDLE AT 0 AND 10 MA, PEAK
+meas tran isk0 avg @n.xc.xfvf.xmfs.nsg13_lv_nmos[ids] from=0.4u to=0.5u
+meas tran isk10 avg @n.xc.xfvf.xmfs.nsg13_lv_nmos[ids] from=1.9u to=2u
+meas tran iskmax max @n.xc.xfvf.xmfs.nsg13_lv_nmos[ids] from=0.5u to=2.5u
+let sink_idle0_ua = isk0*1e6
+let sink_idle10_ua = isk10*1e6
+let sink_peak_ma = iskmax*1e3
+
 * RINGING, 50 TO 200 NS AFTER EACH EDGE
 meas tran r1max max v(vout) from=0.55u to=0.7u
 meas tran r1min min v(vout) from=0.55u to=0.7u
@@ -66,6 +74,9 @@ echo "ring1_mvpp = $&ring1"
 echo "ring2_mvpp = $&ring2"
 echo "ring_mvpp = $&ring_mvpp"
 echo "x_fall_ns = $&x_fall_ns"
+echo "sink_idle0_ua = $&sink_idle0_ua"
+echo "sink_idle10_ua = $&sink_idle10_ua"
+echo "sink_peak_ma = $&sink_peak_ma"
 echo "droop_at_x_fall_mv = $&droop_at_x_fall_mv"
 wrdata fvf_fast.dat v(vout) v(x) v(xc.xfvf.a) v(xc.xfvf.pg) v(xc.xfvf.f) v(xc.cn) v(vset) v(xc.xfvf.ag) v(xc.xfvf.y) @n.xc.xfvf.xmfs.nsg13_lv_nmos[ids]
 .endc

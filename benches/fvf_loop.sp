@@ -21,7 +21,7 @@ Il vout 0 {iload}
 Xc vin 0 vout vref vout x vset xr en f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 emeld_core_frozen
 Ii 0 x dc 0 ac {acx}
 Iv 0 vout dc 0 ac {acv}
-.save v(x) v(xr) v(vset) v(xc.nb) v(vout)
+.save v(x) v(xr) v(vset) v(xc.nb) v(vout) v(xc.xfvf.f) @n.xc.xfvf.xmfs.nsg13_lv_nmos[ids]
 .control
 set num_threads=1
 set pmmin = 360
@@ -55,6 +55,13 @@ reset
 ac lin 1 1meg 1meg
 let g1 = abs(v(x)/v(vout))
 set loop1 = "$&g1"
+
+* OUTPUT SINK AT REST, SETTLED CODE
+op
+let fold_f = v(xc.xfvf.f)
+let sink_ua = @n.xc.xfvf.xmfs.nsg13_lv_nmos[ids]*1e6
+echo "fold_f_v = $&fold_f"
+echo "sink_rest_ua = $&sink_ua"
 foreach k 1 2
   if $k eq 1
     set pcl = $pc1
