@@ -73,17 +73,17 @@ XMCNEN CN ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.
 XMAEN A ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * FAST PATH, X PULL-DOWN
-* AG: A coupled in, DC from the diode MXD on 0.04 uA, so MNX idles near 0.2 uA
+* AG: A coupled in, DC from the diode MXD on 0.04 uA, so MNX idles near 0.1 uA
 * 300 fF: about 90 % of A reaches AG
 XCAG A AG cap_cmim w=14u l=14u
 XMXP AGB PB VIN VIN sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMXD AGB AGB VSS VSS sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
+XMXD AGB AGB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * two pseudo-resistors, about 2 Mohm at every corner: AG holds its level for about 0.1 us
 XMXR AG EN AGR VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMXR2 AGR EN AGB VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMAGEN AG ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* 8u: 0.5 mA about 60 mV of AG earlier than a 4u device, X falls 0.4 V in 2 ns
-XMNX X AG VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=1.6p ad=1.6p ps=10u pd=10u
+* 4u: about 0.7 mA with AG at 0.8 V, X falls 0.4 V in 2 ns
+XMNX X AG VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * FAST PATH, PG: A coupled onto the PMOS gates, DC from a diode
 XCAP A PG cap_cmim w=5u l=5u

@@ -99,6 +99,30 @@ Each design failure met while building EMELD: what failed, its cause, its fix. F
   converges at every load.
 - **Wake (open).** X is still released only by the fold's 4 uA into the damping capacitor.
 
+- **Nothing sank a sustained excess at VOUT.** In a whole-circuit run at zero load VOUT went
+  through a relaxation cycle every 1.5 us and came back from VIN only on the 20 uA bleed; the
+  PG-driven sink was AC-coupled and forgot the excess within 0.1 us. Fix: a DC-coupled class-AB
+  sink from the fold. Once I2 passes Ib, M3 turns off and F rises onto a diode MFD mirrored 1:240
+  into MFS at VOUT, and 1:4 through a PMOS mirror into X (MUX). benches/fvf_fast.sp, slow_cold:
+  MFS idles at 0.5 nA at zero load.
+- **The fold sink barely acts after a release** (benches/fvf_fast.sp, typical, 10 to 1 mA). It
+  peaked at 2 mA: F must charge the 120 um sink gate from the excess of I2 over Ib, about 5 ns,
+  and the amplifier's VSET clamp trips at the same I2 (its copy of M2 switches at I2 = 8 uA, which
+  is Ib) and lifts VSET by 44 mV within 150 ns, so M2 loses the overdrive the sink needs and VOUT
+  settles 50 to 70 mV high for microseconds. Open: the clamp's threshold must sit above the
+  sink's range (I2 of about 40 uA).
+- **The damping network holds X back** (benches/fvf_fast.sp, typical). After either edge X
+  follows CZ (6 pF through MZ, strongly on with X low) rather than the fast path: on a release X
+  climbs from 0.39 to 0.6 V in 100 ns with X - Y under 50 mV, so MPA stays on. Driving Y with
+  copies of the X pull-down and pull-ups (3.5x) took that hold-back away, and the fast path then
+  rang at 20 to 40 MHz, 117 and 179 mVpp: the hold-back is also what damps the fast path's
+  large-signal loop. Taken back; the fast path needs its own large-signal damping first.
+- **Stronger fast path cost the zero-load margin** (benches/fvf_loop.sp, typical, 0 mA). Stage A
+  at 9 uA, 300 fF into AG and MNX 4u (first-cut sizes) took the undershoot from 177 to 128 mV
+  and kept 60.9 deg. With C1 at 2 pF, MNX 8u and its idle at 0.2 uA the undershoot fell to
+  111 mV but the margin to 25 deg (44 deg with the idle at 0.08 uA): the fast path's idle gain
+  into X was twice M2's. Kept at the first-cut sizes.
+
 ## Error amplifier, bias, comparators (emeld_ea, emeld_bias, emeld_cmp, emeld_cmp_win)
 - **EA gain stuck near 34.5 dB** (benches/ea_open.sp, typical). An uncascoded 5T: an lv NMOS has an Early voltage of 1 to 4 V at any
   length. Fix: a low-voltage cascode on the NMOS mirror.
