@@ -103,8 +103,10 @@ Each design failure met while building EMELD: what failed, its cause, its fix. F
   through a relaxation cycle every 1.5 us and came back from VIN only on the 20 uA bleed; the
   PG-driven sink was AC-coupled and forgot the excess within 0.1 us. Fix: a DC-coupled class-AB
   sink from the fold. Once I2 passes Ib, M3 turns off and F rises onto a diode MFD mirrored 1:240
-  into MFS at VOUT, and 1:4 through a PMOS mirror into X (MUX). benches/fvf_fast.sp, slow_cold:
-  MFS idles at 0.5 nA at zero load.
+  into MFS at VOUT, and 1:4 through a PMOS mirror into X (MUX). benches/fvf_fast.sp: MFS idles
+  at 0.4 nA at slow_cold but 23.5 uA at fast_hot, where F rests at 0.19 V on a hot, low-threshold
+  diode, and benches/fvf_loop.sp at fast_hot, 1 mA, fell from 42.2 to 25.8 deg. Open: F's rest
+  level and the diode's threshold need a wider gap (K = 60 cut the idle to about 6 uA).
 - **The fold sink barely acts after a release** (benches/fvf_fast.sp, typical, 10 to 1 mA). It
   peaked at 2 mA: F must charge the 120 um sink gate from the excess of I2 over Ib, about 5 ns,
   and the amplifier's VSET clamp trips at the same I2 (its copy of M2 switches at I2 = 8 uA, which

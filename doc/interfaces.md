@@ -58,11 +58,12 @@ estimated route. VOUT, VIN and the nets between blocks (VSET, XR, NB, PB) belong
 | cell | node | route (um) | load (fF) |
 |---|---|---|---|
 | emeld_fvf | X (along MPA's 80 fingers) | 200 | 40 |
-| emeld_fvf | F, VC (fold) | 20 each | 4 each |
+| emeld_fvf | F (fold, to the output sink MFS) | 40 | 8 |
+| emeld_fvf | VC (fold) | 20 | 4 |
 | emeld_fvf | Y (damping capacitor) | 40 | 8 |
 | emeld_fvf | DMP (damping switch gates) | 20 | 4 |
 | emeld_fvf | CN, A, AG, PG (fast path) | 15 to 20 | 3 to 4 |
-| emeld_fvf | SG (sink gate to the VOUT bus) | 30 | 6 |
+| emeld_fvf | UD (fold pull-up mirror) | 20 | 4 |
 | emeld_replica | VOUTR (MPr to the 32 IREP units) | 60 | 12 |
 | emeld_replica | ND (mirror gate line) | 60 | 12 |
 | emeld_replica | FR, VCR, UG | 10 each | 2 each |
