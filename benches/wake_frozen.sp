@@ -1,6 +1,5 @@
 * wake_frozen: wake of the analog core at code (0,0) (benches/emeld_core_frozen.inc, no controller)
 .include benches/emeld_core_frozen.inc
-.include benches/frozen_code.inc
 .param rload = 1e12
 
 * SOURCES
@@ -17,8 +16,9 @@ Cl vout 0 200p
 Rl vout 0 {rload}
 
 .ic v(vout)=0
-Xc vin 0 vout vref vout x vset xr en f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 emeld_core_frozen
-.save v(vin) v(vout) v(vset) v(x) v(en) v(vref) v(xc.done) v(xc.xea.ss) v(xc.xea.sp)
+* code (0,0): every array bit low
+Xc vin 0 vout vref vout x vset xr en 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 emeld_core_frozen
+.save v(vin) v(vout) v(vset) v(x) v(en) v(vref) v(xc.done) v(xc.xea.ss) v(xc.xea.sp) v(xc.pb)
 .control
 set num_threads=1
 set tstop = 5u
@@ -45,6 +45,8 @@ foreach rl 1e12 180
   meas tran tvlow when v(vset)=$&vsetfinal fall=1
   meas tran vsetpk max v(vset) from=$&tvlow to=$tstop
   meas tran tdone when v(xc.done)=$&half rise=1
+  meas tran vrefmax max v(vref) from=0.5u to=$tstop
+  meas tran vrefmin min v(vref) from=0.5u to=$tstop
 
   let vr = v(vref)[length(v(vref))-1]
   let pk = (vpk - vr) * 1000
@@ -56,8 +58,10 @@ foreach rl 1e12 180
   echo "vset_peak_mv_$tag = $&sp"
   echo "done_us_$tag = $&td"
   let vsf = vsetfinal * 1000
+  let kick = (vrefmax - vrefmin) * 1000
+  echo "vref_kick_mv_$tag = $&kick"
   echo "vset_final_mv_$tag = $&vsf"
-  wrdata $wfile v(vout) v(vset) v(x) v(en) v(xc.done) v(xc.xea.ss) v(xc.xea.sp)
+  wrdata $wfile v(vout) v(vset) v(x) v(en) v(xc.done) v(xc.xea.ss) v(xc.xea.sp) v(xc.pb) v(vref)
 end
 .endc
 .end

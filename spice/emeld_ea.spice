@@ -16,13 +16,21 @@ XMKD KG KG VSS VSS sg13_lv_nmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMP1 D1 SP CS CS sg13_lv_pmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 XMP2 OUT SN CS CS sg13_lv_pmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 * soft-start input beside MP1: the lower of SS and SP takes the positive side's current.
-* Same device as MP1, so the hand-over is symmetric; SS ends at VIN, above CS, and MP3 is then off.
-XMP3 D1 SS CS CS sg13_lv_pmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+* A quarter of MP1, so its gate load on SS stays small while it sits in triode at the start of
+* the ramp; the hand-over is then centred at SS = SP - nUT ln 4. SS ends at VIN and MP3 is off.
+XMP3 D1 SS CS CS sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 * tail, two PB units
 XMT CS PB VIN VIN sg13_lv_pmos w=2u l=1u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* wake boost: four more PB units until start-done, so VSET can slew with the ramp (6 uA into 11 pF)
-XMTB TB PB VIN VIN sg13_lv_pmos w=2u l=1u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMTBS CS Q TB VIN sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* wake boost: two more units from PBW, so VSET can slew with the ramp (4 uA into 11 pF)
+XMTB CS PBW VIN VIN sg13_lv_pmos w=2u l=1u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* BOOST BIAS
+* PBW follows PB until start-done, then rises slowly to VIN (50 nA into 0.5 pF). The boost must
+* fade over about 1 us: cut at once, it moves CS by 40 mV and kicks SP, and VREF through the follower.
+XMPW PBW Q PB VIN sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNW PBW QB PB VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPU PBW QB VIN VIN sg13_lv_pmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XCPW PBW VSS cap_cmim w=18u l=18u
 
 * CASCODED NMOS MIRROR
 * MN at 6/10 um sits in moderate inversion so MC1 keeps out of triode (systematic offset)
@@ -73,25 +81,30 @@ XMSPP SP PRE VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68
 XMSPN SN PRE VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * SOFT START
-* one PB unit into 2.2 pF: 0.46 V/us, SS reaches SP (VREF less one follower VGS) about 1.1 us
-* after READY. The source runs out of headroom at VIN, so no current flows once the ramp is done.
+* one PB unit into 2.2 pF: 0.46 V/us, about the boosted pair's slew, so VOUT can follow.
+* SS reaches SP about 1 us after READY. No current flows once SS has reached VIN.
 XMSS SS PB VIN VIN sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCSS SS VSS cap_cmim w=38u l=38u
 XMSSR SS GOB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * START-DONE COMPARATOR
-* DO rises when SS passes SP + nUT ln 2 (MD1 is two units against one): there the hand-over in the
-* input pair leaves VOUT's target VREF - 0.4 nUT, 12 to 16 mV below VREF over temperature
-XMDT DT PB VIN VIN sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMDTS DCS Q DT VIN sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMD1A DA SS DCS DCS sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMD1B DA SS DCS DCS sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMD2 DO SP DCS DCS sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* DO rises when SS passes SP - nUT ln 2 (MD2 is two units against one): there MP3 carries half of
+* MP1's current and VOUT's target is VREF - nUT ln 1.5, 12 to 16 mV below VREF over temperature.
+* MD3 on SN holds DO low as well until VOUT is within nUT ln 1.6 (14 to 19 mV) of VREF, so a
+* ramp that runs ahead of VOUT (the bias settling, an inrush at X) cannot release the controller.
+* The band is wide against the amplifier's offset (3 sigma about 4 mV), so VOUT always gets there.
+* Once Q is set MS3 drops MD3, which pushes DO firmly high: no idling at the trip point.
+* The comparator stays biased after start-done (1 uA): cutting its tail kicked SP by 50 mV.
+XMDT DCS PB VIN VIN sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMD1 DA SS DCS DCS sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMD3 D3 SN DCS DCS sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMS3 DA Q D3 VIN sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMD2A DO SP DCS DCS sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMD2B DO SP DCS DCS sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMLA DA DA VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMLO DO DA VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* DO low in reset and once latched, so the inverter below never idles mid-rail
+* DO low in reset
 XMDOR DO GOB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMDOQ DO Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMI5N SETB DO VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMI5P SETB DO VIN VIN sg13_lv_pmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
@@ -123,14 +136,13 @@ XMKIP KB K VIN VIN sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28
 XMKIN KB K VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMKC KS PB VIN VIN sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XMKSW OUT KB KS VIN sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* eight more PB units until start-done: the boosted pair sinks 6 uA
-XMKCB KW PB VIN VIN sg13_lv_pmos w=8u l=1u ng=2 m=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XMKCBS KS Q KW VIN sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* four more units from PBW while the boosted pair sinks 4 uA
+XMKCB KS PBW VIN VIN sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * VSET UPPER CLAMP UNTIL START-DONE
 * While VOUT lags the ramp (below the followers' range, or X still high) the pair would wind VSET
 * up. MU, a quarter copy of M2 like MK, against 0.25 uA: when VSET rises about 45 mV above
-* VOUT - VSG2, U falls and 12 uA pulls VSET down, twice the boosted pair's source.
+* VOUT - VSG2, U falls and 12 uA pulls VSET down, three times the boosted pair's source.
 XMU U OUT INN INN sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMUS U NB UW VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMUW UW QB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -160,6 +172,7 @@ CPARASITIC_PRE PRE VSS 12f
 CPARASITIC_GOB GOB VSS 12f
 CPARASITIC_Q Q VSS 12f
 CPARASITIC_QB QB VSS 12f
+CPARASITIC_PBW PBW VSS 12f
 CPARASITIC_READY READY VSS 8f
 CPARASITIC_DONE DONE VSS 10f
 .ends emeld_ea

@@ -28,13 +28,17 @@ Ports, polarities and bias conventions that every leaf in spice/ keeps. The plan
 | emeld_fvf | VIN VOUT X VSET CN EN VSS NB PB C0..C15 |
 | emeld_c1 | P N |
 | emeld_replica | VIN X VSET XR EN VSS NB PB C0..C15 F0..F15 |
-| emeld_ea | VIN INP INN OUT EN VSS NB PB |
+| emeld_ea | VIN INP INN OUT EN VSS NB PB READY DONE |
 | emeld_cmp | VIN INP INN CLK EN OUTP OUTN VSS |
 | emeld_cmp_win | VIN INP INN CLK EN OUTP OUTN VSS |
 | emeld_sw_fine, emeld_sw_coarse | VIN VOUT EN VSS NB PB D0..D15 |
 | emeld_bias | VIN EN VSS READY NB PB |
 
-- emeld_ea: OUT (VSET) rises when INP (VREF) rises above INN (VOUT).
+- emeld_ea: OUT (VSET) rises when INP (VREF) rises above INN (VOUT). READY is the bias
+  block's READY. DONE is digital (0 / VIN): it rises once the soft start has brought the
+  amplifier's reference within about 14 mV of VREF and stays high until EN or READY falls. DONE
+  already contains READY, so the controller's READY pin takes DONE and its reset is
+  EN AND READY AND start-done. The soft start draws no current once DONE is high.
 - emeld_replica: XR swings high when the MPA current (mirrored through MPr at X) exceeds
   IA_DC(C, F) = IA_DC(0) + alpha x (array current of code C, F), alpha about 0.25.
 - emeld_cmp: on the falling CLK edge it decides INP > INN; OUTP high, OUTN low if so. Its SR
@@ -68,3 +72,24 @@ straps at about 0.25 fF/um. Loads inside a leaf are listed in that leaf.
 | PBS | array enable gate to 16 starved pull-ups | 200 | 40 (in each array) |
 | F0..F15, C0..C15 | controller to the array drivers | 100 | 20 each (spice/emeld_ctrl_cosim.spice) |
 | CF, CH, CL, READY | comparators and bias to the controller | 50 | 10 each (spice/emeld_ctrl_cosim.spice) |
+
+## Wire loads in emeld_ea
+The amplifier is planned at about 200 x 130 um: the 9 pF compensation capacitor and the 2.2 pF
+soft-start capacitor on one side, the three-device input pair (common-centroid) with its followers
+and mirror in the middle, and the clamps and start-done logic on the other side. Each node that
+leaves a device group carries a cparasitic to VSS in spice/emeld_ea.spice at 0.2 fF/um. READY and
+DONE are routes between blocks, but they are new nets, so their loads sit in the leaf.
+
+| node | route | length (um) | load (fF) |
+|---|---|---|---|
+| OUT (VSET) | pair output, mirror, compensation capacitor, clamps | 150 | 30 |
+| PB | nine PB devices across the cell | 150 | 30 |
+| INN | VOUT sense to the follower and both clamp copies of M2 | 80 | 16 |
+| SP | follower to the pair and the start-done comparator | 80 | 16 |
+| SS | soft-start capacitor to the pair and the comparator | 80 | 16 |
+| ENB | local enable to the pull-downs | 100 | 20 |
+| PRE, GOB, Q, QB | wake logic to its switches | 60 | 12 each |
+| D1 | pair drains to the mirror | 50 | 10 |
+| READY, DONE | bias to the amplifier, amplifier to the controller | 50 | 10 each |
+| INP, SN, CS, KG, VCN, EN | short runs inside the core | 40 | 8 each |
+| NB | three NB devices | 30 | 6 |
