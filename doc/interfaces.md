@@ -39,6 +39,20 @@ Ports, polarities and bias conventions that every leaf in spice/ keeps. The plan
   exceeds IA_DC(C, F) = IA_DC(0) + alpha x (array current of code C, F). IA_DC(0) is 1.8 to 2.8 mA
   over the corners and alpha about 0.23 (benches/replica_dc.sp). CF reads XR as a logic level
   against VIN/2; benches/settle_code.inc uses the same threshold.
+
+| emeld_ea | VIN INP INN OUT EN VSS NB PB READY DONE |
+| emeld_cmp | VIN INP INN CLK EN OUTP OUTN VSS |
+| emeld_cmp_win | VIN INP INN CLK EN OUTP OUTN VSS |
+| emeld_sw_fine, emeld_sw_coarse | VIN VOUT EN VSS NB PB D0..D15 |
+| emeld_bias | VIN EN VSS READY NB PB |
+
+- emeld_ea: OUT (VSET) rises when INP (VREF) rises above INN (VOUT). READY is the bias
+  block's READY. DONE is digital (0 / VIN): it rises once the soft start has brought the
+  amplifier's reference within about 14 mV of VREF and stays high until EN or READY falls. DONE
+  already contains READY, so the controller's READY pin takes DONE and its reset is
+  EN AND READY AND start-done. The soft start draws no current once DONE is high.
+- emeld_replica: XR swings high when the MPA current (mirrored through MPr at X) exceeds
+  IA_DC(C, F) = IA_DC(0) + alpha x (array current of code C, F), alpha about 0.25.
 - emeld_cmp: on the falling CLK edge it decides INP > INN; OUTP high, OUTN low if so. Its SR
   latch holds the decision until the next falling edge. EN low forces OUTP low, OUTN high.
 - emeld_cmp_win: as emeld_cmp, but OUTP goes high only when INP > INN + W (W about 15 mV) from
@@ -106,3 +120,24 @@ estimated route. VOUT, VIN and the nets between blocks (VSET, XR, NB, PB) belong
 | emeld_replica | VOUTR (MPr to the 32 IREP units) | 60 | 12 |
 | emeld_replica | ND (mirror gate line) | 60 | 12 |
 | emeld_replica | FR, VCR, UG | 10 each | 2 each |
+
+## Wire loads in emeld_ea
+The amplifier is planned at about 200 x 130 um: the 9 pF compensation capacitor and the 2.2 pF
+soft-start capacitor on one side, the three-device input pair (common-centroid) with its followers
+and mirror in the middle, and the clamps and start-done logic on the other side. Each node that
+leaves a device group carries a cparasitic to VSS in spice/emeld_ea.spice at 0.2 fF/um. READY and
+DONE are routes between blocks, but they are new nets, so their loads sit in the leaf.
+
+| node | route | length (um) | load (fF) |
+|---|---|---|---|
+| OUT (VSET) | pair output, mirror, compensation capacitor, clamps | 150 | 30 |
+| PB | nine PB devices across the cell | 150 | 30 |
+| INN | VOUT sense to the follower and both clamp copies of M2 | 80 | 16 |
+| SP | follower to the pair and the start-done comparator | 80 | 16 |
+| SS | soft-start capacitor to the pair and the comparator | 80 | 16 |
+| ENB | local enable to the pull-downs | 100 | 20 |
+| PRE, GOB, Q, QB | wake logic to its switches | 60 | 12 each |
+| D1 | pair drains to the mirror | 50 | 10 |
+| READY, DONE | bias to the amplifier, amplifier to the controller | 50 | 10 each |
+| INP, SN, CS, KG, VCN, EN | short runs inside the core | 40 | 8 each |
+| NB | three NB devices | 30 | 6 |
