@@ -127,9 +127,10 @@ XMA3N DONE DNB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd
 XMA3P DONE DNB VIN VIN sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * VSET LOWER CLAMP
-* MK, a quarter copy of M2 from VOUT, against 2 uA: when VSET falls about 25 mV under VOUT - VSG2,
+* MK, a 1/16 copy of M2 from VOUT, against 2 uA: trips at I2 = 32 uA, well past the fold sink's
+* start at I2 = Ib; when VSET falls about 70 mV under VOUT - VSG2,
 * KB falls and MKSW feeds 4 uA into VSET, twice what the pair can sink in regulation
-XMK K OUT INN INN sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMK K OUT INN INN sg13_lv_pmos w=0.25u l=0.5u as=0.085p ad=0.085p ps=1.18u pd=1.18u
 XMKS K NB VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMKE K ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMKIP KB K VIN VIN sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -39,6 +39,15 @@ XMUD UD UD VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 XMUX X UD VIN VIN sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMUEN UD EN VIN VIN sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
+* MPA MINIMUM CURRENT
+* MPM, one finger of MPA, against 0.15 uA: below about 12 uA of MPA current (half the zero-load
+* level) M falls and MMP pulls X down. X then never parks at VIN after an overshoot or at wake,
+* so MPA takes a droop back without first slewing X across 0.3 V.
+XMPM M X VIN VIN sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMMS M NB VSS VSS sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMMP VSS M X X sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMMEN M EN VIN VIN sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
 * ENABLE PULL-UPS
 XMPXEN X EN VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPSEN VSET EN VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -108,4 +117,5 @@ CPARASITIC_A A VSS 3f
 CPARASITIC_AG AG VSS 4f
 CPARASITIC_PG PG VSS 4f
 CPARASITIC_UD UD VSS 4f
+CPARASITIC_M M VSS 4f
 .ends emeld_fvf
