@@ -83,8 +83,8 @@ XMAEN A ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28
 
 * FAST PATH, X PULL-DOWN
 * AG: A coupled in, DC from the diode MXD on 0.04 uA, so MNX idles near 0.1 uA
-* 300 fF: about 90 % of A reaches AG
-XCAG A AG cap_cmim w=14u l=14u
+* 100 fF: about 75 % of A reaches AG, and A, loaded by a third of the first cut's 300 fF, slews 2x faster
+XCAG A AG cap_cmim w=8u l=8u
 XMXP AGB PB VIN VIN sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMXD AGB AGB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * two pseudo-resistors, about 2 Mohm at every corner: AG holds its level for about 0.1 us
