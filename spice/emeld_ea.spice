@@ -76,8 +76,8 @@ XMP4B PRE D2 P4 VIN sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68
 * VSET from VIN to VSS in about 20 ns. The ramp starts from 0 V, so VSET must start at the bottom
 * of its range: a precharge near the working point lets VOUT jump to VREF before the ramp.
 XMPRE OUT PRE VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* followers' outputs float to VIN while EN is low; 15 uA each brings them down in 0.1 us
-XMSPP SP PRE VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* SN floats up while EN is low; 15 uA brings it down in 0.1 us. SP gets no such pull-down: it
+* dipped the VREF pin by 15 mV and let start-done fire before SP had settled.
 XMSPN SN PRE VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * SOFT START
@@ -105,8 +105,20 @@ XMLA DA DA VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMLO DO DA VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * DO low in reset
 XMDOR DO GOB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMI5N SETB DO VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMI5P SETB DO VIN VIN sg13_lv_pmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMI5N DOB DO VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMI5P DOB DO VIN VIN sg13_lv_pmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* START-DONE FILTER
+* DO must stay high for about 0.4 us (a quarter PB unit into 0.2 pF) before the latch sets.
+* At EN, X's inrush can carry VOUT above VREF, and the bias start pulls SP low; VOUT then falls
+* through the band while the ramp test already passes, and a bare DO released the controller
+* 60 mV before VOUT's dip (fast_hot, zero load).
+XMFC FS PB VIN VIN sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMFS FL DOB FS VIN sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMFR FL DOB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCFL FL VSS cap_cmim w=11.5u l=11.5u
+XMI6N SETB FL VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMI6P SETB FL VIN VIN sg13_lv_pmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * START-DONE LATCH
 * NAND SR latch: Q = NAND(SETB, QB), QB = NAND(GO, Q); held reset while EN or READY is low
@@ -158,7 +170,7 @@ CPARASITIC_INP INP VSS 8f
 CPARASITIC_INN INN VSS 16f
 CPARASITIC_OUT OUT VSS 30f
 CPARASITIC_SP SP VSS 16f
-CPARASITIC_SN SN VSS 8f
+CPARASITIC_SN SN VSS 16f
 CPARASITIC_CS CS VSS 8f
 CPARASITIC_D1 D1 VSS 10f
 CPARASITIC_KG KG VSS 8f
@@ -172,7 +184,8 @@ CPARASITIC_PRE PRE VSS 12f
 CPARASITIC_GOB GOB VSS 12f
 CPARASITIC_Q Q VSS 12f
 CPARASITIC_QB QB VSS 12f
+CPARASITIC_FL FL VSS 8f
 CPARASITIC_PBW PBW VSS 12f
-CPARASITIC_READY READY VSS 8f
+CPARASITIC_READY READY VSS 10f
 CPARASITIC_DONE DONE VSS 10f
 .ends emeld_ea

@@ -96,7 +96,9 @@ Each design failure met while building EMELD: what failed, its cause, its fix. F
 - **Window trips during wake stepped the code into an empty lane.** VOUT rises from 0 V at wake,
   so CL tripped on the first decisions and the coarse code rose at zero load (load_step, typical).
   Fix: the controller discards the first five decisions after release (1 us, the wake hold), the
-  plan's "first decision discarded" widened; tests/rtl/tb_ctrl_smoke.sv checks it.
+  plan's "first decision discarded" widened; tests/rtl/tb_ctrl_smoke.sv checks it. Replaced later
+  by the start-done signal (see the wake section below): the controller now discards only the first
+  decision.
 - **Wake is slow: X starts at VIN.** With EN low X is held at VIN; at wake the fold pulls it down with
   4 uA into the 6 pF damping capacitor, so MPA starts conducting after about 0.8 us and VOUT reaches
   its band late (wake, typical: 4.3 us against 3 us). Open: listed in signoff/pending.
@@ -131,6 +133,51 @@ Each design failure met while building EMELD: what failed, its cause, its fix. F
   back to 0.88 V by 3 us instead of staying at VIN. Both were taken back before the sign-off run so
   that the recorded figures stand for one design; the precharge level (a PMOS diode carrying the
   amplifier's whole 2 uA) is the part to rework.
+
+## Wake: soft start and start-done (emeld_ea)
+The error amplifier's positive input is the lower of VREF's follower output SP and a ramp SS (one
+PB unit into 2.2 pF), taken by a quarter-size input device beside MP1. A latch sets start-done once
+the ramp has reached SP and VOUT has stayed within about 16 mV of VREF for 0.4 us. DONE
+(start-done AND READY) holds the controller in reset. Until then the tail carries 2 uA more, VSET
+is kept inside a band around VOUT - VSG2, and VSET starts from 0 V. Figures below come from benches/wake_frozen.sp (code (0,0),
+lane from 0 V), run on this branch's FVF unless they name the FVF of branch h-fvf.
+- **The ramp alone did not stop the wind-up.** With only the soft-start input, VSET still rose to
+  0.64 V while VOUT was at 0.3 V (typical, zero load) and VOUT ran to VIN (peak +196 mV). Cause:
+  below about 0.4 V the INN follower gives no output (SN sits at 0 V), so the pair compares the ramp
+  with 0 V and drives VSET up. X, which starts at VIN, made VOUT lag as well. Fix: until start-done
+  an upper clamp (a quarter copy of M2 against 0.25 uA) pulls VSET down with 12 uA when it rises
+  about 45 mV above VOUT - VSG2. VSET's peak then fell from 0.66 to 0.44 V at 5 mA, 18 mV above
+  its final value.
+- **The ramp's slope depended on VOUT.** With MP3 as large as MP1, the ramp ran at 0.27 V/us
+  where VOUT stayed above it (h-fvf's FVF) and at 0.55 V/us where VOUT lagged (this branch's FVF),
+  both at typical. Cause: the boosted tail
+  puts the mirror's diode at 0.55 V, so at low SS the soft-start device sits in triode and its gate
+  sees about 1 pF to D1. Fix: MP3 at a quarter of MP1's width, with the comparator's ratio moved to
+  keep the same hand-over.
+- **Start-done released the controller with VOUT 100 mV low.** With a 1.5 pF ramp, start-done rose
+  at 0.26 us with VOUT at 0.78 V (typical, 5 mA, h-fvf's FVF). Cause: the bias current overshoots
+  about threefold for the first 0.3 us, so the ramp runs three times fast while SP is still low, and
+  X's inrush at EN leaves VOUT below the ramp when it recovers. Fix: 2.2 pF, and a device on SN in
+  the start-done comparator that holds the latch until VOUT is within nUT ln 1.6 of VREF. A first
+  version of that device, with a 10 mV band, never set the latch at typical, 5 mA, h-fvf's FVF
+  (VOUT settled 1.1 mV low). Its comparator output idled at the trip point and the run stopped on 'timestep too
+  small'. The band is now 14 to 19 mV, and once the latch is set the SN device is switched out.
+- **Start-done fired while VOUT fell through the band.** fast_hot, zero load, h-fvf's FVF: X's
+  inrush took VOUT to 1.06 V at EN, and the bias start (about three times its current for 0.3 us)
+  pulled SP 90 mV below its final level. Both tests of the comparator passed at 0.43 us while VOUT
+  came down through VREF, and VOUT then dipped to 0.836 V. Fix: DO must stay high for 0.4 us before
+  the latch sets, and SP lost its precharge pull-down. Start-done then rose at 1.35 us with VOUT at
+  0.909 V.
+- **Start-done kicked SP by 50 mV.** Cutting the comparator's tail and the 4 uA boost at the moment
+  the latch was set moved SP by 50 mV and the VREF pin by 3.5 mV (typical). Fix: the comparator
+  stays biased (1 uA), and the boost fades through PBW (50 nA into 0.5 pF, about 1 us). The pin then
+  moved by 0.53 mV after 0.5 us. A 15 mV dip at EN came from SP's precharge pull-down, which is
+  gone now (previous entry).
+- **A 6 uA tail overshot at zero load.** With the tail at 6 uA during wake, VOUT went 29 mV above
+  VREF at typical, zero load, h-fvf's FVF, after recovering from X's inrush. The boosted loop has
+  less margin, and at zero load only the bleed and sink bring VOUT back. Fix: 4 uA (2 uA of boost):
+  +10 mV there, at the cost of a 5 mA wake of 2.0 us instead of 1.5 us at slow_cold. The run's
+  first peak, +27 mV at 60 ns after EN, is X's inrush, before VSET has any say.
 
 ## Bench traps met (ngspice control language)
 - `>` in a control-section `if` is output redirection: it silently wrote files. Use `gt`, `lt`.
