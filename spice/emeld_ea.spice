@@ -92,15 +92,16 @@ XMSSR SS GOB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1
 * MP1's current and VOUT's target is VREF - nUT ln 1.5, 12 to 16 mV below VREF over temperature.
 * MD3 on SN holds DO low as well until VOUT is within nUT ln 1.6 (14 to 19 mV) of VREF, so a
 * ramp that runs ahead of VOUT (the bias settling, an inrush at X) cannot release the controller.
-* The band is wide against the amplifier's offset (3 sigma about 4 mV), so VOUT always gets there.
+* The band is wide against the amplifier's offset (3 sigma about 4 mV); a time-out covers the rest.
 * Once Q is set MS3 drops MD3, which pushes DO firmly high: no idling at the trip point.
 * The comparator stays biased after start-done (1 uA): cutting its tail kicked SP by 50 mV.
+* 4 um units keep its gate load on SP and SN small (loop 2's margin at fast_hot).
 XMDT DCS PB VIN VIN sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMD1 DA SS DCS DCS sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMD3 D3 SN DCS DCS sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMD1 DA SS DCS DCS sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMD3 D3 SN DCS DCS sg13_lv_pmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMS3 DA Q D3 VIN sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMD2A DO SP DCS DCS sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMD2B DO SP DCS DCS sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMD2A DO SP DCS DCS sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMD2B DO SP DCS DCS sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMLA DA DA VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMLO DO DA VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * DO low in reset
@@ -109,22 +110,34 @@ XMI5N DOB DO VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.
 XMI5P DOB DO VIN VIN sg13_lv_pmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * START-DONE FILTER
-* DO must stay high for about 0.4 us (a quarter PB unit into 0.2 pF) before the latch sets.
-* At EN, X's inrush can carry VOUT above VREF, and the bias start pulls SP low; VOUT then falls
-* through the band while the ramp test already passes, and a bare DO released the controller
-* 60 mV before VOUT's dip (fast_hot, zero load).
-XMFC FS PB VIN VIN sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMFS FL DOB FS VIN sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* DO must stay high for about 0.45 us before the latch sets. At EN, X's inrush can carry VOUT above
+* VREF and the bias start pulls SP low; VOUT then falls through the band while the ramp test already
+* passes, and a bare DO released the controller 60 mV before VOUT's dip (fast_hot, zero load).
+* The delay is a long PMOS (about 3 Mohm) into 0.2 pF, not a PB current: for the first 0.5 us the
+* bias runs at up to 20 times its current, which made a PB-fed delay pass in 0.1 us.
+XMFP FL DOB VIN VIN sg13_lv_pmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMFR FL DOB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XCFL FL VSS cap_cmim w=11.5u l=11.5u
 XMI6N SETB FL VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMI6P SETB FL VIN VIN sg13_lv_pmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
+* START-DONE TIME-OUT
+* If VOUT never reaches the band (the analog path stuck), the controller is released anyway after
+* about 4 us (two long PMOS, about 6 Mohm, into 1 pF), so the digital loop can still lift VOUT.
+XMTP1 TC1 GOB VIN VIN sg13_lv_pmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMTP2 TS GOB TC1 VIN sg13_lv_pmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XCTS TS VSS cap_cmim w=26u l=26u
+XMTR TS GOB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMI7N TSB TS VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMI7P TSB TS VIN VIN sg13_lv_pmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
 * START-DONE LATCH
-* NAND SR latch: Q = NAND(SETB, QB), QB = NAND(GO, Q); held reset while EN or READY is low
+* NAND SR latch: Q = NAND(SETB, TSB, QB), QB = NAND(GO, Q); held reset while EN or READY is low
 XML1N Q SETB L1 VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XML2N L1 QB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XML5N L1 TSB L3 VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XML2N L3 QB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XML1P Q SETB VIN VIN sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XML5P Q TSB VIN VIN sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XML2P Q QB VIN VIN sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XML3N QB GO L2 VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XML4N L2 Q VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -185,6 +198,7 @@ CPARASITIC_GOB GOB VSS 12f
 CPARASITIC_Q Q VSS 12f
 CPARASITIC_QB QB VSS 12f
 CPARASITIC_FL FL VSS 8f
+CPARASITIC_TS TS VSS 8f
 CPARASITIC_PBW PBW VSS 12f
 CPARASITIC_READY READY VSS 10f
 CPARASITIC_DONE DONE VSS 10f

@@ -137,7 +137,8 @@ Each design failure met while building EMELD: what failed, its cause, its fix. F
 ## Wake: soft start and start-done (emeld_ea)
 The error amplifier's positive input is the lower of VREF's follower output SP and a ramp SS (one
 PB unit into 2.2 pF), taken by a quarter-size input device beside MP1. A latch sets start-done once
-the ramp has reached SP and VOUT has stayed within about 16 mV of VREF for 0.4 us. DONE
+the ramp has reached SP and VOUT has stayed within about 16 mV of VREF for 0.45 us, or after a
+time-out of about 4 us. DONE
 (start-done AND READY) holds the controller in reset. Until then the tail carries 2 uA more, VSET
 is kept inside a band around VOUT - VSG2, and VSET starts from 0 V. Figures below come from benches/wake_frozen.sp (code (0,0),
 lane from 0 V), run on this branch's FVF unless they name the FVF of branch h-fvf.
@@ -168,6 +169,15 @@ lane from 0 V), run on this branch's FVF unless they name the FVF of branch h-fv
   came down through VREF, and VOUT then dipped to 0.836 V. Fix: DO must stay high for 0.4 us before
   the latch sets, and SP lost its precharge pull-down. Start-done then rose at 1.35 us with VOUT at
   0.909 V.
+- **With the VOUT test, start-done could wait for ever.** This branch's FVF at slow_cold keeps X
+  near VIN and VOUT at 0 V (its non-regulating state, listed in signoff/pending), so start-done
+  never rose and the controller stayed in reset. In the first cut the controller, released at
+  READY, stepped the coarse code up and the arrays lifted VOUT (wake 5.65 us). Fix: a time-out
+  sets the latch as well. A first time-out fed from PB fired at 0.45 us at fast_hot: for the first
+  0.5 us after EN the bias runs at many times its current there (PB 0.53 V against 0.82 V), and a
+  PB-fed filter passed in 0.1 us for the same reason. Both delays are now long PMOS resistors into
+  MIM (about 6 Mohm into 1 pF, and 3 Mohm into 0.2 pF): start-done then rose at 1.38 us at
+  fast_hot, zero load, h-fvf's FVF, after VOUT had come back into the band.
 - **Start-done kicked SP by 50 mV.** Cutting the comparator's tail and the 4 uA boost at the moment
   the latch was set moved SP by 50 mV and the VREF pin by 3.5 mV (typical). Fix: the comparator
   stays biased (1 uA), and the boost fades through PBW (50 nA into 0.5 pF, about 1 us). The pin then

@@ -37,7 +37,8 @@ Ports, polarities and bias conventions that every leaf in spice/ keeps. The plan
 - emeld_ea: OUT (VSET) rises when INP (VREF) rises above INN (VOUT). READY is the bias
   block's READY. DONE is digital (0 / VIN): it rises once the soft start has brought the
   amplifier's reference within about 14 mV of VREF and VOUT has stayed within about 16 mV of
-  VREF for 0.4 us, and it stays high until EN or READY falls. DONE
+  VREF for about 0.45 us (or after a time-out of about 4 us), and it stays high until EN or
+  READY falls. DONE
   already contains READY, so the controller's READY pin takes DONE and its reset is
   EN AND READY AND start-done. The soft start draws no current once DONE is high.
 - emeld_replica: XR swings high when the MPA current (mirrored through MPr at X) exceeds
@@ -84,7 +85,7 @@ DONE are routes between blocks, but they are new nets, so their loads sit in the
 | node | route | length (um) | load (fF) |
 |---|---|---|---|
 | OUT (VSET) | pair output, mirror, compensation capacitor, clamps | 150 | 30 |
-| PB | eight PB devices and the boost pass gate | 150 | 30 |
+| PB | nine PB devices and the boost pass gate | 150 | 30 |
 | INN | VOUT sense to the follower and both clamp copies of M2 | 80 | 16 |
 | SP, SN | followers to the pair and the start-done comparator | 80 | 16 each |
 | SS | soft-start capacitor to the pair and the comparator | 80 | 16 |
@@ -92,5 +93,5 @@ DONE are routes between blocks, but they are new nets, so their loads sit in the
 | PRE, GOB, Q, QB, PBW | wake logic to its switches | 60 | 12 each |
 | D1 | pair drains to the mirror | 50 | 10 |
 | READY, DONE | bias to the amplifier, amplifier to the controller | 50 | 10 each |
-| INP, CS, KG, VCN, EN, FL | short runs inside the core | 40 | 8 each |
+| INP, CS, KG, VCN, EN, FL, TS | short runs inside the core | 40 | 8 each |
 | NB | three NB devices | 30 | 6 |
