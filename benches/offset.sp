@@ -1,10 +1,6 @@
-* offset: the combined offset of the error amplifier (with its level shift), the FVF and the
-* replica, with the digital integral loop frozen (benches/emeld_core_frozen.inc, every analog
-* block as transistors), 1 mA load, code (0,0). Run once for each fixed-seed mismatch sample.
-* offset_mv = VOUT - VREF at the operating point: the loop-2 error referred to the output, which
-* is where the error amplifier's and the FVF's offsets land. The replica's offset moves IA_DC,
-* not VOUT; it is printed apart as ia_dc_ua (the MPA current at which XR crosses NB, found by
-* sweeping the load at code (0,0)), not folded into offset_mv.
+* offset: VOUT - VREF of the frozen-code core at 1 mA, code (0,0), one run a mismatch sample
+* The replica's offset moves IA_DC, not VOUT, so it is printed apart: ia_dc_ua is the MPA current at
+* which XR crosses CF's threshold (VIN/2), from a load sweep at code (0,0).
 .include benches/emeld_core_frozen.inc
 .include benches/frozen_code.inc
 .param iload = 1m
@@ -21,8 +17,8 @@ set num_threads=1
 op
 let off = (v(vout) - v(vref)) * 1000
 echo "offset_mv = $&off"
-dc il 0.5m 4m 20u
-let d = v(xr) - v(xc.nb)
+dc il 0.5m 4m 50u
+let d = v(xr) - vhalf
 meas dc ia_dc when d=0 rise=1
 let ia_dc_ua = ia_dc * 1e6
 echo "ia_dc_ua = $&ia_dc_ua"

@@ -25,9 +25,11 @@ Sgate vout 0 gate 0 swlane
 Xtop vin 0 vout vref clk en 0 0 0 0 emeld_top
 
 .save v(vout) i(vsup)
+* reltol 1e-3 and a 10 ns step limit: checked against reltol 1e-4 (doc/design_notes.md)
+.option reltol=1e-3
 .control
 set num_threads=1
-tran 10n 6u 0 20n
+tran 10n 6u 0 10n
 let iin = -i(vsup)
 meas tran ipd avg iin from=5.5u to=6u
 if ipd = 0

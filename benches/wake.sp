@@ -21,9 +21,11 @@ Rl vout 0 180
 Xtop vin 0 vout vref clk en 0 0 0 0 emeld_top
 
 .save v(vout) v(en)
+* reltol 1e-3 and a 10 ns step limit: checked against reltol 1e-4 (doc/design_notes.md)
+.option reltol=1e-3
 .control
 set num_threads=1
-tran 10n 6u 0 20n
+tran 10n 6u 0 10n
 wrdata wake.dat v(vout) v(en)
 shell sh $ROOT/tools/ngspice_cpu.sh
 .endc

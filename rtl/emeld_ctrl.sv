@@ -17,7 +17,7 @@ module emeld_ctrl (
 
   logic [15:0] f_q, c_q;      // codes
   logic        loaded_q;      // low from reset until the first edge after release
-  logic        armed_q;       // escalation armed by a window trip
+  logic        armed_q;       // escalation armed from reset and by a window trip
   logic        dir_q;         // direction of the last acting fine decision (1: up)
   logic [2:0]  run_q;         // equal acting fine decisions in a row, saturates at ESC_RUN
 
@@ -98,7 +98,7 @@ module emeld_ctrl (
       f_q      <= 16'h0000;
       c_q      <= 16'h0000;
       loaded_q <= 1'b0;
-      armed_q  <= 1'b0;
+      armed_q  <= 1'b1;  // a load step inside the window still escalates
       dir_q    <= 1'b0;
       run_q    <= 3'd0;
     end else if (!loaded_q) begin

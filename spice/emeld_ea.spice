@@ -110,14 +110,15 @@ XMI5N DOB DO VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.
 XMI5P DOB DO VIN VIN sg13_lv_pmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * START-DONE FILTER
-* DO must stay high for about 0.45 us before the latch sets. At EN, X's inrush can carry VOUT above
+* DO must stay high for about 1.2 us before the latch sets, so that loop 2 has rung out its wake
+* overshoot (20 mV at typical, zero load) before the first window decision. At EN, X's inrush can carry VOUT above
 * VREF and the bias start pulls SP low; VOUT then falls through the band while the ramp test already
 * passes, and a bare DO released the controller 60 mV before VOUT's dip (fast_hot, zero load).
 * The delay is a long PMOS (about 3 Mohm) into 0.2 pF, not a PB current: for the first 0.5 us the
 * bias runs at up to 20 times its current, which made a PB-fed delay pass in 0.1 us.
 XMFP FL DOB VIN VIN sg13_lv_pmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMFR FL DOB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XCFL FL VSS cap_cmim w=11.5u l=11.5u
+XCFL FL VSS cap_cmim w=19u l=19u
 XMI6N SETB FL VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMI6P SETB FL VIN VIN sg13_lv_pmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 

@@ -45,6 +45,10 @@ XMUEN UD EN VIN VIN sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28
 * so MPA takes a droop back without first slewing X across 0.3 V.
 XMPM M X VIN VIN sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMMS M NB VSS VSS sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* with a coarse unit on the minimum rises to about 0.2 mA: MPA then keeps the gm to take a coarse
+* step down, and the fold sink absorbs the extra while the arrays exceed the load
+XMMC M NB MC VSS sg13_lv_nmos w=2.5u l=1u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XMMCS MC C0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMMP VSS M X X sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMMEN M EN VIN VIN sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
@@ -83,8 +87,8 @@ XMAEN A ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28
 
 * FAST PATH, X PULL-DOWN
 * AG: A coupled in, DC from the diode MXD on 0.04 uA, so MNX idles near 0.1 uA
-* 100 fF: about 75 % of A reaches AG, and A, loaded by a third of the first cut's 300 fF, slews 2x faster
-XCAG A AG cap_cmim w=8u l=8u
+* 300 fF: about 90 % of A reaches AG
+XCAG A AG cap_cmim w=14u l=14u
 XMXP AGB PB VIN VIN sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMXD AGB AGB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * two pseudo-resistors, about 2 Mohm at every corner: AG holds its level for about 0.1 us

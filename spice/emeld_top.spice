@@ -1,9 +1,4 @@
-* emeld_top: the EMELD macro, the level above the leaf cells (.included by each deck; the leaves
-* are listed in signoff/emeld.toml). Ports: VIN VSS VOUT VREF CLK EN P0..P3 (PRESET, bit 0 first).
-* Loops (architecture, section 4): the FVF (emeld_fvf, with C1 into its class-B fast path) carries
-* every edge; the error amplifier sets VSET so VOUT = VREF; the replica and CF step the fine code;
-* CH and CL step the coarse code on a window trip; the controller (d_cosim) acts on the rising CLK
-* edge, the comparators decide on the falling edge. rst_n = EN AND READY is made in the cosim top.
+* emeld_top: the macro, wiring the leaf cells and the cosimulated controller
 .include spice/emeld_ctrl_cosim.spice
 .subckt emeld_top VIN VSS VOUT VREF CLK EN P0 P1 P2 P3
 
@@ -19,22 +14,22 @@ CPARASITIC_VSET VSET VSS 30f
 CPARASITIC_X X VSS 20f
 CPARASITIC_XR XR VSS 10f
 
-* Bias reference, EN-gated, with READY for the controller's reset.
+* BIAS
 XBIAS VIN EN VSS READY NB PB emeld_bias
-* Error amplifier: VSET rises when VREF is above VOUT.
+* ERROR AMPLIFIER, SOFT START, START-DONE
 XEA VIN VREF VOUT VSET EN VSS NB PB READY DONE emeld_ea
-* Flipped-voltage-follower power stage with its fast path; C1 couples VOUT into it.
+* FVF CORE AND C1
 XFVF VIN VOUT X VSET CN EN VSS NB PB C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15  emeld_fvf
 XC1 VOUT CN emeld_c1
-* Replica: XR high when the MPA current exceeds IA_DC(C, F).
+* REPLICA: XR HIGH WHILE IA EXCEEDS IA_DC(C, F)
 XREP VIN X VSET XR EN VSS NB PB C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15  F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15  emeld_replica
-* Switch arrays: 16 fine and 16 coarse units with current-starved drivers.
+* SWITCH ARRAYS
 XSWF VIN VOUT EN VSS NB PB F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15  emeld_sw_fine
 XSWC VIN VOUT EN VSS NB PB C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15  emeld_sw_coarse
-* Comparators: CF (fine step: XR against NB, a fixed level, see doc/design_notes.md), CH (VOUT above VREF + W), CL (VOUT below VREF - W).
+* COMPARATORS: CF SAMPLES XR, CH AND CL FLAG VOUT OUTSIDE VREF +- W
 XCF VIN XR CLK EN CF VSS emeld_cf
 XCH VIN VOUT VREF CLK EN CH CHB VSS NB emeld_cmp_win
 XCL VIN VREF VOUT CLK EN CL CLB VSS NB emeld_cmp_win
-* Controller, cosimulated (Icarus through d_cosim), with its bridges.
+* CONTROLLER (ICARUS THROUGH D_COSIM), RESET BY EN AND DONE
 XCTL CLK EN DONE CF CH CL P0 P1 P2 P3 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15  C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15  emeld_ctrl_cosim
 .ends emeld_top

@@ -77,6 +77,14 @@ module tb_ctrl_smoke;
     fine_dn(6, 0, "down");
     fine_dn(5, 15, "borrow: fine 0 and down -> coarse - 1, fine 15");
 
+    // Armed from reset: four equal ups, then coarse steps, with no window trip.
+    restart(4'd2);
+    fine_up(2, 1, "armed from reset, up 1");
+    fine_up(2, 2, "up 2");
+    fine_up(2, 3, "up 3");
+    fine_up(2, 4, "up 4");
+    fine_up(3, 4, "escalated from reset: coarse up");
+
     // Saturation at (0, 0) and a window trip at coarse 0.
     restart(4'd0);
     fine_dn(0, 0, "saturates at (0, 0)");
