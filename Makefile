@@ -6,7 +6,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check test pytest main tables signoff
+.PHONY: all check test pytest main tables signoff design
 
 all: rtl
 
@@ -50,3 +50,10 @@ main: rtl
 
 tables:
 	$(PYTHON) tools/gmid_tables.py doc/tables
+
+# ---- block benches with no row (benches/design.toml), one bench at one corner
+#   make design BENCH=fvf_fast CORNER=slow_cold
+BENCH ?= fvf_fast
+CORNER ?= typical
+design: rtl
+	signoff sim benches/design.toml $(BENCH) --corner $(CORNER) --samples 0

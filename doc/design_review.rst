@@ -117,3 +117,91 @@ circuit by the run named.
        a code-driven one lags); X is damped by a load-following network instead, and fvf_loop runs at
        code (0,0) and at the settled code for each load and prints the lower margin
      - row ``fvf_stability`` (benches/fvf_loop.sp, both codes at 0, 1 and 10 mA)
+
+Review of the first cut and of its revision
+-------------------------------------------
+
+The first cut's whole-circuit load step at typical was rerun with its inner nodes saved, and the
+window comparators were run alone on the bench's VREF source. A second reviewer then worked the
+revised plan by hand. Each finding and the part of this repository that covers it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R11
+     - fatal
+     - StrongARM kickback moves the VREF pin by about 55 mV each clock, so W collapses and CF's
+       kick on NB ripples every current source
+     - CH and CL behind a two-stage continuous preamplifier (emeld_cmp_win); CF samples XR as a
+       logic level through a Schmitt trigger and a flip-flop (emeld_cf), with no input on a
+       reference or bias line
+     - benches/window_trip.sp at every corner in signoff/emeld.toml (trip points, kick on VREF and
+       NB); load_step's code at 10 mA
+   * - R12
+     - fatal
+     - the class-B fast path rings at 110 MHz and its overshoot comparator bursts at 15 to 25 MHz
+     - comparator and inverters removed; class-AB pull-down and AC-coupled pull-up at X with small
+       idle currents; a DC sink at VOUT mirrored from the fold (K = 240)
+     - row ``fvf_stability`` (fast path in the AC analysis); ``ring_mvpp`` printed by load_step
+       (pending: above 10 mVpp)
+   * - R13
+     - fatal
+     - the error amplifier winds VSET up during wake and VOUT runs to VIN at zero load
+     - soft start of the amplifier's reference (a ramp into a min-select input), VSET clamps during
+       wake, and a minimum MPA current that keeps X near its working level
+     - rows ``zero_load_accuracy`` and ``wake``; ``wake_peak_mv`` printed by load_step
+   * - R14
+     - serious
+     - no leaf had an estimated wire load
+     - cparasitic on every node that leaves a device cluster, listed in doc/interfaces.md
+     - every row, with the loads in place
+   * - R15
+     - serious
+     - 1137 s for one load_step and 340 core-minutes for CI
+     - bursts removed, array drivers cut by 64 devices, comparators with fewer points an edge,
+       whole-circuit decks at reltol 1e-3 (checked against 1e-4), block benches moved out of CI
+     - README's CPU table; CI prints the sum of its runs' CPU
+   * - R16
+     - serious
+     - PSR 6.8 / -1.0 / 11.5 dB with the integral loop stopped
+     - the integral loop now takes the DC current; IA_DC(0) about 2 mA; compensation switched by
+       the coarse code
+     - row ``psr``; fvf_loop prints ``loop1_gain_1mhz``
+   * - R17
+     - minor
+     - pip refuses to install into a Debian system Python
+     - .ci/run makes a virtual environment
+     - .ci/run on a fresh clone
+   * - R18
+     - fatal
+     - READY releases the controller while the soft start is still below VREF - W
+     - a transistor start-done signal (ramp handed over, VOUT in band, filtered) is ANDed with READY
+       into the controller's reset; the first decision after release is discarded
+     - rows ``zero_load_accuracy`` and ``zero_load_quiet``; tests/rtl/tb_ctrl_smoke.sv
+   * - R19
+     - fatal
+     - a damping network that keeps X non-dominant at 10 mA caps loop 1's gain at 1 MHz near 1.3
+     - the X damping network is switched off from coarse code 4 up, so X is dominant at the
+       10 mA code
+     - row ``psr``; fvf_loop's ``loop1_gain_1mhz`` at the 10 mA code
+   * - R20
+     - serious
+     - with IA_DC(0) at 0.2 to 0.3 mA the code toggles at 1 mA, where a unit edge costs 3 to 9 mV
+     - IA_DC(0) raised to 1.8 to 2.8 mA over corners (15 IREP0 units)
+     - rows ``ripple_1ma`` and ``accuracy_1ma``
+   * - R21
+     - serious
+     - replica units on the coarse bits only make adjacent codes balance 20 LSB apart
+     - every fine bit has its IREP unit (as built in the first cut)
+     - ripple rows; the model's load sweep (later)
+   * - R22
+     - serious
+     - CPU: 240 s for 16 us needs about 44 timepoints a clock edge, against 120 to 170 measured
+     - a 3 us slice timed first (benches/cpu_slice.sp); comparators at about 35 points an edge
+     - README's CPU table; doc/design_notes.md (CPU section)
