@@ -17,7 +17,7 @@ set num_threads=1
 op
 let off = (v(vout) - v(vref)) * 1000
 echo "offset_mv = $&off"
-dc il 0.5m 4m 50u
+dc il 0.5m 4m 0.25m
 let d = v(xr) - vhalf
 meas dc ia_dc when d=0 rise=1
 let ia_dc_ua = ia_dc * 1e6

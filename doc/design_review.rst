@@ -141,8 +141,8 @@ revised plan by hand. Each finding and the part of this repository that covers i
      - CH and CL behind a two-stage continuous preamplifier (emeld_cmp_win); CF samples XR as a
        logic level through a Schmitt trigger and a flip-flop (emeld_cf), with no input on a
        reference or bias line
-     - benches/window_trip.sp at every corner in signoff/emeld.toml (trip points, kick on VREF and
-       NB); load_step's code at 10 mA
+     - benches/window_trip.sp at every corner through benches/design.toml (trip points, kick on
+       VREF and NB); load_step's code at 10 mA
    * - R12
      - fatal
      - the class-B fast path rings at 110 MHz and its overshoot comparator bursts at 15 to 25 MHz

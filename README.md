@@ -3,81 +3,89 @@
 EMELD is a hard-macro regulator that holds the 0.9 V power-gated DSP-lane domain of a 25G optical
 transceiver from a shared 1.0 to 1.2 V rail: an undershoot of at most 100 mV on a 0 to 10 mA load
 step with 5 ns edges, into 200 pF of domain capacitance. A flipped-voltage-follower (FVF) power PMOS
-with a C1-fed class-B fast path carries every load edge (the analog proportional loop); an error
-amplifier sets the FVF's operating point so VOUT = VREF; a replica of the FVF current and three
-clocked StrongARM comparators drive a 16 + 16 unit coarse/fine PMOS switch array, which takes the
-DC current over from the FVF (the digital integral loop). The technique follows M. Huang and Y. Lu,
-"An Analog-Proportional Digital-Integral Multi-Loop Digital LDO with Fast Response, Improved PSR and
-Zero Minimum Load Current" (2018), moved from 65 nm to SG13G2 (what changed is listed below; the datasheet comes with the model).
+with a C1-fed class-AB fast path carries every load edge (the analog proportional loop); an error
+amplifier with a soft-started reference sets the FVF's operating point so VOUT = VREF; a replica of
+the FVF current and three clocked comparators drive a 16 + 16 unit coarse/fine PMOS switch array,
+which takes the DC current over from the FVF (the digital integral loop). The technique follows M.
+Huang and Y. Lu, "An Analog-Proportional Digital-Integral Multi-Loop Digital LDO with Fast Response,
+Improved PSR and Zero Minimum Load Current" (2018), moved from 65 nm to SG13G2 (what changed is
+listed below; the datasheet comes with the model).
 
 ```
  VIN ──┬──────────────┬───────────────────┬────────────────────┐
        │ MPA (FVF)    │ MPr = MPA/80      │ fine array 16 x IF │ coarse array 16 x 16 IF
    X ──┤              ├─ X                │ <- F[15:0]         │ <- C[15:0]
  VOUT ─┴─ M2 (gate VSET), folded into X   VOUTR: IREP(C,F)     ┴── VOUT (200 pF lane)
- C1: VOUT -> class-AB stage -> class-B pull-down of X / sink at VOUT
- VREF, VOUT -> level shift -> 5T EA -> VSET
- CF: XR vs VSET (fine step)   CH: VOUT > VREF + W   CL: VOUT < VREF - W   (StrongARM, CLK falling)
- controller (SystemVerilog, cosimulated by d_cosim): CF/CH/CL -> F[15:0], C[15:0]; rst_n = EN & READY
+ fold F -> sink at VOUT (K = 240) and X pull-up      MPA minimum current -> X pull-down
+ C1: VOUT -> class-AB stage -> pull-down of X (AC-coupled), pull-up of X (AC-coupled)
+ VREF, VOUT -> level shift -> EA (min-select soft start) -> VSET;  start-done AND READY -> reset
+ CF: XR sampled as a logic level   CH, CL: VOUT vs VREF +- W, preamplifier + StrongARM (CLK falling)
+ controller (SystemVerilog, cosimulated by d_cosim): CF/CH/CL -> F[15:0], C[15:0]
  bias (self-biased, EN-gated, start-up) -> NB, PB, READY
 ```
 
 ## Results
 
-State: first cut, schematic only (no block is drawn yet), every analog block as transistors and
-the controller cosimulated. The whole circuit regulates 0.9 V at 1 mA at the typical corner but
-not yet at zero load (a wake overshoot) nor at 10 mA (coarse steps are not absorbed), so the main
-function row `function_typical` is **not met**; signoff/pending lists every unmet row with its
-reason, and doc/design_notes.md each failure with its cause. Only `SIGNOFF PASS` is signed off;
-this state gives `SIGNOFF OPEN`.
+State: the repairs of the first review are in and the integral loop works: at 10 mA the code climbs
+to its settled value with no window trip, and at zero load the code holds (0,0) with nothing
+toggling and 64 uA of quiescent current. The main function row `function_typical` is still **not
+met** (31.4 mV against 15): the 10 to 1 mA release does not settle within 4 us and the wake rings
+into the zero-load window. Every block is schematic (nothing is drawn yet). signoff/pending lists
+every unmet row with its best figure and reason, doc/design_notes.md each failure with its cause.
+Only `SIGNOFF PASS` is signed off; this state gives `SIGNOFF OPEN`.
 
-Figures below are from `signoff run signoff/emeld.toml` (schematic netlists; build/signoff/emeld/
-spec/table.md of that run holds every value) unless the line names another run.
+Figures are from the sign-off inside `bash .ci/run` on a fresh clone of this revision (schematic
+netlists; build/signoff/emeld/spec/table.md of that run holds every value).
 
 | row (limit) | typical | slow_cold | fast_hot | state |
 |---|---|---|---|---|
-| function_typical: worst VOUT error, 0/10/1 mA windows (<= 15 mV) | 200.1 | | | unmet (zero-load wake) |
-| function, every corner (<= 15 mV) | 200.1 | no value (timestep) | 214.6 | unmet |
-| undershoot, 0 to 10 mA in 5 ns (<= 100 mV) | 92.8 | no value | 84.2 | pending (slow_cold) |
-| accuracy at 10 mA (<= 8 mV) | 3.5 | no value | 9.6 | unmet |
-| ripple at 10 mA (<= 4 mVpp) | 6.2 | no value | 15.5 | unmet |
-| accuracy at 1 mA (<= 8 mV) | 6.8 | no value | 5.9 | pending (slow_cold) |
-| ripple at 1 mA (<= 4 mVpp) | 11.5 | no value | 11.0 | unmet |
-| accuracy / ripple with mismatch, 10 samples (<= 8 mV, <= 4 mVpp) | up to 37.6 / 188 | | | unmet |
-| zero-load accuracy (<= 15 mV) | 200.1 | no value | 214.6 | unmet |
+| function_typical: worst VOUT error, 0/10/1 mA windows (<= 15 mV) | 31.4 | | | unmet |
+| function, every corner (<= 15 mV) | 31.4 | no value (timestep at 10.85 us) | 58.0 | unmet |
+| undershoot, 0 to 10 mA in 5 ns (<= 100 mV) | 128.0 | no value | 113.8 | unmet |
+| accuracy at 10 mA (<= 8 mV) | 13.0 | no value | 30.6 | unmet |
+| ripple at 10 mA (<= 4 mVpp) | 22.0 | no value | 46.7 | unmet |
+| accuracy at 1 mA (<= 8 mV) | 31.4 | no value | 58.0 | unmet |
+| ripple at 1 mA (<= 4 mVpp) | 41.5 | no value | 105 | unmet |
+| accuracy / ripple with mismatch, 10 samples (<= 8 mV, <= 4 mVpp) | 10 mA: up to 20.2 / 25.5; 1 mA: up to 74.1 / 136 (8 samples) | | | unmet |
+| zero-load accuracy (<= 15 mV) | 22.7 | no value | 7.9 | unmet |
 | zero-load toggles, last 20 clocks (0) | 0 | no value | 0 | pending (slow_cold) |
-| PSR, 40 mVpp at 1 MHz, 10 mA (>= 16 dB) | 6.8 | -1.0 | 11.5 | unmet |
-| wake with 5 mA (<= 3 us) | 3.71 | 5.65 | not settled | unmet |
-| power-down current (<= 10 uA, fast_hot) | | | 2.59 | met |
-| quiescent current at zero load (<= 80 uA, typical) | 53.1 | | | met |
-| FVF phase margin at 0 / 1 / 10 mA (>= 45 deg) | 105.6 / 73.1 / 111.7 | no value (op) | 87.7 / 45.8 / 71.3 | pending (slow_cold) |
-| error-amplifier loop margin at 0 / 1 / 10 mA (>= 45 deg) | 60.3 / 63.3 / 58.0 | no value (op) | 51.4 / 57.7 / 54.2 | pending (slow_cold) |
+| PSR, 40 mVpp at 1 MHz, 10 mA (>= 16 dB) | 6.2 | 2.1 | -7.4 | unmet |
+| wake with 5 mA (<= 3 us) | 5.77 | 3.15 | 5.48 | unmet |
+| power-down current (<= 10 uA, fast_hot) | | | 2.99 | met |
+| quiescent current at zero load (<= 80 uA, typical) | 63.6 | | | met |
+| FVF phase margin at 0 / 1 / 10 mA (>= 45 deg) | 16.6 / 20.6 / 50.5 | 18.0 / no value / no value | 42.7 / 26.1 / 55.0 | unmet |
+| error-amplifier loop margin at 0 / 1 / 10 mA (>= 45 deg) | no value / 59.9 / 55.0 | no crossing / no value / no value | 44.2 / 47.4 / 45.7 | unmet |
 | bias start-up (<= 1 us) | 0.024 | 0.036 | 0.018 | met |
-| offset, 3 sigma of 30 samples (stretch, +-5 mV) | -4.02 to 3.45 | | | met (stretch) |
 | model, logic bench, reset test, flow | | | | not built |
 
+Design figures that no row holds, from the same run at typical: ringing 50 to 200 ns after the
+load edges 13.3 mVpp (65.0 at fast_hot; target 10), VOUT's peak during wake 23.8 mV above VREF,
+overshoot on 10 to 1 mA 151 mV. The window comparators (`signoff sim benches/design.toml window_trip` at each corner, schematic) trip
+at +15.2 and -14.7 mV with 0.04 to 0.17 mVpp of kick on the VREF pin.
+
 The main job's plot (`make main`; doc/load_step_typical.png, made by tools/plot_load_step.py from
-the typical load_step run of that signoff run): VOUT and the switch code.
+the typical load_step run of that sign-off): VOUT and the switch code.
 
 ![load step at typical](doc/load_step_typical.png)
 
-CPU time of one run of each bench (one ngspice thread, this machine; `cpu_s` printed by the
-whole-circuit decks through tools/ngspice_cpu.sh, the rest from signoff's run times):
+CPU of the runs in that sign-off (one ngspice thread a run; `cpu_s` printed by the whole-circuit
+decks through tools/ngspice_cpu.sh, the rest from each run's start and end):
 
-| bench | runs in a sign-off | CPU a run (s) | note |
-|---|---|---|---|
-| load_step (16.2 us) | 13 (3 corners + 10 samples) | 795 to 1531; one sample over 1800 (stopped at signoff's 30-minute limit) | over the plan's 120 s budget (review R9) |
-| psr (10.2 us) | 3 | 515 to 784 | |
-| wake (6 us) | 3 | 453 to 493 | |
-| power_down (6 us) | 1 | 403 | |
-| fvf_loop, ea_loop (operating-point search and AC) | 9 each | about 60 to 90 | |
-| offset (operating point and a 31-point DC sweep) | 30 | about 16 | |
-| bias_startup | 3 | under 30 | |
+| bench | runs | CPU a run (s) | sum (core-minutes) | note |
+|---|---|---|---|---|
+| load_step (16.2 us, reltol 1e-3) | 13 (3 corners + 10 samples) | 326 to 573 | 72.8 | target 240 s at typical: 361 s |
+| psr (10.2 us) | 3 | 376 to 843 | 26.9 | |
+| wake (6 us) | 3 | 132 to 151 | 7.2 | |
+| power_down (6 us) | 1 | 273 | 4.5 | |
+| fvf_loop (operating-point search and AC) | 9 | 28 to 1586 | 68.8 | slow_cold operating points fall back to a transient search |
+| ea_loop | 9 | 27 to 1800 | about 55 | two slow_cold runs stopped at signoff's 30-minute limit |
+| offset (operating point and a load sweep) | 30 | 45 to 378 | 71.7 | the sweep is cut from 70 to 15 points after this run |
+| bias_startup | 3 | 8 | 0.4 | |
 
-The whole `signoff run` took 2644 s of wall time on 8 cores (2744 s inside `.ci/run` on a fresh clone) (about 340 core-minutes, the sum of the runs' cpu_s and run times): past the
-30-minute aim and too long for a 2-core machine's 120 minutes. The whole-circuit transients are
-slow because the fast path bursts at about 20 MHz during wake and every overshoot; that is the
-first thing the next issue mends (doc/design_notes.md).
+`.ci/run` printed 359.8 core-minutes of runs and 55.9 minutes of wall time on 8 cores: over the
+150 core-minute bound, so a 2-core machine would not finish CI in 120 minutes. What is left is
+in the loop benches' failing operating points at slow_cold and in the offset bench's sweep, not in
+the whole-circuit transients (doc/design_notes.md, CPU section); it stands in signoff/pending.
 
 ## What changed from the 65 nm original, and why
 
@@ -86,10 +94,10 @@ first thing the next issue mends (doc/design_notes.md).
 | supply, dropout | 1.0 to 1.2 V in, 0.9 V out: 100 mV of dropout at slow_cold | the transceiver's shared rail; MPA (400 um, L 0.13 um) carries 10 mA at VSD 125 mV with X near 0.1 V |
 | FVF | M2's current folded through an NMOS cascode into X, PMOS source at X | X must rise close to VIN to turn MPA off at 1.2 V (second review, case 1) |
 | array split, unit current | 16 fine + 16 coarse thermometer units, one coarse unit = 16 fine; IF 35 / 80 / 138 uA (slow / typical / fast), L 0.18 um | full scale sized to the slow corner's need (9.5 mA) and no more, for power-down leakage; L 0.13 um spread the unit current 4.8x over corners |
-| replica | IREP mirrored from switch-unit replicas, coarse and fine bits | IA_DC tracks the array current at every corner (R6) and (C,16) equals (C+1,0) (case 2) |
-| fine comparator | CF compares XR with NB, a fixed level | VSET collapses when the arrays overdrive VOUT |
-| capacitors | cap_cmim (1.5 fF/um2): C1 2 pF, EA compensation 9 pF, X damping 6 pF | the kit's MIM; the EA loop must cross over below the FVF loop at zero load |
-| error amplifier | PMOS pair behind NMOS source followers, cascoded NMOS mirror, VSET lower clamp | an NMOS pair at 0.9 V has no room for its load at 1.0 V; the clamp stops VSET winding to 0 V (R7) |
+| replica | IREP mirrored from switch-unit replicas, coarse and fine bits; IA_DC(0) about 2 mA | IA_DC tracks the array current at every corner (R6), (C,16) equals (C+1,0), and 1 mA stays on MPA with nothing toggling (R20) |
+| fine comparator | CF samples XR as a logic level (Schmitt trigger into a falling-edge flip-flop); CH and CL behind a two-stage preamplifier | a StrongARM input on VREF or a bias line kicks it by tens of mV each clock (R11) |
+| capacitors | cap_cmim (1.5 fF/um2): C1 1 pF, EA compensation 9 pF, X damping 6 pF (switched off from coarse code 4 up) and 1 pF fixed, soft-start ramp 2.2 pF | the kit's MIM; the EA loop must cross over below the FVF loop at zero load; X dominant at the 10 mA code for PSR |
+| error amplifier | PMOS pair behind NMOS source followers, cascoded NMOS mirror, VSET clamps, soft start by a min-select input, start-done for the controller | an NMOS pair at 0.9 V has no room for its load at 1.0 V; no wind-up at wake (R13, R18) |
 
 ## Set-up and use
 
@@ -101,7 +109,10 @@ off; `SIGNOFF OPEN` means every failure is on the pending list, signoff/pending.
     make main    # the main job: the whole-circuit load step at typical, and doc/load_step_typical.png
     make check   # the tests: build from source, unit tests, signoff run on signoff/*.toml, pending list
 
-`bash .ci/run` installs what the project uses and runs `make check`.
+`bash .ci/run` installs what the project uses (Debian packages, and the Python packages in a
+virtual environment, .venv), runs `make check` and prints the CPU of every run it made. Block
+benches with no row run one at a time: `make design BENCH=fvf_fast CORNER=slow_cold` (the list is
+in benches/design.toml).
 
 ## Layout of the repository
 
@@ -109,8 +120,8 @@ off; `SIGNOFF OPEN` means every failure is on the pending list, signoff/pending.
 |---|---|
 | spice/ | one leaf block a file (hand-written subcircuits); spice/emeld_top.spice wires them |
 | rtl/ | the controller (emeld_ctrl.sv) and its one-vector wrapper for d_cosim |
-| benches/ | ngspice decks: whole-circuit benches and block benches; ldo_measure.py measures waveforms |
+| benches/ | ngspice decks: whole-circuit benches and block benches (design.toml lists the block benches with no row); ldo_measure.py measures waveforms |
 | signoff/ | emeld.toml (cells, benches), emeld.limits.toml (the specification's locked rows), pending |
 | tools/ | gm/ID and delay tables generator, plotting |
-| doc/ | datasheet, interfaces, design notes, design review, gm/ID tables |
+| doc/ | interfaces, design notes, design review, gm/ID tables |
 | tests/ | pytest tests of the measurement code, RTL smoke bench, test cases |

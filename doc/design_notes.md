@@ -327,3 +327,65 @@ lane from 0 V), run on this branch's FVF unless they name the FVF of branch h-fv
   because the controller is then in reset. 64 devices fewer. benches/sw_array.sp (bits now fall
   with EN, as the controller's reset makes them): IF 79.7 / 138.1 uA, gate edges 45 to 58 /
   36 to 44 ns, EN-low current 0.01 / 0.38 uA at typical / fast_hot.
+
+## Whole circuit, second round
+Figures below are from `signoff sim signoff/emeld.toml load_step --corner typical --samples 0` on
+the integration tree at each step (schematic, reltol 1e-3), one run a step, in the order made.
+- **With the first-round FVF and the new comparators the integral loop worked, but zero load
+  relaxed.** 10 mA settled at code (5,1) with err10 2.1 mV and lco10 2.2 mVpp, and 1 mA held code
+  (0,0) with 0.4 mV. At zero load VOUT cycled every 1.5 us between 0.79 V and VIN (err0 191 mV):
+  MPA parked at X = VIN after each overshoot, nothing sank the excess, and X came back on 4 uA.
+  Fix: the fold sink (K = 240) in emeld_fvf. The amplifier's lower VSET clamp, a quarter copy of
+  M2, tripped at I2 = Ib, exactly where the sink starts, so it was cut to a 1/16 copy (trips at
+  I2 = 32 uA).
+- **X still parked at VIN after a coarse unit left an empty lane** (err0 77 mV, 10 toggles: CL and
+  CH stepped coarse 0 and 1 in turn, because X took 0.5 us to come back on the fold's 4 uA into
+  the 6 pF damping capacitor). Fix: a minimum MPA current (MPM, one finger of MPA, against 0.15 uA
+  pulls X down below about 12 uA of MPA current). X then stayed at 0.81 V instead of 1.098 V.
+- **The controller was released while loop 2 still rang from the soft start.** VOUT overshot
+  +20 mV at 1.2 us and fell to -17 mV by 1.9 us (benches/wake_frozen.sp: peak 19.9 mV, within
+  10 mV at 2.39 us), and CL tripped at coarse 0. Fix: start-done waits 1.2 us instead of 0.45 us
+  with VOUT in band. Zero load then held code (0,0) with no toggle and iq fell from 285 to 63 uA;
+  err0 stayed 27 mV, the tail of the wake ringing inside the 2 to 6 us window (open).
+- **At 10 mA the code climbed one fine unit a clock and reached only (1,8) by 11 us.** The
+  analog path held VOUT inside the window, so no window trip armed escalation. Fix: escalation
+  is armed from reset, as the controller rules read (only a reversal disarms it);
+  tests/rtl/tb_ctrl_smoke.sv has the case.
+- **A coarse step down at light load was not absorbed** (VOUT -45 mV, CL, coarse back up). Fix:
+  the minimum MPA current rises to about 0.2 mA while a coarse unit is on, and the coarse gate
+  edges went from 53 to 95 ns (starved devices at 1.8x length).
+- **Ending the amplifier's wake boost at the ramp's hand-over made the ringing worse** (err0 55 mV,
+  VOUT 0.845 V at 2 us). Taken back. Three more single changes, each one run: a 3 uA amplifier tail
+  (err0 22.7, err1 31.4 mV: kept), a 30 uA bleed (err0 23.1 mV but iq 82 uA: taken back), 12 pF of
+  compensation (err0 25.2 mV: taken back).
+- **The release from 10 to 1 mA does not settle in 4 us (open).** While the arrays exceed the
+  load the fold sink carries the excess and the error amplifier holds VOUT at VREF by moving VSET
+  about 100 mV down (I2 far above its 4 uA). When a coarse step takes the arrays below the load,
+  MPA takes over at the low VSET, VOUT sags 25 mV, CL trips and the coarse unit returns. Lower
+  clamps referred to VOUT at a quarter and an eighth of M2 (err1 90 and 52 mV) were worse than the
+  sixteenth (31 mV). The clamp must be referred to VREF instead of VOUT, or the sink's dead band
+  cut, so that VSET stays near its sourcing level.
+- **Carry and borrow glitches at 10 mA.** Where the settled code sits at a carry point the 1-LSB
+  dither crosses it, and each crossing swaps 15 fine units for a coarse one: +8 to +12 mV, because
+  a switch starts conducting early in its gate ramp and stops late (err10 13 mV in the kept run).
+- **reltol 1e-3 against 1e-4 on the repaired circuit.** load_step at typical (the kept design,
+  `signoff sim`, schematic), once with the decks' reltol 1e-3 and once with 1e-4, both with a
+  10 ns step limit: err0 22.65 / 21.74, err10 13.01 / 13.10, err1 31.38 / 31.37, lco0 37.8 / 36.9,
+  lco10 22.04 / 22.10, lco1 41.51 / 41.50 mV, toggles0 0 / 0, iq 63.58 / 63.54 uA, undershoot
+  128.0 / 129.1, overshoot 151.3 / 151.5, ring 13.3 / 13.8, wake peak 23.77 / 23.74 mV; CPU 331 /
+  681 s. Every figure moves by at most 1.1 mV, so the whole-circuit decks (load_step, psr, wake,
+  power_down) run at 1e-3. A 20 ns step limit at 1e-3 had stopped on 'timestep too small' at
+  6.35 us in an earlier integration run, so the limit stays at 10 ns.
+- **The comparators were most of each clock edge.** In the 3 us slice with the controller's clock
+  held and the comparators clocked, 111 to 169 points sat at each edge; with the comparators' clock
+  held and the controller clocked, 37 to 62. The preamplified CH and CL and the logic-level CF take
+  35 to 40 points an edge in benches/window_trip.sp, and the repaired load_step at typical took
+  93 accepted points a clock period in its quiet 1 mA window (20 of them forced by the 10 ns limit).
+- **CI took 359.8 core-minutes** (the .ci/run sign-off of this revision, 55.9 minutes of wall time
+  on 8 cores). The whole-circuit transients took 111 of them (load_step 326 to 573 s a run at
+  reltol 1e-3). The rest: fvf_loop and ea_loop at slow_cold, whose operating points fail and fall
+  back to ngspice's transient search inside the settled-code bisection (up to 26 minutes, two runs
+  stopped at signoff's 30-minute limit), and the offset bench's 70-point load sweep of the whole
+  core (45 to 378 s a sample, 30 samples). The sweep is cut to 15 points (interpolated) after that
+  run; the slow_cold operating points are open. window_trip moved to benches/design.toml because
+  signoff runs only the benches that a row uses.

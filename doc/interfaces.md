@@ -28,43 +28,22 @@ Ports, polarities and bias conventions that every leaf in spice/ keeps. The plan
 | emeld_fvf | VIN VOUT X VSET CN EN VSS NB PB C0..C15 |
 | emeld_c1 | P N |
 | emeld_replica | VIN X VSET XR EN VSS NB PB C0..C15 F0..F15 |
-| emeld_ea | VIN INP INN OUT EN VSS NB PB |
+| emeld_ea | VIN INP INN OUT EN VSS NB PB READY DONE |
 | emeld_cf | VIN XR CLK EN CF VSS |
 | emeld_cmp_win | VIN INP INN CLK EN OUTP OUTN VSS NB |
-| emeld_sw_fine, emeld_sw_coarse | VIN VOUT EN VSS NB PB D0..D15 |
-| emeld_bias | VIN EN VSS READY NB PB |
-
-- emeld_ea: OUT (VSET) rises when INP (VREF) rises above INN (VOUT).
-- emeld_replica: XR swings rail to rail, high when the MPA current (mirrored through MPr at X)
-  exceeds IA_DC(C, F) = IA_DC(0) + alpha x (array current of code C, F). IA_DC(0) is 1.8 to 2.8 mA
-  over the corners and alpha about 0.23 (benches/replica_dc.sp). CF reads XR as a logic level
-  against VIN/2; benches/settle_code.inc uses the same threshold.
-
-| emeld_ea | VIN INP INN OUT EN VSS NB PB READY DONE |
-| emeld_cmp | VIN INP INN CLK EN OUTP OUTN VSS |
-| emeld_cmp_win | VIN INP INN CLK EN OUTP OUTN VSS |
 | emeld_sw_fine, emeld_sw_coarse | VIN VOUT EN VSS NB PB D0..D15 |
 | emeld_bias | VIN EN VSS READY NB PB |
 
 - emeld_ea: OUT (VSET) rises when INP (VREF) rises above INN (VOUT). READY is the bias
   block's READY. DONE is digital (0 / VIN): it rises once the soft start has brought the
   amplifier's reference within about 14 mV of VREF and VOUT has stayed within about 16 mV of
-  VREF for about 0.45 us (or after a time-out of about 4 us), and it stays high until EN or
-  READY falls. DONE
-  already contains READY, so the controller's READY pin takes DONE and its reset is
-  EN AND READY AND start-done. The soft start draws no current once DONE is high.
-- emeld_replica: XR swings high when the MPA current (mirrored through MPr at X) exceeds
-  IA_DC(C, F) = IA_DC(0) + alpha x (array current of code C, F), alpha about 0.25.
-- emeld_cmp: on the falling CLK edge it decides INP > INN; OUTP high, OUTN low if so. Its SR
-  latch holds the decision until the next falling edge. EN low forces OUTP low, OUTN high.
-- emeld_cmp_win: as emeld_cmp, but OUTP goes high only when INP > INN + W (W about 15 mV) from
-  a sized imbalance of its input pair. CH: INP = VOUT, INN = VREF. CL: INP = VREF, INN = VOUT.
-- CF: emeld_cmp with INP = XR, INN = NB (about 0.3 V, a fixed level inside XR's rail-to-rail
-  swing): high means the fine code steps up. (The plan compared XR with VSET; VSET collapses
-  to 0 V when the arrays overdrive VOUT, and CF then asked for more current: doc/design_notes.md.)
-
-- emeld_replica: XR swings high when the MPA current (mirrored through MPr at X) exceeds
-  IA_DC(C, F) = IA_DC(0) + alpha x (array current of code C, F), alpha about 0.25.
+  VREF for about 1.2 us (or after a time-out of about 4 us), and it stays high until EN or READY
+  falls. DONE already contains READY, so the controller's READY pin takes DONE and its reset is
+  EN AND READY AND start-done.
+- emeld_replica: XR swings rail to rail, high when the MPA current (mirrored through MPr at X)
+  exceeds IA_DC(C, F) = IA_DC(0) + alpha x (array current of code C, F). IA_DC(0) is 1.8 to 2.8 mA
+  over the corners and alpha about 0.23 (benches/replica_dc.sp). CF reads XR as a logic level
+  against VIN/2; benches/settle_code.inc uses the same threshold.
 - emeld_cmp_win (CH: INP = VOUT, INN = VREF; CL: INP = VREF, INN = VOUT): OUTP goes high and
   OUTN low when INP > INN + W. It decides on the falling CLK edge and holds the decision until the
   next falling edge, so the controller samples it on the rising edge. W is 15 mV, built into the
@@ -78,7 +57,8 @@ Ports, polarities and bias conventions that every leaf in spice/ keeps. The plan
   drops below 0.35 to 0.45 VIN, about VIN/2 with 0.14 to 0.30 V of hysteresis over the corners.
   CF high (XR high) steps the fine code up. EN low forces CF low at once.
 - emeld_fvf: CN is the fast-path gain stage's input, the bottom plate of C1 (emeld_c1 P = VOUT,
-  N = CN); the stage biases CN itself.
+  N = CN); the stage biases CN itself. Coarse bit C3 switches the X damping off (X dominant at the
+  10 mA code) and C0 raises the minimum MPA current from about 12 uA to about 0.2 mA.
 
 ## Wire loads between blocks
 The leaves sit in a floorplan of about 250 x 200 um: MPA and the arrays along the VOUT edge, the
