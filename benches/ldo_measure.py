@@ -7,6 +7,7 @@ run folder and SIGNOFF_VREF to the corner's VREF). It prints `name = number` lin
 
     python3 benches/ldo_measure.py load_step   # reads $SIGNOFF_DIR/load_step.dat
     python3 benches/ldo_measure.py psr         # reads $SIGNOFF_DIR/psr.dat
+    python3 benches/ldo_measure.py psr_frozen  # reads $SIGNOFF_DIR/psr_frozen.dat
     python3 benches/ldo_measure.py wake        # reads $SIGNOFF_DIR/wake.dat
 
 A wrdata file holds one (time, value) column pair for each saved vector, in the order the deck
@@ -198,12 +199,13 @@ def load_step_figures(t, w, vref, vdd):
 
 
 PSR = {"freq": 1e6, "w": (6e-6, 10e-6)}
+PSR_FROZEN_WINDOW = (3e-6, 6e-6)
 PSR_VECTORS = ["vout", "vin"]
 
 
-def psr_figures(t, w):
-    a_in = tone_amplitude(t, w["vin"], PSR["freq"], *PSR["w"])
-    a_out = tone_amplitude(t, w["vout"], PSR["freq"], *PSR["w"])
+def psr_figures(t, w, span=PSR["w"]):
+    a_in = tone_amplitude(t, w["vin"], PSR["freq"], *span)
+    a_out = tone_amplitude(t, w["vout"], PSR["freq"], *span)
     if a_in <= 0 or a_out <= 0:
         raise MeasureError("no ripple found")
     return {"psr_db": 20 * math.log10(a_in / a_out), "vin_ripple_mvpp": 2e3 * a_in,
@@ -229,8 +231,8 @@ def env_float(name):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("load_step", "psr", "wake"):
-        sys.stderr.write("usage: ldo_measure.py load_step|psr|wake\n")
+    if len(argv) != 2 or argv[1] not in ("load_step", "psr", "psr_frozen", "wake"):
+        sys.stderr.write("usage: ldo_measure.py load_step|psr|psr_frozen|wake\n")
         return 2
     bench = argv[1]
     try:
@@ -244,6 +246,9 @@ def main(argv):
         elif bench == "psr":
             t, w = read_wrdata(path, PSR_VECTORS)
             figs = psr_figures(t, w)
+        elif bench == "psr_frozen":
+            t, w = read_wrdata(path, PSR_VECTORS)
+            figs = psr_figures(t, w, PSR_FROZEN_WINDOW)
         else:
             t, w = read_wrdata(path, WAKE_VECTORS)
             figs = wake_figures(t, w, env_float("SIGNOFF_VDD"))

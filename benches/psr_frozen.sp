@@ -1,8 +1,7 @@
 * psr_frozen: supply rejection of the frozen-code core at its 10 mA settled code
 * The whole analog core (error amplifier closing loop 2) at the code benches/settle_code.inc finds
 * for 10 mA, 200 pF lane. 40 mVpp of 1 MHz ripple on VIN through 0.1 ohm from 1 us; psr_db =
-* 20 log10 of the ratio of the 1 MHz components of VIN and VOUT, fitted over whole periods from
-* 3 to 6 us.
+* 20 log10 of the ratio of the 1 MHz components of VIN and VOUT over 3 to 6 us (ldo_measure.py).
 .include benches/emeld_core_frozen.inc
 .include benches/frozen_code.inc
 .param iload = 0.01
@@ -25,27 +24,8 @@ alterparam ripple = 20m
 reset
 tran 2n 6u 0 2n
 
-* FIT AT 1 MHZ OVER 3 PERIODS
-linearize v(vin) v(vout)
-let tt = time
-let w = 2*3.14159265*1e6
-let m = (tt ge 3u) & (tt lt 6u)
-let vi = v(vin) - mean(v(vin))
-let vo = v(vout) - mean(v(vout))
-let fm = mean(m)
-let ci = mean(m*vi*cos(w*tt))/fm
-let si = mean(m*vi*sin(w*tt))/fm
-let co = mean(m*vo*cos(w*tt))/fm
-let so = mean(m*vo*sin(w*tt))/fm
-let ain = sqrt(ci^2 + si^2)
-let aout = sqrt(co^2 + so^2)
-let psr_db = 20*log10(ain/aout)
-let vin_mvpp = 4000*ain
-let vout_mvpp = 4000*aout
 meas tran vout_avg avg v(vout) from=3u to=6u
-echo "vin_mvpp = $&vin_mvpp"
-echo "vout_mvpp = $&vout_mvpp"
 echo "vout_avg = $&vout_avg"
-echo "psr_db = $&psr_db"
+wrdata psr_frozen.dat v(vout) v(vin)
 .endc
 .end

@@ -2,7 +2,7 @@
 .subckt emeld_sw_coarse_unit VIN VOUT D VSS NB PBS
 * switch: the fine unit as 16 fingers, IC = 16 IF
 XMSW VOUT G VIN VIN sg13_lv_pmos w=23.68u l=0.18u ng=16 as=4.943p ad=4.499p ps=33.32u pd=29.76u
-* starved pull-down, NB unit at 1.8x length: 0.55 uA into about 70 fF, a 95 ns edge, so the FVF
+* starved pull-down, NB unit at 1.8x length: 0.55 uA into about 70 fF, 69 to 96 ns edges, so the FVF
 * and the fold sink follow a coarse step at light load
 XMNS NS NB VSS VSS sg13_lv_nmos w=1u l=1.8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMND G D NS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u

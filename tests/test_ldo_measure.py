@@ -84,6 +84,16 @@ def test_psr_sign():
     assert lm.psr_figures(t, {"vin": vout, "vout": vin})["psr_db"] == pytest.approx(-20.0, abs=0.01)
 
 
+def test_psr_frozen_window_is_its_own():
+    # Ripple on VOUT only from 6 us: the frozen bench's 3 to 6 us window sees none of it.
+    t = grid(10e-6, 100001)
+    vin = 1.1 + 0.02 * np.sin(2 * math.pi * 1e6 * t)
+    vout = 0.9 + np.where(t >= 6e-6, 0.02, 0.002) * np.sin(2 * math.pi * 1e6 * t)
+    w = {"vin": vin, "vout": vout}
+    assert lm.psr_figures(t, w, lm.PSR_FROZEN_WINDOW)["psr_db"] == pytest.approx(20.0, abs=0.05)
+    assert lm.psr_figures(t, w)["psr_db"] == pytest.approx(0.0, abs=0.05)
+
+
 def test_settle_time_known_answer():
     t = grid(10e-6, 100001)
     en = np.where(t > 1e-6, 1.1, 0.0)

@@ -93,8 +93,8 @@ the whole-circuit transients (doc/design_notes.md, CPU section); it stands in si
 |---|---|---|
 | supply, dropout | 1.0 to 1.2 V in, 0.9 V out: 100 mV of dropout at slow_cold | the transceiver's shared rail; MPA (400 um, L 0.13 um) carries 10 mA at VSD 125 mV with X near 0.1 V |
 | FVF | M2's current folded through an NMOS cascode into X, PMOS source at X | X must rise close to VIN to turn MPA off at 1.2 V (second review, case 1) |
-| array split, unit current | 16 fine + 16 coarse thermometer units, one coarse unit = 16 fine; IF 35 / 80 / 138 uA (slow / typical / fast), L 0.18 um | full scale sized to the slow corner's need (9.5 mA) and no more, for power-down leakage; L 0.13 um spread the unit current 4.8x over corners |
-| replica | IREP mirrored from switch-unit replicas, coarse and fine bits; IA_DC(0) about 2 mA | IA_DC tracks the array current at every corner (R6), (C,16) equals (C+1,0), and 1 mA stays on MPA with nothing toggling (R20) |
+| array split, unit current | 16 fine + 16 coarse thermometer units, one coarse unit = 16 fine; IF 35 / 80 / 138 uA (slow / typical / fast, benches/sw_array.sp, schematic), L 0.18 um | full scale sized to the slow corner's need (9.5 mA) and no more, for power-down leakage; L 0.13 um spread the unit current 4.8x over corners |
+| replica | IREP mirrored from switch-unit replicas, coarse and fine bits; IA_DC(0) 1.8 to 2.8 mA over corners (benches/replica_dc.sp, schematic) | IA_DC tracks the array current at every corner (R6), (C,16) equals (C+1,0), and 1 mA stays on MPA with nothing toggling (R20) |
 | fine comparator | CF samples XR as a logic level (Schmitt trigger into a falling-edge flip-flop); CH and CL behind a two-stage preamplifier | a StrongARM input on VREF or a bias line kicks it by tens of mV each clock (R11) |
 | capacitors | cap_cmim (1.5 fF/um2): C1 1 pF, EA compensation 9 pF, X damping 6 pF (switched off from coarse code 4 up) and 1 pF fixed, soft-start ramp 2.2 pF | the kit's MIM; the EA loop must cross over below the FVF loop at zero load; X dominant at the 10 mA code for PSR |
 | error amplifier | PMOS pair behind NMOS source followers, cascoded NMOS mirror, VSET clamps, soft start by a min-select input, start-done for the controller | an NMOS pair at 0.9 V has no room for its load at 1.0 V; no wind-up at wake (R13, R18) |

@@ -351,9 +351,17 @@ the integration tree at each step (schematic, reltol 1e-3), one run a step, in t
   analog path held VOUT inside the window, so no window trip armed escalation. Fix: escalation
   is armed from reset, as the controller rules read (only a reversal disarms it);
   tests/rtl/tb_ctrl_smoke.sv has the case.
+- **The 1.2 us start-done filter hides the wake ringing; it does not damp it.** It keeps window
+  decisions out of loop 2's ringing, but the ringing itself (about 0.8 MHz, +20 / -36 mV at
+  typical, zero load) is still there and still sets err0. The fix belongs in loop 2's large-signal
+  damping at zero load (the amplifier slews near its tail current while VSET tracks the ramp);
+  the filter should shrink again once that is done.
 - **A coarse step down at light load was not absorbed** (VOUT -45 mV, CL, coarse back up). Fix:
   the minimum MPA current rises to about 0.2 mA while a coarse unit is on, and the coarse gate
-  edges went from 53 to 95 ns (starved devices at 1.8x length).
+  edges were slowed with the starved devices at 1.8x length. benches/sw_array.sp after the change
+  (`make design BENCH=sw_array`): coarse on / off 68.6 / 95.8 ns at typical, 81.9 / 118.3 ns at
+  slow_cold (past the plan's 100 ns) and 55.8 / 74.0 ns at fast_hot; EN-low current 0.01 / 0.001 /
+  0.38 uA.
 - **Ending the amplifier's wake boost at the ramp's hand-over made the ringing worse** (err0 55 mV,
   VOUT 0.845 V at 2 us). Taken back. Three more single changes, each one run: a 3 uA amplifier tail
   (err0 22.7, err1 31.4 mV: kept), a 30 uA bleed (err0 23.1 mV but iq 82 uA: taken back), 12 pF of
@@ -389,3 +397,15 @@ the integration tree at each step (schematic, reltol 1e-3), one run a step, in t
   core (45 to 378 s a sample, 30 samples). The sweep is cut to 15 points (interpolated) after that
   run; the slow_cold operating points are open. window_trip moved to benches/design.toml because
   signoff runs only the benches that a row uses.
+- **FVF margin at 0 and 1 mA fell to 16.6 and 20.6 deg at typical in the CI sign-off** (fvf_loop;
+  the second FVF round measured 60.9 deg at 0 mA before the integration). Between the two came the
+  minimum-MPA-current clamp, the 3 uA amplifier tail and the fold sink's idle in the integrated
+  core; which of them moved the crossing has not been run apart. Open, in signoff/pending.
+- **A fault found on the wake branch and not merged** (benches/ea_open.sp swing sweep, typical):
+  after start-done the upper VSET clamp's sense node U can float low while VSET sits high, and its
+  inverter then switches 12 uA onto VSET (OUT swept to 9 mV instead of 0.7 V). The fix there is
+  UB = NOR(U, Q). It came after this revision's CI sign-off and waits for the next one.
+- **The frozen-code PSR bench fitted its tone in the control language**, beside the tested fit in
+  benches/ldo_measure.py. It now writes its waveform and ldo_measure.py fits it (psr_frozen mode,
+  3 to 6 us). `make design BENCH=psr_frozen` at typical on this revision: 7.8 dB with 40.0 mVpp on
+  VIN at the settled code of 80 units.
