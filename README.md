@@ -82,7 +82,8 @@ decks through tools/ngspice_cpu.sh, the rest from each run's start and end):
 | offset (operating point and a load sweep) | 30 | 45 to 378 | 71.7 | the sweep is cut from 70 to 15 points after this run |
 | bias_startup | 3 | 8 | 0.4 | |
 
-`.ci/run` printed 359.8 core-minutes of runs and 55.9 minutes of wall time on 8 cores: over the
+`.ci/run` printed 359.8 core-minutes of runs and 55.9 minutes of wall time on 8 cores (a second run
+with the offset sweep cut, on a fresh clone in an empty folder: 346.4 and 51.6, SIGNOFF OPEN): over the
 150 core-minute bound, so a 2-core machine would not finish CI in 120 minutes. What is left is
 in the loop benches' failing operating points at slow_cold and in the offset bench's sweep, not in
 the whole-circuit transients (doc/design_notes.md, CPU section); it stands in signoff/pending.
