@@ -1,7 +1,8 @@
 * EMELD psr: the whole circuit at 10 mA with 40 mVpp of 1 MHz ripple on VIN (the rail through its
-* 0.1 ohm), 200 pF lane capacitance. The load rises to 10 mA at 1 us with 5 ns edges, the ripple
-* starts at 4 us, and psr_db = 20 log10(ripple at VIN / ripple at VOUT) at 1 MHz over 6 to 10 us
-* (benches/ldo_measure.py). PRESET = 4: a coarse code below every corner's 10 mA code (it errs low).
+* 0.1 ohm), 200 pF lane capacitance and a 90 ohm lane load (10 mA at 0.9 V, nothing while the lane
+* is unpowered). The ripple starts at 4 us, and psr_db = 20 log10(ripple at VIN / ripple at VOUT) at
+* 1 MHz over 6 to 10 us (benches/ldo_measure.py). PRESET = 4: four coarse units carry less than
+* the load at every corner (2.2 to 8.8 mA), so the preset errs low from the first clock.
 .include spice/emeld_top.spice
 
 Vsup vsup 0 dc {vdd} sin({vdd} 20m 1meg 4u 0 0)
@@ -14,7 +15,7 @@ Rclk clks clk 100
 Ven ens 0 pwl(0 0 100n 0 105n {vdd})
 Ren ens en 1k
 Cl vout 0 200p
-Iload vout 0 pwl(0 0 1u 0 1.005u 10m)
+Rl vout 0 90
 Vp2 p2 0 {vdd}
 
 * The lane is discharged before wake (a power-gated domain starts at 0 V).

@@ -57,12 +57,13 @@ XMPXEN X EN VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 XMPSEN VSET EN VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * X DAMPING, FOLLOWS THE LOAD
-* On at light load (VOUT dominant), off from coarse code DOFF up (X dominant, PSR).
+* On at light load (VOUT dominant), off from the first coarse unit up (X dominant, PSR). With the
+* damping on, X slews on the fold's few uA into CZ, too slowly to follow a coarse unit's edge.
 * RZ sets R_X at zero load; MZ has VGS = VSG of MPA, so R_X falls as MPA's current rises.
-* DMP = NOR(C3, ENB)
-XMDP1 DP1 C3 VIN VIN sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* DMP = NOR(C0, ENB)
+XMDP1 DP1 C0 VIN VIN sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMDP2 DMP ENB DP1 VIN sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMDN1 DMP C3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMDN1 DMP C0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMDN2 DMP ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XRZ XZ Y VSS rppd w=0.5u l=115u
 XMZS X DMP XZ VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -87,8 +88,9 @@ XMAEN A ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28
 
 * FAST PATH, X PULL-DOWN
 * AG: A coupled in, DC from the diode MXD on 0.04 uA, so MNX idles near 0.1 uA
-* 300 fF: about 90 % of A reaches AG
-XCAG A AG cap_cmim w=14u l=14u
+* 60 fF against about 20 fF at AG. With 300 fF loop 2 rang at 0.8 MHz for 3 us after the wake
+* ramp at zero load.
+XCAG A AG cap_cmim w=6.3u l=6.3u
 XMXP AGB PB VIN VIN sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMXD AGB AGB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * two pseudo-resistors, about 2 Mohm at every corner: AG holds its level for about 0.1 us

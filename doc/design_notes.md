@@ -409,3 +409,36 @@ the integration tree at each step (schematic, reltol 1e-3), one run a step, in t
   benches/ldo_measure.py. It now writes its waveform and ldo_measure.py fits it (psr_frozen mode,
   3 to 6 us). `make design BENCH=psr_frozen` at typical on this revision: 7.8 dB with 40.0 mVpp on
   VIN at the settled code of 80 units.
+
+## Whole circuit, third round
+Figures below are from `signoff sim signoff/emeld.toml load_step --corner typical --samples 0`
+(or the bench named) on the schematic, one run a step. The starting point was the second round's
+design: err0 22.7, err10 13.0, err1 31.4 mV, lco10 22.0 mVpp, wake 5.63 us.
+- **Escalated coarse steps were undone by CH at 10 mA.** While the code climbed, each escalated
+  coarse step (1.27 mA, 69 ns gate edge) lifted VOUT by about 20 mV, CH tripped and took it back,
+  and the trip re-armed escalation: the code climbed one coarse unit every 1.6 us and was still
+  moving in the 10 mA window. Slew capacitors for 280 / 390 ns coarse edges (typical) cut the lift
+  under W: the code then climbed a coarse unit a clock to (6,4) and came back by fine steps, err10
+  1.5 mV, lco10 1.9 mVpp. The fine units got edges close to the coarse ones (260 / 310 ns), so that
+  a carry or borrow hands 15 fine units over to one coarse unit with no glitch (err10 1.7 mV,
+  lco10 2.7 mVpp). benches/sw_array.sp: coarse on / off 277 / 389 ns at typical, 361 / 528 ns at
+  slow_cold, 206 / 274 ns at fast_hot; fine 263 / 311, 303 / 396, 205 / 214 ns. These edges are
+  longer than a clock, by choice: a coarse unit must change no faster than the fast path and loop 2
+  can hand its current over.
+- **The wake with 5 mA took 5.6 us because X could not follow a coarse step.** With the X damping
+  on (coarse code under 4) X rose at about 0.2 V/us, the fold's 2 to 3 uA into CZ (6 pF), so each
+  coarse step during the climb lifted VOUT by 15 mV for 300 ns and CH or CL answered it
+  (benches/wake.sp with the code saved, typical). The damping now switches off with the first
+  coarse unit, where the load is at least IA_DC(0) + IC, about 3.6 mA at typical: wake 0.73 us,
+  VOUT within 7 mV while the code climbs to (2,9).
+- **Loop 2 rang after the wake ramp because of the fast path's coupling capacitor.** With CAG at
+  60 fF instead of 300 fF, the zero-load wake has no ringing (wake_peak 3.1 mV against 23.8, err0
+  4.0 mV against 22.7). Undershoot rose from 128 to 142 mV. A 120 fF run stopped on 'timestep too
+  small' at 0.14 us.
+- **The PSR bench started with its preset above the load.** benches/psr.sp applied 10 mA at 1 us
+  with PRESET = 4, so for the first microsecond four coarse units drove an empty lane with VSET
+  still low on the soft start. The fold sink then carried 15 to 27 mA, and VOUT, X, A and AG swung
+  between rails at tens of MHz until the controller was released (psr, typical, inner nodes saved:
+  VOUT 0.85 to 0.99 V from 1.2 to 2.4 us). The bench now loads the lane with 90 ohm, as a
+  power-gated domain draws nothing at 0 V, so the preset errs low from the first clock. The state
+  itself shows the fold sink's loop is not stable at a large sink current with VSET far low.
