@@ -2,15 +2,15 @@
 .subckt emeld_sw_coarse_unit VIN VOUT D VSS NB PBS
 * switch: the fine unit as 16 fingers, IC = 16 IF
 XMSW VOUT G VIN VIN sg13_lv_pmos w=23.68u l=0.18u ng=16 as=4.943p ad=4.499p ps=33.32u pd=29.76u
-* starved pull-down, NB unit at 1.8x length: 0.55 uA
+* starved pull-down, NB unit at 1.8x length: 0.55 uA into about 70 fF, 69 to 96 ns edges, so the FVF
+* and the fold sink follow a coarse step at light load
 XMNS NS NB VSS VSS sg13_lv_nmos w=1u l=1.8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMND G D NS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * starved pull-up, PB unit at 1.8x length: 0.55 uA
 XMPS PS PBS VIN VIN sg13_lv_pmos w=2u l=1.8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPD G D PS VIN sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* slew capacitor, 216 fF: 280 / 390 ns edges (typical), so a coarse step at 10 mA moves VOUT
-* by less than W and escalation is not undone by CH
-XCG G VIN cap_cmim w=12u l=12u
+* slew capacitor, 24 fF: trims the edge to the fine unit's
+XCG G VIN cap_cmim w=4u l=4u
 .ends emeld_sw_coarse_unit
 
 .subckt emeld_sw_coarse VIN VOUT EN VSS NB PB D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15

@@ -8,9 +8,8 @@ XMND G D NS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd
 * starved pull-up, 0.4 uA: PB unit at 2x length
 XMPS PS PBS VIN VIN sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPD G D PS VIN sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* slew capacitor, 182 fF to VIN: 260 / 310 ns edges (typical), close to the coarse unit's, so a
-* carry or borrow swaps 15 fine units for a coarse one without a glitch
-XCG G VIN cap_cmim w=11u l=11u
+* slew capacitor, 27 fF to VIN: 31 fF with the gate gives 37-53 ns edges
+XCG G VIN cap_cmim w=4.3u l=4.3u
 .ends emeld_sw_fine_unit
 
 .subckt emeld_sw_fine VIN VOUT EN VSS NB PB D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
