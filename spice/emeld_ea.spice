@@ -165,6 +165,35 @@ XMKC KS PB VIN VIN sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.
 XMKSW OUT KB KS VIN sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * four more units from PBW while the boosted pair sinks 4 uA
 XMKCB KS PBW VIN VIN sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* After start-done a second clamp, referred to VREF, holds VSET at or above about VREF - VSG2(6 uA),
+* 9 to 15 mV under its sourcing level at typical. While the arrays exceed the load VSET rests on it
+* and the fold sink answers VOUT alone, so VOUT rises with the excess and CH takes coarse units off.
+* Handing back to sourcing then needs that margin of VSET instead of the 100 mV the pair wound down.
+* MRV at M2's density for 6 uA lifts VSET by VSG2 onto LIFT. A 0.6 um MRV put the clamp on the
+* zero-load sourcing level.
+XMRV VSS OUT LIFT LIFT sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMRC LIFT PB VIN VIN sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* LIFT against VREF, which reaches only a gate: CMPW takes the VREF side's current down and the
+* LIFT side's up, so it swings rail to rail and falls when LIFT is below VREF
+XMVA CMPA INP CMPT VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMVB CMPB LIFT CMPT VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMVT CMPT NB CMPQ VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMVQ CMPQ Q VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMVDA CMPA CMPA VIN VIN sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMVMA CMPN CMPA VIN VIN sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* cascoded: each mirror's drain sits near its diode's level, else the mirrors' output
+* conductance alone moved the trip by 9 to 13 mV
+XMVCN CMPN CMPN CMPE VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMVDN CMPE CMPE VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMVCW CMPW CMPN CMPF VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMVMN CMPF CMPE VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMVDB CMPB CMPB VIN VIN sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMVMB CMPW CMPB VIN VIN sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* CMPW at VIN until start-done: the soft start begins with VSET at 0 V
+XMVR CMPW Q VIN VIN sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* up to 4 uA into VSET, past the pair's 3 uA
+XMVC CMPS PB VIN VIN sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMVG OUT CMPW CMPS VIN sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * VSET UPPER CLAMP UNTIL START-DONE
 * While VOUT lags the ramp (below the followers' range, or X still high) the pair would wind VSET
@@ -204,4 +233,6 @@ CPARASITIC_TS TS VSS 8f
 CPARASITIC_PBW PBW VSS 12f
 CPARASITIC_READY READY VSS 10f
 CPARASITIC_DONE DONE VSS 10f
+CPARASITIC_LIFT LIFT VSS 6f
+CPARASITIC_CMPW CMPW VSS 4f
 .ends emeld_ea

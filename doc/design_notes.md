@@ -409,3 +409,37 @@ the integration tree at each step (schematic, reltol 1e-3), one run a step, in t
   benches/ldo_measure.py. It now writes its waveform and ldo_measure.py fits it (psr_frozen mode,
   3 to 6 us). `make design BENCH=psr_frozen` at typical on this revision: 7.8 dB with 40.0 mVpp on
   VIN at the settled code of 80 units.
+
+## VSET lower clamp referred to VREF (emeld_ea)
+Figures from `signoff sim signoff/emeld.toml load_step --corner typical --samples 0` unless said,
+and from the clamp bench `make design BENCH=ea_clamp` (emeld_ea with emeld_bias, VOUT stood in by
+a source stepped 20 mV above VREF after start-done, a copy of M2 reading VSET as its current).
+- **The 1 mA window cycled the coarse code (err1 31.4 mV, lco1 41.5 mVpp, baseline).** Cause: with
+  the arrays above the load the amplifier held VOUT at VREF by pulling VSET about 100 mV under its
+  sourcing level, and each coarse step that left the arrays below the load sagged VOUT 22 to 31 mV
+  while VSET slewed back, so CL tripped and the unit came back. Fix: a second lower clamp, after
+  start-done only, holds VSET at or above about VREF - VSG2(6 uA). LIFT = VSET + VSG2 comes from a
+  copy of M2 at its density on 1 uA and is compared with VREF by an NMOS pair (VREF reaches a gate
+  only, no DC current), whose rail-to-rail output switches up to 4 uA into VSET. With VSET resting
+  on it the fold sink follows VOUT alone: CH took coarse from 5 to 0 by 12.0 us, the fine code
+  stepped down to (0,0) by 13.6 us, and the hand-over dipped VOUT by 10.4 mV (W is 15 mV). err1
+  0.50 mV, lco1 0.10 mVpp, err0 19.6 mV, err10 13.0 mV, iq 65.7 uA (+2.1 uA for the clamp).
+- **The clamp's first comparator drew 61 uA and delayed start-done to 4.5 us** (clamp bench,
+  typical). Cause: its nodes DA and DB were already the start-done comparator's nodes. Fix: names
+  of its own (LIFT, CMP*).
+- **The uncascoded two-mirror comparator tripped 9 to 13 mV above VREF** (clamp bench, typical):
+  VSET was held where M2 carries 4.2 uA, its sourcing level. Cause: the mirrors' drains sat at
+  0.27 and 0.63 V against their diodes at 0.73 V, and their output conductance unbalanced the
+  currents by about 25 %. Fix: a cascoded NMOS mirror (as in the amplifier) and PMOS mirrors at L = 2 um.
+  The trip is then 0.4 mV.
+- **The replica at M2's drawn density set the clamp at 4.8 uA, not 6** (clamp bench, typical,
+  MRV 0.67/0.5 um on 1 uA). Cause: the narrow device and its larger VSD (0.9 against 0.75 V) give
+  it a lower VSG than M2 at the same density. Fix: MRV 0.5 um, 6.4 uA on the bench. With 0.6 um
+  (5.4 uA) load_step at typical held VSET at 0.427 V against the 0.425 V it needed at zero load, so
+  VOUT sat 4.8 mV high at 5 us; with 0.5 um the sourcing VSET (0.425, 0.422 and 0.428 V at 0, 10
+  and 1 mA) lies 9 to 15 mV above the clamp's 0.413 V.
+- **Open: the clamp's margin against mismatch.** The 0.5 um replica alone has about 8 mV of
+  VT sigma (estimated from the followers' 0.44 mV on 80 um2), against a 9 mV margin at the 10 mA code. A replica above the
+  sourcing level holds VOUT high by the excess. A larger replica at the same density costs its
+  current (2 um on 4 uA: about 4 mV sigma, +3 uA); not yet run with mismatch samples.
+
