@@ -417,14 +417,14 @@ design: err0 22.7, err10 13.0, err1 31.4 mV, lco10 22.0 mVpp, wake 5.63 us.
 - **Escalated coarse steps were undone by CH at 10 mA.** While the code climbed, each escalated
   coarse step (1.27 mA, 69 ns gate edge) lifted VOUT by about 20 mV, CH tripped and took it back,
   and the trip re-armed escalation: the code climbed one coarse unit every 1.6 us and was still
-  moving in the 10 mA window. Slew capacitors for 280 / 390 ns coarse edges (typical) cut the lift
-  under W: the code then climbed a coarse unit a clock to (6,4) and came back by fine steps, err10
-  1.5 mV, lco10 1.9 mVpp. The fine units got edges close to the coarse ones (260 / 310 ns), so that
-  a carry or borrow hands 15 fine units over to one coarse unit with no glitch (err10 1.7 mV,
-  lco10 2.7 mVpp). benches/sw_array.sp: coarse on / off 277 / 389 ns at typical, 361 / 528 ns at
-  slow_cold, 206 / 274 ns at fast_hot; fine 263 / 311, 303 / 396, 205 / 214 ns. These edges are
-  longer than a clock, by choice: a coarse unit must change no faster than the fast path and loop 2
-  can hand its current over.
+  moving in the 10 mA window (err10 13.0 mV, lco10 22.0 mVpp). First attempt: slew capacitors for
+  280 / 390 ns coarse and 260 / 310 ns fine edges (typical; 361 / 528 ns coarse off at slow_cold,
+  benches/sw_array.sp). The 10 mA window then held (err10 1.7 mV, lco10 2.7 mVpp), but the edges
+  were longer than a clock, so CH and CL decided twice before a step showed: after the 10 to 1 mA
+  release the coarse code overshot by two units each way (err1 64 to 100 mV) and the wake with
+  5 mA still took 5.6 us. Taken back. Cause, found next: X slewed on the fold's few uA into the
+  damping capacitor (next entry). With the damping off from the first coarse unit, the 69 / 96 ns
+  edges give err10 1.5 mV and lco10 1.7 mVpp (with the clamp below, run M2 of this round).
 - **The wake with 5 mA took 5.6 us because X could not follow a coarse step.** With the X damping
   on (coarse code under 4) X rose at about 0.2 V/us, the fold's 2 to 3 uA into CZ (6 pF), so each
   coarse step during the climb lifted VOUT by 15 mV for 300 ns and CH or CL answered it
@@ -442,3 +442,37 @@ design: err0 22.7, err10 13.0, err1 31.4 mV, lco10 22.0 mVpp, wake 5.63 us.
   VOUT 0.85 to 0.99 V from 1.2 to 2.4 us). The bench now loads the lane with 90 ohm, as a
   power-gated domain draws nothing at 0 V, so the preset errs low from the first clock. The state
   itself shows the fold sink's loop is not stable at a large sink current with VSET far low.
+
+## VSET lower clamp referred to VREF (emeld_ea)
+Figures from `signoff sim signoff/emeld.toml load_step --corner typical --samples 0` unless said,
+and from the clamp bench `make design BENCH=ea_clamp` (emeld_ea with emeld_bias, VOUT stood in by
+a source stepped 20 mV above VREF after start-done, a copy of M2 reading VSET as its current).
+- **The 1 mA window cycled the coarse code (err1 31.4 mV, lco1 41.5 mVpp, baseline).** Cause: with
+  the arrays above the load the amplifier held VOUT at VREF by pulling VSET about 100 mV under its
+  sourcing level, and each coarse step that left the arrays below the load sagged VOUT 22 to 31 mV
+  while VSET slewed back, so CL tripped and the unit came back. Fix: a second lower clamp, after
+  start-done only, holds VSET at or above about VREF - VSG2(6 uA). LIFT = VSET + VSG2 comes from a
+  copy of M2 at its density on 1 uA and is compared with VREF by an NMOS pair (VREF reaches a gate
+  only, no DC current), whose rail-to-rail output switches up to 4 uA into VSET. With VSET resting
+  on it the fold sink follows VOUT alone: CH took coarse from 5 to 0 by 12.0 us, the fine code
+  stepped down to (0,0) by 13.6 us, and the hand-over dipped VOUT by 10.4 mV (W is 15 mV). err1
+  0.50 mV, lco1 0.10 mVpp, err0 19.6 mV, err10 13.0 mV, iq 65.7 uA (+2.1 uA for the clamp).
+- **The clamp's first comparator drew 61 uA and delayed start-done to 4.5 us** (clamp bench,
+  typical). Cause: its nodes DA and DB were already the start-done comparator's nodes. Fix: names
+  of its own (LIFT, CMP*).
+- **The uncascoded two-mirror comparator tripped 9 to 13 mV above VREF** (clamp bench, typical):
+  VSET was held where M2 carries 4.2 uA, its sourcing level. Cause: the mirrors' drains sat at
+  0.27 and 0.63 V against their diodes at 0.73 V, and their output conductance unbalanced the
+  currents by about 25 %. Fix: a cascoded NMOS mirror (as in the amplifier) and PMOS mirrors at L = 2 um.
+  The trip is then 0.4 mV.
+- **The replica at M2's drawn density set the clamp at 4.8 uA, not 6** (clamp bench, typical,
+  MRV 0.67/0.5 um on 1 uA). Cause: the narrow device and its larger VSD (0.9 against 0.75 V) give
+  it a lower VSG than M2 at the same density. Fix: MRV 0.5 um, 6.4 uA on the bench. With 0.6 um
+  (5.4 uA) load_step at typical held VSET at 0.427 V against the 0.425 V it needed at zero load, so
+  VOUT sat 4.8 mV high at 5 us; with 0.5 um the sourcing VSET (0.425, 0.422 and 0.428 V at 0, 10
+  and 1 mA) lies 9 to 15 mV above the clamp's 0.413 V.
+- **Open: the clamp's margin against mismatch.** The 0.5 um replica alone has about 8 mV of
+  VT sigma (estimated from the followers' 0.44 mV on 80 um2), against a 9 mV margin at the 10 mA code. A replica above the
+  sourcing level holds VOUT high by the excess. A larger replica at the same density costs its
+  current (2 um on 4 uA: about 4 mV sigma, +3 uA); not yet run with mismatch samples.
+
