@@ -424,7 +424,7 @@ design: err0 22.7, err10 13.0, err1 31.4 mV, lco10 22.0 mVpp, wake 5.63 us.
   release the coarse code overshot by two units each way (err1 64 to 100 mV) and the wake with
   5 mA still took 5.6 us. Taken back. Cause, found next: X slewed on the fold's few uA into the
   damping capacitor (next entry). With the damping off from the first coarse unit, the 69 / 96 ns
-  edges give err10 1.5 mV and lco10 1.7 mVpp (with the clamp below, run M2 of this round).
+  edges give err10 1.5 mV and lco10 1.7 mVpp (load_step at typical, with the clamp of the next section).
 - **The wake with 5 mA took 5.6 us because X could not follow a coarse step.** With the X damping
   on (coarse code under 4) X rose at about 0.2 V/us, the fold's 2 to 3 uA into CZ (6 pF), so each
   coarse step during the climb lifted VOUT by 15 mV for 300 ns and CH or CL answered it
