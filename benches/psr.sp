@@ -23,8 +23,8 @@ Vp2 p2 0 {vdd}
 Xtop vin 0 vout vref clk en 0 0 p2 0 emeld_top
 
 .save v(vout) v(vin)
-* reltol 1e-3 and a 10 ns step limit: checked against reltol 1e-4 (doc/design_notes.md)
-.option reltol=1e-3
+* reltol 1e-4: at 1e-3 runs stopped on 'timestep too small' at clock edges (doc/design_notes.md)
+.option reltol=1e-4
 .control
 set num_threads=1
 tran 10n 10.2u 0 10n
