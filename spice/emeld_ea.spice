@@ -125,10 +125,15 @@ XMI6P SETB FL VIN VIN sg13_lv_pmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1
 * START-DONE TIME-OUT
 * If VOUT never reaches the band (the analog path stuck), the controller is released anyway after
 * about 4 us (two long PMOS, about 6 Mohm, into 1 pF), so the digital loop can still lift VOUT.
-XMTP1 TC1 GOB VIN VIN sg13_lv_pmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* Once the latch is set the ramp is stopped and cleared: left running, TS crept through MI7's
+* threshold for microseconds after start-done and MI7 drew about 1.6 uA. DONE, not Q, stops it:
+* cleared from Q, TS held Q at 0.37 V, short of the latch's threshold, and the latch never set.
+XMTQ TC0 DONE VIN VIN sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMTP1 TC1 GOB TC0 VIN sg13_lv_pmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMTP2 TS GOB TC1 VIN sg13_lv_pmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XCTS TS VSS cap_cmim w=26u l=26u
 XMTR TS GOB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMTRQ TS DONE VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMI7N TSB TS VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMI7P TSB TS VIN VIN sg13_lv_pmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
@@ -174,8 +179,12 @@ XMU U OUT INN INN sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMUS U NB UW VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMUW UW QB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMUE U ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMUIP UB U VIN VIN sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* UB = NOR(U, Q). After start-done MUW has cut MUS, so U floats and may sit low while VSET is
+* high: Q must hold the drive off, or a floating U switches 12 uA onto VSET.
+XMUQP UP Q VIN VIN sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMUIP UB U UP VIN sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMUIN UB U VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMUQN UB Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMUD OUT UB UD VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMUC UD NB VSS VSS sg13_lv_nmos w=12u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
