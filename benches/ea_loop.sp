@@ -7,6 +7,8 @@
 * benches/settle_code.inc); ugf_mhz is the highest crossing. No crossing prints no pm_deg.
 .include benches/emeld_core_frozen.inc
 .include benches/frozen_code.inc
+.include benches/core_op.inc
+.nodeset v(inn)=0.9
 .param iload = 0
 Vsup vin 0 {vdd}
 Ven en 0 {vdd}

@@ -8,6 +8,7 @@
 * at 1 MHz at the settled code with an AC current into VOUT: loop 1's gain from VOUT to X.
 .include benches/emeld_core_frozen.inc
 .include benches/frozen_code.inc
+.include benches/core_op.inc
 .param iload = 0
 .param cbig = 1e-18
 .param acx = 1 acv = 0
