@@ -301,6 +301,31 @@ lane from 0 V), run on this branch's FVF unless they name the FVF of branch h-fv
   less margin, and at zero load only the bleed and sink bring VOUT back. Fix: 4 uA (2 uA of boost):
   +10 mV there, at the cost of a 5 mA wake of 2.0 us instead of 1.5 us at slow_cold. The run's
   first peak, +27 mV at 60 ns after EN, is X's inrush, before VSET has any say.
+- **After start-done the upper clamp could pull VSET to the floor.** benches/ea_open.sp swing
+  sweep at typical (the deck run directly by ngspice in a run folder): with VSH from 0.15 to 0.35 V
+  OUT sat at 13 mV instead of 0.75 to 0.55 V, so out_hi_v was 0.524 V and the gain at OUT = 0.7 V
+  was -74 dB. Cause: once QB falls MUW cuts MUS, U floats and can settle low while VSET is high,
+  and its inverter turns on MUD's 12 uA. Fix: UB = NOR(U, Q), so Q holds the drive off after
+  start-done. out_hi_v 0.698 V, gain at 0.7 V 41.4 dB; offset, gain and margin at the working
+  point unchanged (-0.39 mV, 48.7 dB, 75.4 deg).
+- **The time-out ran on after start-done.** TS kept creeping through MI7's threshold for
+  microseconds after the latch had set, and MI7 conducted: ea_open's iq_ua (4.5 to 5 us) was
+  8.66 uA. Fix: DONE stops the ramp (a PMOS in series) and clears TS (a long NMOS): 7.15 uA.
+- **Clearing the time-out from Q left the latch half set.** Q to TS to TSB and back to Q is three
+  inversions around one slow pole, so it has a stable middle state, and ea_open's DC sweep landed
+  on it (Q 0.37 V, TS 0.47 V, UB high, OUT 23 mV). Fix: the clear comes from DONE, which follows
+  the latch.
+- **A strong clear from DONE made the time-out oscillate.** Time-out-only case (ea_open's
+  transient instance with INN held at 0.3 V, typical): DONE began to rise as Q crossed the NAND
+  threshold, a 0.5/0.13 um clear pulled TS back under MI7's threshold before the latch had
+  regenerated, and Q fell again. TS then cycled between 0.37 and 0.44 V and the latch never set.
+  Fix: a 0.15/10 um clear, slow against the latch. Start-done by time-out then rises 4.39 us
+  after EN (4.38 us before), TS is back at 0 V 1.1 us later, and the amplifier's supply from 7 to
+  8 us is 6.36 uA against 7.38 uA before. At slow_cold the same case sets at 6.42 us (6.41 us
+  before).
+- **Whole circuit with both repairs.** `signoff sim signoff/emeld.toml load_step --corner typical
+  --samples 0`: err0 22.48, err10 13.01, err1 31.38 mV, iq 62.57 uA, wake peak 23.77 mV,
+  undershoot 127.1 mV (before: 22.65, 13.01, 31.38, 63.58, 23.77, 128.0).
 
 ## Bench traps met (ngspice control language)
 - `>` in a control-section `if` is output redirection: it silently wrote files. Use `gt`, `lt`.
@@ -311,6 +336,32 @@ lane from 0 V), run on this branch's FVF unless they name the FVF of branch h-fv
   converge and fell back to ngspice's transient operating point (1.5 minutes a point); with the
   clocks held high (precharge, one DC state) it converges directly (16 s a run).
 - `rusage` cannot hand its times to `echo`; tools/ngspice_cpu.sh reads the process's CPU time.
+- **The loop benches' operating points, and where they landed.** fvf_loop and ea_loop find the
+  settled code by a bisection of fresh operating points. At slow_cold most of them failed Newton,
+  both gmin steppings and source stepping, and fell into ngspice's transient search (up to 26
+  minutes a run in CI). Run one at a time on this branch (`signoff sim -j 1 signoff/emeld.toml
+  ea_loop --corner slow_cold --samples 0`, and probe decks cut from its run folders):
+  - with this branch's amplifier and no guesses beyond frozen_code.inc's, the slow_cold,
+    zero-load point converged with READY low, VSET precharged to 1 mV and VOUT at 0.52 V: the
+    bias's READY Schmitt trigger and the start-done latch each have a second DC state, and a loop
+    gain measured there is not loop 2's;
+  - with guesses on those states, 10 mA still failed at code 204 (X guessed at VIN - 0.4 V); a
+    guess of 0.3 V fixed that code and broke code 136, where the transient search then returned
+    VOUT 0.94 V, VSET 0.72 V, X 0.03 V, which is not the regulating state;
+  - with the guesses and Newton's first pass allowed 1000 iterations instead of 100, every point
+    of the bisection converged at slow_cold and typical (benches/core_op.inc, included by both
+    benches; tolerances untouched).
+  Figures (user CPU of the three loads in one `signoff sim -j 1` run; pm_deg at 0 / 1 / 10 mA):
+  ea_loop slow_cold 268 s, 49.6 / 62.3 / 60.2 deg (CI: no crossing / no value / no value, up to
+  1800 s a run); ea_loop typical 238 s, 50.9 / 59.9 / 55.0 (CI: no value / 59.9 / 55.0);
+  fvf_loop slow_cold 433 s, 56.5 / 64.5 / 94.5 (CI: 18.0 / no value / no value, up to 1586 s);
+  fvf_loop typical 398 s, 59.5 / 51.1 / 50.5 (CI: 16.6 / 20.6 / 50.5). Where CI's point had
+  converged directly the figure is unchanged (ea 59.9 and 55.0, fvf 50.5 at typical). The FVF's
+  16.6 deg is a figure of the transient search's points: the previous revision's cells and deck
+  at typical, zero load, run alone, sent every point of the run into that search and gave
+  16.61 deg in 338 s; with the guesses the same load gives 59.5 deg with no point in it.
+  The previous revision at typical, zero load, ea_loop: the first point was still in the
+  search after 3.2 CPU-minutes when we stopped it.
 
 ## CPU of the whole-circuit transient
 - **A 3 us slice of the first cut cost 285 s at typical** (benches/cpu_slice.sp: EN at 10 ns, 1 mA,
