@@ -323,9 +323,9 @@ lane from 0 V), run on this branch's FVF unless they name the FVF of branch h-fv
   after EN (4.38 us before), TS is back at 0 V 1.1 us later, and the amplifier's supply from 7 to
   8 us is 6.36 uA against 7.38 uA before. At slow_cold the same case sets at 6.42 us (6.41 us
   before).
-- **Whole circuit with both repairs.** `signoff sim signoff/emeld.toml load_step --corner typical
-  --samples 0`: err0 22.48, err10 13.01, err1 31.38 mV, iq 62.57 uA, wake peak 23.77 mV,
-  undershoot 127.1 mV (before: 22.65, 13.01, 31.38, 63.58, 23.77, 128.0).
+- **Whole circuit with both repairs** (and TC1's reset, below). `signoff sim signoff/emeld.toml
+  load_step --corner typical --samples 0`: err0 21.36, err10 13.01, err1 31.38 mV, iq 62.52 uA,
+  wake peak 23.77 mV, undershoot 127.6 mV (before: 22.65, 13.01, 31.38, 63.58, 23.77, 128.0).
 
 ## Bench traps met (ngspice control language)
 - `>` in a control-section `if` is output redirection: it silently wrote files. Use `gt`, `lt`.
@@ -336,6 +336,9 @@ lane from 0 V), run on this branch's FVF unless they name the FVF of branch h-fv
   converge and fell back to ngspice's transient operating point (1.5 minutes a point); with the
   clocks held high (precharge, one DC state) it converges directly (16 s a run).
 - `rusage` cannot hand its times to `echo`; tools/ngspice_cpu.sh reads the process's CPU time.
+- A third instance in benches/ea_open.sp (the time-out case, INN held at 0.3 V) made the
+  transient's starting point fail into ngspice's transient search (over 4 CPU-minutes, typical),
+  so the time-out case stays a separate probe deck and ea_open keeps its two instances.
 - **The loop benches' operating points, and where they landed.** fvf_loop and ea_loop find the
   settled code by a bisection of fresh operating points. At slow_cold most of them failed Newton,
   both gmin steppings and source stepping, and fell into ngspice's transient search (up to 26
@@ -361,7 +364,9 @@ lane from 0 V), run on this branch's FVF unless they name the FVF of branch h-fv
   at typical, zero load, run alone, sent every point of the run into that search and gave
   16.61 deg in 338 s; with the guesses the same load gives 59.5 deg with no point in it.
   The previous revision at typical, zero load, ea_loop: the first point was still in the
-  search after 3.2 CPU-minutes when we stopped it.
+  search after 3.2 CPU-minutes when we stopped it. fast_hot with the guesses: ea_loop 263 s,
+  44.2 / 47.4 / 45.7 deg, fvf_loop 431 s, 42.7 / 26.1 / 55.0 deg, both as in CI. The two benches
+  at the three corners now take 34 core-minutes (CI: about 124).
 
 ## CPU of the whole-circuit transient
 - **A 3 us slice of the first cut cost 285 s at typical** (benches/cpu_slice.sp: EN at 10 ns, 1 mA,
@@ -378,6 +383,28 @@ lane from 0 V), run on this branch's FVF unless they name the FVF of branch h-fv
   because the controller is then in reset. 64 devices fewer. benches/sw_array.sp (bits now fall
   with EN, as the controller's reset makes them): IF 79.7 / 138.1 uA, gate edges 45 to 58 /
   36 to 44 ns, EN-low current 0.01 / 0.38 uA at typical / fast_hot.
+- **load_step at slow_cold stops on 'timestep too small' at a clock edge, and ngspice names no
+  node** (the step falls to 1.25e-20 s and the log says "cause unrecorded").
+  Runs of benches/load_step.sp at slow_cold, decks from `signoff sim signoff/emeld.toml load_step
+  --corner slow_cold --samples 0` run directly by ngspice:
+  - the previous revision stops at 10.850 us, the first point of a rising CLK edge, in a quiet
+    state (code (12,14), VOUT 0.8989 V, no node moving by more than 0.6 mV over the last step);
+    194 s of CPU;
+  - this branch's amplifier, before TC1's reset, stopped earlier, at 2.3507 us, 66 ps after the
+    controller bridge's event for CLK's falling edge; each of its two repairs alone ran through
+    3 us. The time-out's TC1, between two off devices until READY, was coupled to -2.7 V when GOB
+    fell. Held low in reset (MTR1), the branch runs to 10.850 us on the same code trajectory as the
+    previous revision (`signoff sim ... load_step --corner slow_cold`, 177 s of CPU);
+  - in both runs stacked internal nodes of the comparators float outside the rails between
+    edges, held only by junction leakage, which is tiny at -20 C (previous revision at 10.85 us:
+    CF's PK and CH's and CL's NQ1 at 1.17 V with VIN at 1.0 V; this branch at 2.35 us: CF's NJ
+    at -0.19 V). With 1 Gohm from each of those nodes to its rail (a test in the run folder,
+    not in the cells) the branch without TC1's reset also ran past 2.35 us and stopped at
+    10.850 us (182 s of CPU).
+  The early stop points to floating nodes, and the proposed circuit-side remedy for the
+  comparators is the one used for TC1: a minimum device that returns each stack node to its rail
+  while the stack is off. The 10.850 us stop remains in every version run and is not explained
+  yet (open).
 
 ## Whole circuit, second round
 Figures below are from `signoff sim signoff/emeld.toml load_step --corner typical --samples 0` on
