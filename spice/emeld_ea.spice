@@ -133,8 +133,8 @@ XMTP1 TC1 GOB TC0 VIN sg13_lv_pmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd
 XMTP2 TS GOB TC1 VIN sg13_lv_pmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XCTS TS VSS cap_cmim w=26u l=26u
 XMTR TS GOB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* TC1 sits between two off devices in reset: held low there, it no longer floats (slow_cold load_step
-* showed it coupled to -2.7 V when GOB fell)
+* TC1 sits between two off devices in reset and floated there: slow_cold load_step showed it
+* coupled to -2.7 V when GOB fell. It is held low in reset now.
 XMTR1 TC1 GOB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMTRQ TS DONE VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMI7N TSB TS VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
