@@ -136,6 +136,7 @@ XMTR TS GOB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.
 * TC1 sits between two off devices in reset and floated there: slow_cold load_step showed it
 * coupled to -2.7 V when GOB fell. It is held low in reset now.
 XMTR1 TC1 GOB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 0.15/10 um, slow against the latch: a 0.5/0.13 um clear made the time-out oscillate
 XMTRQ TS DONE VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMI7N TSB TS VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMI7P TSB TS VIN VIN sg13_lv_pmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u
