@@ -3,6 +3,7 @@
 * which XR crosses CF's threshold (VIN/2), from a load sweep at code (0,0).
 .include benches/emeld_core_frozen.inc
 .include benches/frozen_code.inc
+.include benches/core_op.inc
 .param iload = 1m
 Vsup vin 0 {vdd}
 Ven en 0 {vdd}
