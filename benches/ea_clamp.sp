@@ -2,7 +2,8 @@
 * INN (VOUT) sits at VREF through the soft start and start-done, then steps 20 mV above VREF
 * at 5 us, so the pair pulls OUT (VSET) down with its whole tail onto the clamp, and back at 8 us.
 * A copy of M2 (source at VREF, drain at 0.2 V, near F) reads the clamp as M2's current:
-*   vset_v and clamp_i2_ua (at 7.9 us, the target is 6), vset_pp_mv (7 to 7.9 us, the clamp's ripple), trip_mv (LIFT - VREF on the clamp), q_us (start-done),
+*   averages from 7 to 7.9 us on the clamp: vset_v, clamp_i2_ua (the target is 6) and trip_mv
+*   (LIFT - VREF); vset_pp_mv (the clamp's ripple over the same span), q_us (start-done),
 *   iq_ua (the amplifier and bias supply on the clamp, 7 to 7.9 us).
 * The step is 20 mV because at 60 mV the VOUT-referred clamp (MK) holds VSET first.
 VB vin 0 {vdd}

@@ -165,13 +165,16 @@ XMKC KS PB VIN VIN sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.
 XMKSW OUT KB KS VIN sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * four more units from PBW while the boosted pair sinks 4 uA
 XMKCB KS PBW VIN VIN sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-* After start-done a second clamp, referred to VREF, holds VSET at or above about VREF - VSG2(6 uA),
-* 9 to 15 mV under its sourcing level at typical. While the arrays exceed the load VSET rests on it
-* and the fold sink answers VOUT alone, so VOUT rises with the excess and CH takes coarse units off.
-* Handing back to sourcing then needs that margin of VSET instead of the 100 mV the pair wound down.
-* MRV at M2's density for 6 uA lifts VSET by VSG2 onto LIFT. A 0.6 um MRV put the clamp on the
-* zero-load sourcing level.
-XMRV VSS OUT LIFT LIFT sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* After start-done a second clamp, referred to VREF, holds VSET a little under its sourcing level
+* VREF - VSG2(4 uA): 0 to 4 mV on average (ea_clamp, three corners). While the arrays exceed the
+* load VSET rests on it and the fold sink answers VOUT alone, so VOUT rises with the excess and CH
+* takes coarse units off; handing back to sourcing then needs only that margin of VSET.
+* Clamped, the loop through the 9 pF relaxes (11 to 20 mVpp on VSET): on release it lifts VSET a
+* little past its sourcing level, which covers the FVF's slow hand-over at light load. A faster
+* comparator that held VSET still let VOUT sag 24 mV there and trip CL.
+* MRV lifts VSET by about VSG2 onto LIFT. At 0.5 um load_step failed at fast_hot (1 mA window), and
+* at 0.6 um the clamp held VOUT 4.8 mV high at zero load (typical).
+XMRV VSS OUT LIFT LIFT sg13_lv_pmos w=0.55u l=0.5u as=0.187p ad=0.187p ps=1.78u pd=1.78u
 XMRC LIFT PB VIN VIN sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * LIFT against VREF, which reaches only a gate: CMPW takes the VREF side's current down and the
 * LIFT side's up, so it swings rail to rail and falls when LIFT is below VREF

@@ -411,35 +411,56 @@ the integration tree at each step (schematic, reltol 1e-3), one run a step, in t
   VIN at the settled code of 80 units.
 
 ## VSET lower clamp referred to VREF (emeld_ea)
-Figures from `signoff sim signoff/emeld.toml load_step --corner typical --samples 0` unless said,
-and from the clamp bench `make design BENCH=ea_clamp` (emeld_ea with emeld_bias, VOUT stood in by
-a source stepped 20 mV above VREF after start-done, a copy of M2 reading VSET as its current).
-- **The 1 mA window cycled the coarse code (err1 31.4 mV, lco1 41.5 mVpp, baseline).** Cause: with
-  the arrays above the load the amplifier held VOUT at VREF by pulling VSET about 100 mV under its
-  sourcing level, and each coarse step that left the arrays below the load sagged VOUT 22 to 31 mV
-  while VSET slewed back, so CL tripped and the unit came back. Fix: a second lower clamp, after
-  start-done only, holds VSET at or above about VREF - VSG2(6 uA). LIFT = VSET + VSG2 comes from a
-  copy of M2 at its density on 1 uA and is compared with VREF by an NMOS pair (VREF reaches a gate
-  only, no DC current), whose rail-to-rail output switches up to 4 uA into VSET. With VSET resting
-  on it the fold sink follows VOUT alone: CH took coarse from 5 to 0 by 12.0 us, the fine code
-  stepped down to (0,0) by 13.6 us, and the hand-over dipped VOUT by 10.4 mV (W is 15 mV). err1
-  0.50 mV, lco1 0.10 mVpp, err0 19.6 mV, err10 13.0 mV, iq 65.7 uA (+2.1 uA for the clamp).
+Figures from `signoff sim signoff/emeld.toml load_step --corner CORNER --samples 0` and from the
+clamp bench `make design BENCH=ea_clamp CORNER=...` (emeld_ea with emeld_bias, VOUT stood in by a
+source stepped 20 mV above VREF after start-done, a copy of M2 reading VSET as its current), one
+run a line, in the order made.
+- **The 1 mA window cycled the coarse code (err1 31.4 mV, lco1 41.5 mVpp at typical, 58.0 and
+  105 at fast_hot).** Cause: with the arrays above the load the amplifier held VOUT at VREF by
+  pulling VSET about 100 mV under its sourcing level, and each coarse step that left the arrays
+  below the load sagged VOUT 22 to 31 mV while VSET came back, so CL tripped and the unit
+  returned. Fix: a second lower clamp, after start-done only. LIFT = VSET + VSG2 comes from a
+  copy of M2 (MRV) on 1 uA and is compared with VREF by an NMOS pair (VREF reaches a gate only,
+  no DC current), whose rail-to-rail output switches up to 4 uA into VSET. With VSET resting on it
+  the fold sink answers VOUT alone, CH takes the coarse code down while the excess is above about
+  a unit, and the hand-over needs little VSET. Kept (MRV 0.55 um): err1 0.49 / 0.25 mV, lco1
+  0.10 / 0.12 mVpp at typical / fast_hot; err0 19.6 / 7.3, err10 12.9 / 34.7 mV (baseline 22.7 / 7.9 and
+  13.0 / 30.6), iq 65.8 uA at typical (+2.2 uA for the clamp), wake peak 22.7 mV. The code reaches (0,0) by 13.6 us at
+  typical. At slow_cold load_step now runs to its end (it stopped at 10.85 us before): err1 2.47 mV,
+  lco1 3.58 mVpp, err10 4.94 mV, lco10 7.03 mVpp, err0 34.3 mV. The zero-load figure is loop 2
+  ringing from the wake (period about 1.6 us); MRV 0.5 um gave the same trajectory to 6 us.
 - **The clamp's first comparator drew 61 uA and delayed start-done to 4.5 us** (clamp bench,
   typical). Cause: its nodes DA and DB were already the start-done comparator's nodes. Fix: names
   of its own (LIFT, CMP*).
+- **A single-mirror comparator's output stopped at the pair's tail** (0.63 V with VIN at 1.1 V,
+  clamp bench, typical), which left the switch 0.47 V of gate drive, and less at VIN = 1.0 V.
+  Fix: a two-mirror output that swings rail to rail.
 - **The uncascoded two-mirror comparator tripped 9 to 13 mV above VREF** (clamp bench, typical):
   VSET was held where M2 carries 4.2 uA, its sourcing level. Cause: the mirrors' drains sat at
   0.27 and 0.63 V against their diodes at 0.73 V, and their output conductance unbalanced the
-  currents by about 25 %. Fix: a cascoded NMOS mirror (as in the amplifier) and PMOS mirrors at L = 2 um.
-  The trip is then 0.4 mV.
-- **The replica at M2's drawn density set the clamp at 4.8 uA, not 6** (clamp bench, typical,
-  MRV 0.67/0.5 um on 1 uA). Cause: the narrow device and its larger VSD (0.9 against 0.75 V) give
-  it a lower VSG than M2 at the same density. Fix: MRV 0.5 um, 6.4 uA on the bench. With 0.6 um
-  (5.4 uA) load_step at typical held VSET at 0.427 V against the 0.425 V it needed at zero load, so
-  VOUT sat 4.8 mV high at 5 us; with 0.5 um the sourcing VSET (0.425, 0.422 and 0.428 V at 0, 10
-  and 1 mA) lies 9 to 15 mV above the clamp's 0.413 V.
-- **Open: the clamp's margin against mismatch.** The 0.5 um replica alone has about 8 mV of
-  VT sigma (estimated from the followers' 0.44 mV on 80 um2), against a 9 mV margin at the 10 mA code. A replica above the
-  sourcing level holds VOUT high by the excess. A larger replica at the same density costs its
-  current (2 um on 4 uA: about 4 mV sigma, +3 uA); not yet run with mismatch samples.
-
+  currents by about 25 %. Fix: a cascoded NMOS mirror (as in the amplifier) and PMOS mirrors at
+  L = 2 um; the trip moved to 0.4 mV.
+- **MRV at M2's drawn density set the clamp at 4.8 uA, not 6** (clamp bench, typical, 0.67/0.5 um
+  on 1 uA). Cause: the narrow device and its larger VSD (0.9 against about 0.75 V) give it a
+  lower VSG than M2 at the same density. MRV is sized on the bench and load_step instead.
+- **MRV 0.6 um put the clamp on the zero-load sourcing level**: VOUT sat 4.8 mV high at 5 us
+  (load_step, typical). **MRV 0.5 um failed at fast_hot**: err1 90 mV, lco1 111 mVpp (typical
+  passed, err1 0.50 mV). Kept 0.55 um: on the clamp bench VSET averages 0.422 / 0.383 / 0.471 V at
+  typical / slow_cold / fast_hot against sourcing levels of about 0.425 / 0.382 / 0.475 V at zero
+  load in load_step, so the margin is 0 to 4 mV.
+- **The clamp relaxes while it holds** (clamp bench: 16.6 / 20.1 / 11.2 mVpp on VSET at typical /
+  slow_cold / fast_hot). The 0.25 pF of mirror gates in the comparator delay it against 4 uA into
+  9 pF. A fast comparator (2/1 um PMOS and 1/2 um NMOS mirrors) held VSET still (0.03 mVpp) but
+  failed load_step at typical (err1 54 mV with MRV 0.5 um, 61 mV with 0.55 um, lco1 75 and 71 mVpp;
+  fast_hot 4.4 and 0.17 mV). Cause: after the last coarse step X slews on the fold's few uA into
+  the 7 pF of CX and CZ, VOUT sagged 24 mV below VREF with VSET already back at its sourcing level,
+  and CL tripped. The relaxing clamp lifts VSET 10 to 15 mV past the sourcing level on release and
+  covers that sag. Taken back; the slow comparator is kept, and the light-load hand-over of the
+  FVF stays open.
+- **Hysteresis on LIFT (0.25 uA more while the clamp is off) did not switch**: on the clamp
+  bench the comparator settled in its on state and held VSET at 0.409 V, with no relaxation. Not
+  run in load_step; taken back.
+- **Open: the clamp's margin against mismatch.** MRV (0.55/0.5 um) has about 8 mV of VT sigma
+  (estimated from the followers' 0.44 mV on 80 um2) against 0 to 4 mV of margin. A clamp above the
+  sourcing level holds VOUT high by the excess at every load (as MRV 0.6 um did at zero load). A
+  larger MRV at the same density costs its current.
