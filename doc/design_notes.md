@@ -460,7 +460,13 @@ run a line, in the order made.
 - **Hysteresis on LIFT (0.25 uA more while the clamp is off) did not switch**: on the clamp
   bench the comparator settled in its on state and held VSET at 0.409 V, with no relaxation. Not
   run in load_step; taken back.
-- **Open: the clamp's margin against mismatch.** MRV (0.55/0.5 um) has about 8 mV of VT sigma
-  (estimated from the followers' 0.44 mV on 80 um2) against 0 to 4 mV of margin. A clamp above the
-  sourcing level holds VOUT high by the excess at every load (as MRV 0.6 um did at zero load). A
-  larger MRV at the same density costs its current.
+- **Mismatch sample 1 sits on the clamp at zero load** (`signoff sim signoff/emeld.toml load_step
+  --corner typical --samples 2`, MRV 0.55 um). VOUT stays at 0.915 V at 5 us with CH high and VSET
+  at 0.421 V, where the amplifier would pull VSET lower: the clamp holds it above this sample's
+  sourcing level. err0 21.1 mV, iq 75.0 uA, and VOUT 6.9 mV high at 1 mA (err1 7.70 mV, lco1
+  3.31 mVpp; sample 2: err1 1.46 mV, lco1 0.12 mVpp, iq 67.3 uA). The baseline tree's sample 1
+  (same seed, though the added devices may shift the draws) gave err1 60.5 mV, lco1 107 mVpp,
+  err0 16.1 mV, iq 71.3 uA, with VSET at 0.408 V at 5 us. Cause: the sourcing VSET moves with the
+  fold's Ib - Ip mirrors and M2, the clamp with MRV and its own pair, and 0 to 4 mV of margin does
+  not cover them. Open: a bigger MRV cuts only its own share; the clamp has to follow the fold's
+  rest current, or limit how fast VSET winds down while the sink runs rather than how far.
