@@ -180,8 +180,9 @@ XMRC LIFT PB VIN VIN sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * LIFT side's up, so it swings rail to rail and falls when LIFT is below VREF
 XMVA CMPA INP CMPT VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMVB CMPB LIFT CMPT VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMVT CMPT NB CMPQ VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMVQ CMPQ Q VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* the tail runs from EN: gated by Q it left the comparator's nodes floating before start-done,
+* and psr stopped on 'timestep too small' at its 1 us load step
+XMVT CMPT NB VSS VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMVDA CMPA CMPA VIN VIN sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMVMA CMPN CMPA VIN VIN sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * cascoded: each mirror's drain sits near its diode's level, else the mirrors' output

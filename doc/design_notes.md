@@ -460,6 +460,13 @@ run a line, in the order made.
 - **Hysteresis on LIFT (0.25 uA more while the clamp is off) did not switch**: on the clamp
   bench the comparator settled in its on state and held VSET at 0.409 V, with no relaxation. Not
   run in load_step; taken back.
+- **psr stopped on 'timestep too small' at 1.02 us, its load step during wake** (`signoff sim
+  signoff/emeld.toml psr --corner typical --samples 0`; the baseline tree runs past it). Cause
+  taken: the comparator's tail was switched by Q, so before start-done its nodes floated. Fix:
+  the tail runs from EN (Q still holds the output off). psr then ran: 6.72 dB at typical.
+  load_step at typical after the change: err1 0.50 mV, lco1 0.11 mVpp, err0 19.7 mV, err10
+  12.9 mV, iq 66.7 uA (the tail now also runs before start-done, inside the iq window);
+  at fast_hot err1 0.25 mV, lco1 0.14 mVpp, err0 7.7 mV, err10 34.6 mV.
 - **Mismatch sample 1 sits on the clamp at zero load** (`signoff sim signoff/emeld.toml load_step
   --corner typical --samples 2`, MRV 0.55 um). VOUT stays at 0.915 V at 5 us with CH high and VSET
   at 0.421 V, where the amplifier would pull VSET lower: the clamp holds it above this sample's
