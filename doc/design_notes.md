@@ -466,7 +466,9 @@ run a line, in the order made.
   the tail runs from EN (Q still holds the output off). psr then ran: 6.72 dB at typical.
   load_step at typical after the change: err1 0.50 mV, lco1 0.11 mVpp, err0 19.7 mV, err10
   12.9 mV, iq 66.7 uA (the tail now also runs before start-done, inside the iq window);
-  at fast_hot err1 0.25 mV, lco1 0.14 mVpp, err0 7.7 mV, err10 34.6 mV.
+  at fast_hot err1 0.25 mV, lco1 0.14 mVpp, err0 7.7 mV, err10 34.6 mV; at slow_cold (to its
+  end) err1 2.47 mV, lco1 3.56 mVpp, err10 4.96 mV, lco10 7.05 mVpp, err0 34.2 mV. wake at typical
+  5.77 us, as before the clamp.
 - **Mismatch sample 1 sits on the clamp at zero load** (`signoff sim signoff/emeld.toml load_step
   --corner typical --samples 2`, MRV 0.55 um). VOUT stays at 0.915 V at 5 us with CH high and VSET
   at 0.421 V, where the amplifier would pull VSET lower: the clamp holds it above this sample's
