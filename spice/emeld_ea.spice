@@ -174,20 +174,23 @@ XMKC KS PB VIN VIN sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.
 XMKSW OUT KB KS VIN sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * four more units from PBW while the boosted pair sinks 4 uA
 XMKCB KS PBW VIN VIN sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-* After start-done a second clamp, referred to VREF, holds VSET at or above about VREF - VSG2(6 uA),
-* 9 to 15 mV under its sourcing level at typical. While the arrays exceed the load VSET rests on it
-* and the fold sink answers VOUT alone, so VOUT rises with the excess and CH takes coarse units off.
-* Handing back to sourcing then needs that margin of VSET instead of the 100 mV the pair wound down.
-* MRV at M2's density for 6 uA lifts VSET by VSG2 onto LIFT. A 0.6 um MRV put the clamp on the
-* zero-load sourcing level.
-XMRV VSS OUT LIFT LIFT sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* VREF-REFERRED CLAMP AFTER START-DONE
+* VSET is held a little under its sourcing level VREF - VSG2(4 uA), 0 to 4 mV on average. With the
+* arrays above the load the fold sink then follows VOUT alone and CH takes coarse units off, and
+* the hand-over back to sourcing needs little VSET. Clamped, the slow comparator lets VSET relax by
+* 11 to 20 mVpp, and the lift past the sourcing level on release covers the FVF's slow hand-over at
+* light load: a fast comparator that held VSET still let VOUT sag 24 mV and trip CL.
+* MRV lifts VSET by VSG2 onto LIFT. At 0.5 um the 1 mA window failed at fast_hot, at 0.6 um
+* VOUT sat 4.8 mV high at zero load.
+XMRV VSS OUT LIFT LIFT sg13_lv_pmos w=0.55u l=0.5u as=0.187p ad=0.187p ps=1.78u pd=1.78u
 XMRC LIFT PB VIN VIN sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * LIFT against VREF, which reaches only a gate: CMPW takes the VREF side's current down and the
 * LIFT side's up, so it swings rail to rail and falls when LIFT is below VREF
 XMVA CMPA INP CMPT VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMVB CMPB LIFT CMPT VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMVT CMPT NB CMPQ VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMVQ CMPQ Q VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* the tail runs from EN: gated by Q it left the comparator's nodes floating before start-done,
+* and psr stopped on 'timestep too small' at its 1 us load step
+XMVT CMPT NB VSS VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMVDA CMPA CMPA VIN VIN sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMVMA CMPN CMPA VIN VIN sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * cascoded: each mirror's drain sits near its diode's level, else the mirrors' output
