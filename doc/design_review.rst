@@ -165,7 +165,9 @@ revised plan by hand. Each finding and the part of this repository that covers i
      - serious
      - 1137 s for one load_step and 340 core-minutes for CI
      - bursts removed, array drivers cut by 64 devices, comparators with fewer points an edge,
-       whole-circuit decks at reltol 1e-3 (checked against 1e-4), block benches moved out of CI
+       block benches moved out of CI, operating-point aids for the loop and offset benches; the
+       whole-circuit decks went to reltol 1e-3 and back to 1e-4, because at 1e-3 runs stopped on
+       'timestep too small' at clock edges (pending: ``ci_cpu``)
      - README's CPU table; CI prints the sum of its runs' CPU
    * - R16
      - serious
@@ -187,8 +189,8 @@ revised plan by hand. Each finding and the part of this repository that covers i
    * - R19
      - fatal
      - a damping network that keeps X non-dominant at 10 mA caps loop 1's gain at 1 MHz near 1.3
-     - the X damping network is switched off from coarse code 4 up, so X is dominant at the
-       10 mA code
+     - the X damping network is switched off from the first coarse unit up, so X is dominant at
+       the 10 mA code at every corner (and X can follow a coarse step)
      - row ``psr``; fvf_loop's ``loop1_gain_1mhz`` at the 10 mA code
    * - R20
      - serious
