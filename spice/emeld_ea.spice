@@ -19,7 +19,7 @@ XMP2 OUT SN CS CS sg13_lv_pmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.
 * A quarter of MP1, so its gate load on SS stays small while it sits in triode at the start of
 * the ramp; the hand-over is then centred at SS = SP - nUT ln 4. SS ends at VIN and MP3 is off.
 XMP3 D1 SS CS CS sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-* tail, two PB units
+* tail, three PB units
 XMT CS PB VIN VIN sg13_lv_pmos w=2u l=1u m=3 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * wake boost: two more units from PBW, so VSET can slew with the ramp (4 uA into 11 pF)
 XMTB CS PBW VIN VIN sg13_lv_pmos w=2u l=1u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
