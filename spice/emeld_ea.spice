@@ -21,7 +21,7 @@ XMP2 OUT SN CS CS sg13_lv_pmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.
 XMP3 D1 SS CS CS sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 * tail, three PB units
 XMT CS PB VIN VIN sg13_lv_pmos w=2u l=1u m=3 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* wake boost: two more units from PBW, so VSET can slew with the ramp (4 uA into 11 pF)
+* wake boost: two more units from PBW, so VSET can slew with the ramp (5 uA into 12 pF)
 XMTB CS PBW VIN VIN sg13_lv_pmos w=2u l=1u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * BOOST BIAS
@@ -44,6 +44,10 @@ XMCB VCN VCN VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * COMPENSATION
 * 9 pF at VSET keeps loop 2's crossover far below the FVF's (ea_loop)
 XCC OUT VSS cap_cmim w=77u l=77u
+* 3 pF more until start-done: with the wake boost loop 2 crossed near 0.8 MHz at 25 deg and rang
+* for 3 us at zero load. After start-done 9 pF lets VSET follow a release from 10 mA quickly.
+XMCW OUT QB CW VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCCW CW VSS cap_cmim w=45u l=45u
 
 * ENABLE
 XMI1N ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -184,6 +188,7 @@ XMUC UD NB VSS VSS sg13_lv_nmos w=12u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8
 CPARASITIC_INP INP VSS 8f
 CPARASITIC_INN INN VSS 16f
 CPARASITIC_OUT OUT VSS 30f
+CPARASITIC_CW CW VSS 4f
 CPARASITIC_SP SP VSS 16f
 CPARASITIC_SN SN VSS 16f
 CPARASITIC_CS CS VSS 8f
