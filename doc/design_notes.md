@@ -409,3 +409,54 @@ the integration tree at each step (schematic, reltol 1e-3), one run a step, in t
   benches/ldo_measure.py. It now writes its waveform and ldo_measure.py fits it (psr_frozen mode,
   3 to 6 us). `make design BENCH=psr_frozen` at typical on this revision: 7.8 dB with 40.0 mVpp on
   VIN at the settled code of 80 units.
+
+## Zero-load error and light-load loop margins
+Runs below are at typical, schematic, on this branch, one run a step in the order made.
+load_step figures come from `signoff sim signoff/emeld.toml load_step --corner typical
+--samples 0` (baseline: err0 22.7, err10 13.0, err1 31.4 mV, iq 63.6 uA, wake peak 23.8 mV).
+benches/wake_probe.sp, the frozen core's wake at code (0,0) with loop 1's inner currents written
+out (`signoff sim benches/design.toml wake_probe --corner typical`), stands in for err0 by its
+worst deviation from 0.9 V between 2 and 6 us (37 mV where load_step gave 22.7).
+- **fvf_loop measured the wake state, not the settled one.** Its operating point falls back to
+  ngspice's transient operating point, which stops after 10 us, before the start-done time-out
+  and the boost fade (about 9 us) have run. A copy of fvf_loop printing device currents at each AC
+  point (0 mA) found the boost device at 8.2 uA, an amplifier tail of 11 uA: loop 2 then crossed
+  near loop 1 and the return ratio at X was at -163 deg at its 1 MHz crossing (16.6 deg). From a
+  nodeset taken out of a settled wake transient (benches/probe_state.sp into loop_probe.sp) loop 1
+  had 59 deg at 2.9 MHz with VSET held by 1 F and 61 deg with VSET free. Fix:
+  `optran 1 1 1 100n 20u 0` in fvf_loop and ea_loop; fvf_loop at 0 mA then gave 60.5 deg at
+  2.88 MHz (with the AG change below).
+- **fvf_loop at 1 mA still gives 21 deg at 11 MHz (open).** From the settled nodeset
+  (probe_state at 1 mA, loop_probe) the crossing is at 11.5 MHz with about -128 deg (52 deg), and
+  the fold node and output sink at rest match fvf_loop's final operating point to 0.1 mV and
+  1 nA. The AC operating points of fvf_loop must differ elsewhere (fast path, comparators); not
+  found yet.
+- **The wake overshoot at zero load came from the fast path's AG coupling.** On the soft-start
+  ramp VOUT rose at 0.25 V/us, so C1 pushed 0.25 uA into stage A's 1 Mohm feedback and A sat at
+  0 V for 0.6 us while CAG charged to AGB. When A came back AG stood 0.1 V above its rest, and MNX
+  pulled 2 to 5 uA from X for the 2 Mohm x 300 fF of AG's restore, more than the fold's 3.6 uA
+  answers: M3 cut off, VOUT rose 27 mV above VREF with VSET still 25 mV under its final level,
+  the boosted amplifier integrated the excess and VSET undershot, and loop 2 rang at 0.8 MHz
+  (-37 mV at 2 us). Fix: AG's pseudo-resistors at 5 um (about 1 Mohm). wake_probe 37 -> 13.4 mV;
+  load_step err0 13.7, err10 13.4, err1 31.5 mV, iq 62.0 uA, toggles0 0.
+- **At 2.5 um AG forgot too soon at a coarse step down.** wake_probe gave 10.7 mV, but load_step
+  (with the boost cut to one unit) gave err0 6.6 and err1 67.9 mV: the 1 mA window's coarse
+  hunting dipped deeper once MNX let go of X sooner. Kept at 5 um.
+- **With the wake boost loop 2 had about 25 deg.** benches/ea_probe.sp (loop 2 broken at INN,
+  nodeset operating point, 0 mA): settled, loop 2 crosses 0.52 MHz at 55 deg, but the amplifier
+  itself adds -19 deg at 0.5 MHz and -35 deg at 1 MHz (the SN follower on the pair's 1 pF gate,
+  the mirror) and loop 1's closed loop another -45 deg at 1 MHz. The boost's 5 uA moves the
+  crossing to about 0.8 MHz, where the phase is near -153 deg, and wake_probe still rang there
+  after the AG fix. Fix: 3 pF more at VSET until start-done (switched by QB). wake_probe 11.9 mV;
+  load_step err0 5.3, err10 13.4, err1 31.5 mV, iq 62.5 uA, toggles0 0, wake peak 3.1 mV.
+- **12 pF for good, or faster followers, upset the 1 mA window.** 12 pF with the followers at
+  2 uA: err0 5.1, err10 1.5, err1 62.7 mV. The switched 3 pF with the followers at 2 uA: err0
+  4.8, err10 1.5, err1 74.4 mV. In both the code hunted between coarse 0 and 1 as in the baseline,
+  and a coarse step down at a lower fine code fell inside the window's last microsecond (the
+  release entry above). Taken back until the release is repaired.
+- **Tried and taken back.** Boost at one unit (wake_probe 5.9 mV with AG at 2.5 um): wake_frozen
+  at zero load and one load_step stopped on 'timestep too small' 40 to 50 ns after EN; not run
+  down. A fold with Ib 12.6 and Ip 7.3 uA (wake_probe 21 mV): a current at X reaches VOUT through
+  1/gm2 whatever the fold's headroom. MUX at 1:16: no change, MFU carries 0.2 uA. 15 kohm in
+  series with CC: the ringing went (2.8 mV), but VSET's precharge and clamp currents then move
+  VSET by I x R, and VOUT ran to VIN at wake.
