@@ -21,9 +21,6 @@ Xc vin 0 vout vref inn x vset xr en f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f1
 .save v(vout) v(inn) v(xr) v(vset) v(xc.nb)
 .control
 set num_threads=1
-* A transient operating point must outlast the start-done time-out and the boost fade (about
-* 9 us): the default 10 us left the wake boost on and measured the amplifier at 11 uA of tail.
-optran 1 1 1 100n 20u 0
 set pmmin = 360
 set ugf = 0
 set ncross = 0

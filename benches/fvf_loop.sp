@@ -24,9 +24,6 @@ Iv 0 vout dc 0 ac {acv}
 .save v(x) v(xr) v(vset) v(xc.nb) v(vout) v(xc.xfvf.f) @n.xc.xfvf.xmfs.nsg13_lv_nmos[ids]
 .control
 set num_threads=1
-* A transient operating point must outlast the start-done time-out and the boost fade (about
-* 9 us): the default 10 us left the wake boost on and measured the amplifier at 11 uA of tail.
-optran 1 1 1 100n 20u 0
 set pmmin = 360
 set ugf = 0
 set ncross = 0

@@ -417,20 +417,23 @@ load_step figures come from `signoff sim signoff/emeld.toml load_step --corner t
 benches/wake_probe.sp, the frozen core's wake at code (0,0) with loop 1's inner currents written
 out (`signoff sim benches/design.toml wake_probe --corner typical`), stands in for err0 by its
 worst deviation from 0.9 V between 2 and 6 us (37 mV where load_step gave 22.7).
-- **fvf_loop measured the wake state, not the settled one.** Its operating point falls back to
-  ngspice's transient operating point, which stops after 10 us, before the start-done time-out
-  and the boost fade (about 9 us) have run. A copy of fvf_loop printing device currents at each AC
-  point (0 mA) found the boost device at 8.2 uA, an amplifier tail of 11 uA: loop 2 then crossed
-  near loop 1 and the return ratio at X was at -163 deg at its 1 MHz crossing (16.6 deg). From a
-  nodeset taken out of a settled wake transient (benches/probe_state.sp into loop_probe.sp) loop 1
-  had 59 deg at 2.9 MHz with VSET held by 1 F and 61 deg with VSET free. Fix:
-  `optran 1 1 1 100n 20u 0` in fvf_loop and ea_loop; fvf_loop at 0 mA then gave 60.5 deg at
-  2.88 MHz (with the AG change below).
-- **fvf_loop at 1 mA still gives 21 deg at 11 MHz (open).** From the settled nodeset
-  (probe_state at 1 mA, loop_probe) the crossing is at 11.5 MHz with about -128 deg (52 deg), and
-  the fold node and output sink at rest match fvf_loop's final operating point to 0.1 mV and
-  1 nA. The AC operating points of fvf_loop must differ elsewhere (fast path, comparators); not
-  found yet.
+- **fvf_loop measured the wake state, not the settled one (open).** Its operating point falls
+  back to ngspice's transient operating point, which stops after 10 us, before the start-done
+  time-out and the boost fade (about 9 us) have run. A copy of fvf_loop printing device currents
+  at each AC point (0 mA) found the boost device at 8.2 uA, an amplifier tail of 11 uA: loop 2
+  then crossed near loop 1 and the return ratio at X was at -163 deg at its 1 MHz crossing
+  (16.6 deg). From a nodeset taken out of a settled wake transient (benches/probe_state.sp into
+  loop_probe.sp) loop 1 had 59 deg at 2.9 MHz with VSET held by 1 F and 61 deg with VSET free.
+  `optran 1 1 1 100n 20u 0` in the loop benches did not hold up: fvf_loop at 0 mA gave 60.5 deg
+  at 2.88 MHz with the AG change below, but 15.6 deg at 1 MHz again on the next circuit (the
+  switched 3 pF added), and ea_loop gave DC loop gains of -108 to -126 dB (its 1 GH and 1 F
+  break keep INN at 0 V through a pseudo-transient, so the amplifier winds up). Taken back. The loop benches need their
+  operating point from nodesets of a settled transient, as loop_probe and ea_probe take it.
+- **fvf_loop at 1 mA gives 21 deg at 11 MHz, also with the 20 us transient operating point
+  (open).** From the settled nodeset (probe_state at 1 mA, loop_probe) the crossing is at
+  11.5 MHz with about -128 deg (52 deg), and the fold node and the output sink at rest match
+  fvf_loop's last operating point to 0.1 mV and 1 nA. The AC operating points of fvf_loop must
+  differ elsewhere (fast path, comparators, clamps); not found yet.
 - **The wake overshoot at zero load came from the fast path's AG coupling.** On the soft-start
   ramp VOUT rose at 0.25 V/us, so C1 pushed 0.25 uA into stage A's 1 Mohm feedback and A sat at
   0 V for 0.6 us while CAG charged to AGB. When A came back AG stood 0.1 V above its rest, and MNX
