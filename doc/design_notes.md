@@ -452,6 +452,14 @@ worst deviation from 0.9 V between 2 and 6 us (37 mV where load_step gave 22.7).
   crossing to about 0.8 MHz, where the phase is near -153 deg, and wake_probe still rang there
   after the AG fix. Fix: 3 pF more at VSET until start-done (switched by QB). wake_probe 11.9 mV;
   load_step err0 5.3, err10 13.4, err1 31.5 mV, iq 62.5 uA, toggles0 0, wake peak 3.1 mV.
+- **Where this revision stands (typical).** load_step: err0 5.3, err10 13.4, err1 31.5 mV, lco0
+  10.1 mVpp, toggles0 0, iq 62.5 uA, wake peak 3.1 mV, undershoot 126.6 mV. wake_frozen
+  (`signoff sim benches/design.toml wake_frozen --corner typical`): peak 4.2 / 1.4 mV and wake
+  1.93 / 0.95 us at 0 / 5 mA (27.1 / 21.9 mV and 3.00 / 1.96 us before). wake_probe: 3.8 mV high,
+  11.9 mV low. From settled nodesets (probe_state, then loop_probe or ea_probe): loop 1 crosses
+  at about 2.8 MHz with 61 deg at 0 mA and at about 10.8 MHz with 53 deg at 1 mA, and loop 2
+  crosses at 0.53 MHz with 52 deg at 0 mA. fvf_loop itself (transient operating point): 15.6 deg
+  at 0 mA, no operating point at 1 mA ('timestep too small'), 51.0 deg at 10 mA.
 - **12 pF for good, or faster followers, upset the 1 mA window.** 12 pF with the followers at
   2 uA: err0 5.1, err10 1.5, err1 62.7 mV. The switched 3 pF with the followers at 2 uA: err0
   4.8, err10 1.5, err1 74.4 mV. In both the code hunted between coarse 0 and 1 as in the baseline,
