@@ -1,10 +1,12 @@
 * ea_loop: loop gain of loop 2 (error amplifier -> VSET -> FVF -> VOUT -> error amplifier) of the
 * whole analog core (benches/emeld_core_frozen.inc: every analog block as transistors, code
-* frozen), 200 pF lane, load {iload} (signoff sets 0, 1 mA, 10 mA). The loop is broken at the
-* amplifier's inverting input, a gate: 1 GH carries the DC point from VOUT, 1 F injects the test
-* signal, and T = -v(vout)/v(inn) exactly (the input draws no current). pm_deg is the lowest phase
-* margin over every 0 dB crossing, at code (0,0) and at the settled code for this load (found by
-* benches/settle_code.inc); ugf_mhz is the highest crossing. No crossing prints no pm_deg.
+* frozen), 200 pF lane, load {iload} (signoff sets 0, 1 mA, 10 mA). The test signal is a source in
+* series between VOUT and the amplifier's inverting input, a gate: T = -v(vout)/v(inn), exact while
+* the gate's admittance is small beside VOUT's (0.6 pF against 200 pF). The loop stays closed at DC,
+* so a transient operating point no longer winds the amplifier up as the 1 GH and 1 F break did.
+* pm_deg is the lowest phase margin over every 0 dB crossing, at code (0,0) and at the settled code
+* for this load (found by benches/settle_code.inc); ugf_mhz is the highest crossing. No crossing
+* prints no pm_deg.
 .include benches/emeld_core_frozen.inc
 .include benches/frozen_code.inc
 .param iload = 0
@@ -14,9 +16,7 @@ Vref vrefs 0 {vref}
 Rref vrefs vref 1k
 Cl vout 0 200p
 Il vout 0 {iload}
-Lbrk vout inn 1G
-Cinj inn inj 1
-Vinj inj 0 dc 0 ac 1
+Vinj inn vout dc 0 ac 1
 Xc vin 0 vout vref inn x vset xr en f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 emeld_core_frozen
 .save v(vout) v(inn) v(xr) v(vset) v(xc.nb)
 .control
