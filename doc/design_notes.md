@@ -624,7 +624,10 @@ worst deviation from 0.9 V between 2 and 6 us (37 mV where load_step gave 22.7).
   between VOUT and INN, so the loop stays closed through any operating-point search. Then 0 mA:
   48.6 dB, 50.0 deg at 0.55 MHz (ea_probe from the settled nodeset: 52 deg at 0.53 MHz). At 1
   and 10 mA some transient operating points of the settled-code search stopped on 'timestep too
-  small', so signoff takes no value there although the deck printed 58.3 and 55.8 deg (open).
+  small', so signoff takes no value there although the deck printed 58.3 and 55.8 deg. At the
+  merge this break was not taken: the guesses of benches/core_op.inc (settled READY chain,
+  start-done latch, soft start and boost, with more Newton iterations) let the operating points
+  of ea_loop and fvf_loop converge directly at every corner, with the 1 GH and 1 F break kept.
 - **fvf_loop at 1 mA gives 21 deg at 11 MHz, also with the 20 us transient operating point
   (open).** From the settled nodeset (probe_state at 1 mA, loop_probe) the crossing is at
   11.5 MHz with about -128 deg (52 deg), and the fold node and the output sink at rest match
