@@ -524,9 +524,10 @@ design: err0 22.7, err10 13.0, err1 31.4 mV, lco10 22.0 mVpp, wake 5.63 us.
   slow_cold stopped at 0.17 us, fast_hot at 10.95 us, wake at 3.75 us and psr at 2.2 us (typical).
   Most stops fell exactly on a clock edge's breakpoint (4.65 and 10.85 us at slow_cold in two
   variants), with no node named. method=gear at 1e-3 stopped at the same instant; rshunt = 1e12
-  moved the stop to 4.65 us; the 300 fF coupling capacitor moved it to 10.85 us. At reltol 1e-4
-  (trapezoidal, as gear gave the same figures) slow_cold and fast_hot ran to the end (485 and
-  494 s of CPU). The whole-circuit decks except power_down are back at 1e-4.
+  moved the stop to 4.65 us; the 300 fF coupling capacitor moved it to 10.85 us. signoff's own
+  header sets method=gear and reltol 1e-4, which the decks' 1e-3 had overridden; at 1e-4 slow_cold
+  and fast_hot ran to the end (485 and 494 s of CPU). The whole-circuit decks except power_down
+  are back at 1e-4.
 
 ## VSET lower clamp referred to VREF (emeld_ea)
 Figures from `signoff sim signoff/emeld.toml load_step --corner CORNER --samples 0` and from the
