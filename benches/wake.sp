@@ -21,11 +21,12 @@ Rl vout 0 180
 Xtop vin 0 vout vref clk en 0 0 0 0 emeld_top
 
 .save v(vout) v(en)
-* reltol 1e-4: at 1e-3 runs stopped on 'timestep too small' at clock edges (doc/design_notes.md)
+* reltol 1e-4 and a 5 ns step limit: at 1e-3, or with a 10 ns limit, runs stopped on
+* 'timestep too small' (doc/design_notes.md)
 .option reltol=1e-4
 .control
 set num_threads=1
-tran 10n 6u 0 10n
+tran 5n 6u 0 5n
 wrdata wake.dat v(vout) v(en)
 shell sh $ROOT/tools/ngspice_cpu.sh
 .endc

@@ -526,8 +526,10 @@ design: err0 22.7, err10 13.0, err1 31.4 mV, lco10 22.0 mVpp, wake 5.63 us.
   variants), with no node named. method=gear at 1e-3 stopped at the same instant; rshunt = 1e12
   moved the stop to 4.65 us; the 300 fF coupling capacitor moved it to 10.85 us. signoff's own
   header sets method=gear and reltol 1e-4, which the decks' 1e-3 had overridden; at 1e-4 slow_cold
-  and fast_hot ran to the end (485 and 494 s of CPU). The whole-circuit decks except power_down
-  are back at 1e-4.
+  and fast_hot ran to the end (485 and 494 s of CPU). psr at typical then still stopped at
+  7.71 us with the 10 ns step limit (rshunt = 1e12: at 0.86 us) and ran to the end with a 5 ns
+  limit (8.9 dB, 421 s). The whole-circuit decks except power_down are back at 1e-4 with a 5 ns
+  limit.
 
 ## VSET lower clamp referred to VREF (emeld_ea)
 Figures from `signoff sim signoff/emeld.toml load_step --corner CORNER --samples 0` and from the
