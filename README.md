@@ -97,8 +97,8 @@ the whole-circuit transients (doc/design_notes.md, CPU section); it stands in si
 | array split, unit current | 16 fine + 16 coarse thermometer units, one coarse unit = 16 fine; IF 35 / 80 / 138 uA (slow / typical / fast, benches/sw_array.sp, schematic), L 0.18 um | full scale sized to the slow corner's need (9.5 mA) and no more, for power-down leakage; L 0.13 um spread the unit current 4.8x over corners |
 | replica | IREP mirrored from switch-unit replicas, coarse and fine bits; IA_DC(0) 1.8 to 2.8 mA over corners (benches/replica_dc.sp, schematic) | IA_DC tracks the array current at every corner (R6), (C,16) equals (C+1,0), and 1 mA stays on MPA with nothing toggling (R20) |
 | fine comparator | CF samples XR as a logic level (Schmitt trigger into a falling-edge flip-flop); CH and CL behind a two-stage preamplifier | a StrongARM input on VREF or a bias line kicks it by tens of mV each clock (R11) |
-| capacitors | cap_cmim (1.5 fF/um2): C1 1 pF, EA compensation 9 pF, X damping 6 pF (switched off from coarse code 4 up) and 1 pF fixed, soft-start ramp 2.2 pF | the kit's MIM; the EA loop must cross over below the FVF loop at zero load; X dominant at the 10 mA code for PSR |
-| error amplifier | PMOS pair behind NMOS source followers, cascoded NMOS mirror, VSET clamps, soft start by a min-select input, start-done for the controller | an NMOS pair at 0.9 V has no room for its load at 1.0 V; no wind-up at wake (R13, R18) |
+| capacitors | cap_cmim (1.5 fF/um2): C1 1 pF, EA compensation 9 pF, X damping 6 pF (switched off from the first coarse unit up) and 1 pF fixed, soft-start ramp 2.2 pF | the kit's MIM; the EA loop must cross over below the FVF loop at zero load; X dominant at the 10 mA code for PSR |
+| error amplifier | PMOS pair behind NMOS source followers, cascoded NMOS mirror, soft start by a min-select input, start-done for the controller, VSET clamps: upper until start-done, lower referred to VREF after it | an NMOS pair at 0.9 V has no room for its load at 1.0 V; no wind-up at wake (R13, R18); after a load release VSET stays near its sourcing level, so the hand-over back to MPA needs little VSET |
 
 ## Set-up and use
 

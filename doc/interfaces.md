@@ -57,8 +57,8 @@ Ports, polarities and bias conventions that every leaf in spice/ keeps. The plan
   drops below 0.35 to 0.45 VIN, about VIN/2 with 0.14 to 0.30 V of hysteresis over the corners.
   CF high (XR high) steps the fine code up. EN low forces CF low at once.
 - emeld_fvf: CN is the fast-path gain stage's input, the bottom plate of C1 (emeld_c1 P = VOUT,
-  N = CN); the stage biases CN itself. Coarse bit C3 switches the X damping off (X dominant at the
-  10 mA code) and C0 raises the minimum MPA current from about 12 uA to about 0.2 mA.
+  N = CN); the stage biases CN itself. Coarse bit C0 switches the X damping off (X dominant from
+  the first coarse unit up) and raises the minimum MPA current from about 12 uA to about 0.2 mA.
 
 ## Wire loads between blocks
 The leaves sit in a floorplan of about 250 x 200 um: MPA and the arrays along the VOUT edge, the
@@ -82,9 +82,9 @@ straps at about 0.25 fF/um. Loads inside a leaf are listed in that leaf.
 | F0..F15, C0..C15 | controller to the array drivers | 100 | 20 each (spice/emeld_ctrl_cosim.spice) |
 | CF, CH, CL, READY | comparators and bias to the controller | 50 | 10 each (spice/emeld_ctrl_cosim.spice) |
 
-  N = CN); the stage biases CN itself. Of the coarse code only C3 is read: from four coarse units
-  up the X damping network is switched off and X becomes the loop's dominant pole. The ports are
-  unchanged.
+  N = CN); the stage biases CN itself. Of the coarse code only C0 is read: from the first coarse
+  unit up the X damping network is switched off and X becomes the loop's dominant pole. The ports
+  are unchanged.
 
 ## Wire loads of the FVF core and replica
 Each node that leaves a device cluster carries a CPARASITIC capacitor to VSS at 0.2 fF/um of
