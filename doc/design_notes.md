@@ -530,6 +530,17 @@ design: err0 22.7, err10 13.0, err1 31.4 mV, lco10 22.0 mVpp, wake 5.63 us.
   7.71 us with the 10 ns step limit (rshunt = 1e12: at 0.86 us) and ran to the end with a 5 ns
   limit (8.9 dB, 421 s). The whole-circuit decks except power_down are back at 1e-4 with a 5 ns
   limit.
+- **Undershoot: the X pull-down starts too late (open).** benches/fvf_fast.sp at typical
+  (`signoff sim benches/design.toml fvf_fast --corner typical`, frozen code, 143 mV): stage A
+  integrates CN's fall on its 9 uA into about 110 fF, and AG idles about 0.3 V under the level
+  where MNX carries 0.7 mA (MNX idles near 0.1 uA), so X starts to fall 4 ns after the edge, with
+  VOUT already 80 mV down. Attempts, each then run in load_step at typical: (1) MNX at 8 um:
+  130 mV, err0 10.1 mV, lco10 4.2 mVpp; (2) MNX's idle at 0.6 uA (MXP 0.6/1 um) with a matching
+  pull-up of X (MPLX) so I2 keeps its rest, and stage A at 18 uA (MAL 12 um): fvf_fast 108 mV,
+  load_step 105 to 112 mV, but err0 32 mV: loop 2 oscillated at zero load with a 1.6 us period;
+  with the AG restore and the switched 3 pF below it still gave err0 18 mV (42 mV with CAG back
+  at 300 fF, undershoot 98.6 mV); (3) the idle alone: 126 mV, err0 19 mV. Taken back: the
+  stronger fast path and loop 2's zero-load margin have not been made to agree yet.
 
 ## VSET lower clamp referred to VREF (emeld_ea)
 Figures from `signoff sim signoff/emeld.toml load_step --corner CORNER --samples 0` and from the
