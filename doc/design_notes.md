@@ -528,8 +528,11 @@ design: err0 22.7, err10 13.0, err1 31.4 mV, lco10 22.0 mVpp, wake 5.63 us.
   header sets method=gear and reltol 1e-4, which the decks' 1e-3 had overridden; at 1e-4 slow_cold
   and fast_hot ran to the end (485 and 494 s of CPU). psr at typical then still stopped at
   7.71 us with the 10 ns step limit (rshunt = 1e12: at 0.86 us) and ran to the end with a 5 ns
-  limit (8.9 dB, 421 s). The whole-circuit decks except power_down are back at 1e-4 with a 5 ns
-  limit.
+  limit (8.9 dB, 421 s). load_step at typical, in turn, stopped at 7.96 us with the 5 ns limit
+  (in the first .ci/run of this round) and ran to the end with 10 ns at all three corners. So
+  load_step keeps 10 ns and psr and wake take 5 ns, all at reltol 1e-4 (power_down stays at 1e-3
+  and runs to its end). The stops move with any change of step, tolerance or circuit, and their
+  cause is not found (open, in signoff/pending).
 - **Undershoot: the X pull-down starts too late (open).** benches/fvf_fast.sp at typical
   (`signoff sim benches/design.toml fvf_fast --corner typical`, frozen code, 143 mV): stage A
   integrates CN's fall on its 9 uA into about 110 fF, and AG idles about 0.3 V under the level
