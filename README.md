@@ -26,67 +26,69 @@ listed below; the datasheet comes with the model).
 
 ## Results
 
-State: the repairs of the first review are in and the integral loop works: at 10 mA the code climbs
-to its settled value with no window trip, and at zero load the code holds (0,0) with nothing
-toggling and 64 uA of quiescent current. The main function row `function_typical` is still **not
-met** (31.4 mV against 15): the 10 to 1 mA release does not settle within 4 us and the wake rings
-into the zero-load window. Every block is schematic (nothing is drawn yet). signoff/pending lists
-every unmet row with its best figure and reason, doc/design_notes.md each failure with its cause.
-Only `SIGNOFF PASS` is signed off; this state gives `SIGNOFF OPEN`.
+State: the whole circuit regulates at every corner. The main function rows `function_typical` and
+`function` are met (worst VOUT error over the 0, 10 and 1 mA windows: 3.6 mV at typical, 8.6 at
+slow_cold, 3.4 at fast_hot), as are the accuracy rows at 1 and 10 mA, the zero-load rows,
+quiescent current, power-down and bias start-up. Undershoot, ripple at slow_cold and fast_hot,
+the mismatch rows, PSR, wake and both stability rows are not met yet. Every block is schematic
+(nothing is drawn yet). signoff/pending lists every unmet row with its best figure and reason,
+doc/design_notes.md each failure with its cause. Only `SIGNOFF PASS` is signed off; this state
+gives `SIGNOFF OPEN`.
 
 Figures are from the sign-off inside `bash .ci/run` on a fresh clone of this revision (schematic
 netlists; build/signoff/emeld/spec/table.md of that run holds every value).
 
 | row (limit) | typical | slow_cold | fast_hot | state |
 |---|---|---|---|---|
-| function_typical: worst VOUT error, 0/10/1 mA windows (<= 15 mV) | 31.4 | | | unmet |
-| function, every corner (<= 15 mV) | 31.4 | no value (timestep at 10.85 us) | 58.0 | unmet |
-| undershoot, 0 to 10 mA in 5 ns (<= 100 mV) | 128.0 | no value | 113.8 | unmet |
-| accuracy at 10 mA (<= 8 mV) | 13.0 | no value | 30.6 | unmet |
-| ripple at 10 mA (<= 4 mVpp) | 22.0 | no value | 46.7 | unmet |
-| accuracy at 1 mA (<= 8 mV) | 31.4 | no value | 58.0 | unmet |
-| ripple at 1 mA (<= 4 mVpp) | 41.5 | no value | 105 | unmet |
-| accuracy / ripple with mismatch, 10 samples (<= 8 mV, <= 4 mVpp) | 10 mA: up to 20.2 / 25.5; 1 mA: up to 74.1 / 136 (8 samples) | | | unmet |
-| zero-load accuracy (<= 15 mV) | 22.7 | no value | 7.9 | unmet |
-| zero-load toggles, last 20 clocks (0) | 0 | no value | 0 | pending (slow_cold) |
-| PSR, 40 mVpp at 1 MHz, 10 mA (>= 16 dB) | 6.2 | 2.1 | -7.4 | unmet |
-| wake with 5 mA (<= 3 us) | 5.77 | 3.15 | 5.48 | unmet |
-| power-down current (<= 10 uA, fast_hot) | | | 2.99 | met |
-| quiescent current at zero load (<= 80 uA, typical) | 63.6 | | | met |
-| FVF phase margin at 0 / 1 / 10 mA (>= 45 deg) | 16.6 / 20.6 / 50.5 | 18.0 / no value / no value | 42.7 / 26.1 / 55.0 | unmet |
-| error-amplifier loop margin at 0 / 1 / 10 mA (>= 45 deg) | no value / 59.9 / 55.0 | no crossing / no value / no value | 44.2 / 47.4 / 45.7 | unmet |
+| function_typical: worst VOUT error, 0/10/1 mA windows (<= 15 mV) | 3.56 | | | met |
+| function, every corner (<= 15 mV) | 3.56 | 8.56 | 3.43 | met |
+| undershoot, 0 to 10 mA in 5 ns (<= 100 mV) | 142.0 | 146.8 | 131.7 | unmet |
+| accuracy at 10 mA (<= 8 mV) | 1.43 | 5.57 | 2.55 | met |
+| ripple at 10 mA (<= 4 mVpp) | 1.57 | 8.04 | 4.52 | unmet |
+| accuracy at 1 mA (<= 8 mV) | 0.49 | 3.84 | 0.19 | met |
+| ripple at 1 mA (<= 4 mVpp) | 0.01 | 5.29 | 0.10 | unmet |
+| accuracy / ripple with mismatch, 10 samples (<= 8 mV, <= 4 mVpp) | 10 mA: up to 29.5 mV / 51.6 mVpp; 1 mA: up to 89.7 mV / 150 mVpp (9 samples; sample 5's operating point failed) | | | unmet |
+| zero-load accuracy (<= 15 mV) | 3.56 | 8.56 | 3.43 | met |
+| zero-load toggles, last 20 clocks (0) | 0 | 0 | 0 | met |
+| PSR, 40 mVpp at 1 MHz, 10 mA (>= 16 dB) | 8.89 | 1.98 | 16.14 | unmet |
+| wake with 5 mA (<= 3 us) | no value (stopped on 'timestep too small' at 0.52 us; 4.70 in a `signoff sim` run with a 10 ns step limit) | 1.73 | 4.91 | unmet |
+| power-down current (<= 10 uA, fast_hot) | | | 3.04 | met |
+| quiescent current at zero load (<= 80 uA, typical) | 63.9 | | | met |
+| FVF phase margin at 0 / 1 / 10 mA (>= 45 deg) | no value / 25.3 / 57.4 | 0.7 / 70.1 / 94.7 | 62.6 / 36.9 / 29.1 | unmet |
+| error-amplifier loop margin at 0 / 1 / 10 mA (>= 45 deg) | no value / no value / 59.3 | -5.4 / 67.2 / 63.1 | 64.2 / 64.2 / 60.7 | unmet |
 | bias start-up (<= 1 us) | 0.024 | 0.036 | 0.018 | met |
 | model, logic bench, reset test, flow | | | | not built |
 
-Design figures that no row holds, from the same run at typical: ringing 50 to 200 ns after the
-load edges 13.3 mVpp (65.0 at fast_hot; target 10), VOUT's peak during wake 23.8 mV above VREF,
-overshoot on 10 to 1 mA 151 mV. The window comparators (`signoff sim benches/design.toml window_trip` at each corner, schematic) trip
-at +15.2 and -14.7 mV with 0.04 to 0.17 mVpp of kick on the VREF pin.
+Design figures that no row holds, from the same run: ringing 50 to 200 ns after the load edges
+21.5 mVpp at typical, 2.6 at slow_cold and 116 at fast_hot (target 10), overshoot on 10 to 1 mA
+150 mV at typical. The window comparators (`signoff sim benches/design.toml window_trip` at
+each corner, schematic, an earlier revision with the same comparators) trip at +15.2 and -14.7 mV
+with 0.04 to 0.17 mVpp of kick on the VREF pin.
 
 The main job's plot (`make main`; doc/load_step_typical.png, made by tools/plot_load_step.py from
 the typical load_step run of that sign-off): VOUT and the switch code.
 
 ![load step at typical](doc/load_step_typical.png)
 
-CPU of the runs in that sign-off (one ngspice thread a run; `cpu_s` printed by the whole-circuit
-decks through tools/ngspice_cpu.sh, the rest from each run's start and end):
+CPU of the runs in that sign-off (one ngspice thread a run; each run's time from its netlist to the
+end of its log):
 
-| bench | runs | CPU a run (s) | sum (core-minutes) | note |
+| bench | runs | time a run (s) | sum (core-minutes) | note |
 |---|---|---|---|---|
-| load_step (16.2 us, reltol 1e-3) | 13 (3 corners + 10 samples) | 326 to 573 | 72.8 | target 240 s at typical: 361 s |
-| psr (10.2 us) | 3 | 376 to 843 | 26.9 | |
-| wake (6 us) | 3 | 132 to 151 | 7.2 | |
-| power_down (6 us) | 1 | 273 | 4.5 | |
-| fvf_loop (operating-point search and AC) | 9 | 28 to 1586 | 68.8 | slow_cold operating points fall back to a transient search |
-| ea_loop | 9 | 27 to 1800 | about 55 | two slow_cold runs stopped at signoff's 30-minute limit |
-| offset (operating point and a load sweep) | 30 | 45 to 378 | 71.7 | the sweep is cut from 70 to 15 points after this run |
-| bias_startup | 3 | 8 | 0.4 | |
+| load_step (16.2 us, reltol 1e-4, 10 ns step limit) | 13 (3 corners + 10 samples) | 23 to 534 | 94.5 | 23 s: sample 5, whose operating point failed; target 240 s at typical |
+| psr (10.2 us, 5 ns step limit) | 3 | 317 to 389 | 17.0 | |
+| wake (6 us, 5 ns step limit) | 3 | 71 to 177 | 7.1 | the typical run stops at 0.52 us |
+| power_down (6 us, reltol 1e-3) | 1 | 87 | 1.5 | |
+| fvf_loop (settled-code search and AC) | 9 | 68 to 619 | 36.1 | operating points fall back to ngspice's transient search |
+| ea_loop | 9 | 37 to 744 | 30.8 | as fvf_loop |
+| offset (operating point and a load sweep) | 30 | 35 to 329 | 87.4 | most mismatch samples fall back to the transient search |
+| bias_startup | 3 | 5 | 0.3 | |
 
-`.ci/run` printed 359.8 core-minutes of runs and 55.9 minutes of wall time on 8 cores (a second run
-with the offset sweep cut, on a fresh clone in an empty folder: 346.4 and 51.6, SIGNOFF OPEN): over the
-150 core-minute bound, so a 2-core machine would not finish CI in 120 minutes. What is left is
-in the loop benches' failing operating points at slow_cold and in the offset bench's sweep, not in
-the whole-circuit transients (doc/design_notes.md, CPU section); it stands in signoff/pending.
+`.ci/run` printed 273.7 core-minutes of runs and 35.9 minutes of wall time on 8 cores (SIGNOFF OPEN),
+over the 150 core-minute bound, so a 2-core machine would not finish CI in 120 minutes. The
+whole-circuit decks went back to reltol 1e-4 this round, because at 1e-3 they stopped on 'timestep
+too small'; the rest is in operating points that fall back to ngspice's transient search (loop
+benches and the offset row's mismatch samples). It stands in signoff/pending.
 
 ## What changed from the 65 nm original, and why
 

@@ -544,6 +544,14 @@ design: err0 22.7, err10 13.0, err1 31.4 mV, lco10 22.0 mVpp, wake 5.63 us.
   with the AG restore and the switched 3 pF below it still gave err0 18 mV (42 mV with CAG back
   at 300 fF, undershoot 98.6 mV); (3) the idle alone: 126 mV, err0 19 mV. Taken back: the
   stronger fast path and loop 2's zero-load margin have not been made to agree yet.
+- **Where this round stands** (the .ci/run sign-off of this revision, schematic). load_step:
+  err0 / err10 / err1 3.56 / 1.43 / 0.49 mV at typical, 8.56 / 5.57 / 3.84 at slow_cold and
+  3.43 / 2.55 / 0.19 at fast_hot, so function_typical and function are met; 0 toggles at zero
+  load at every corner; iq 63.9 uA. Still open: undershoot 132 to 147 mV, ripple at slow_cold
+  (8.0 and 5.3 mVpp at 10 and 1 mA) and at fast_hot 10 mA (4.5), four mismatch samples of ten,
+  PSR at typical and slow_cold (8.9 and 2.0 dB; 16.1 at fast_hot), wake (4.9 us at fast_hot) and
+  the loop margins. At 10 mA the code still walks down by one fine unit about every clock through
+  the 10 to 11 us window (doc/load_step_typical.png), so it has not settled there yet.
 
 ## VSET lower clamp referred to VREF (emeld_ea)
 Figures from `signoff sim signoff/emeld.toml load_step --corner CORNER --samples 0` and from the
