@@ -508,7 +508,10 @@ design: err0 22.7, err10 13.0, err1 31.4 mV, lco10 22.0 mVpp, wake 5.63 us.
   coarse step during the climb lifted VOUT by 15 mV for 300 ns and CH or CL answered it
   (benches/wake.sp with the code saved, typical). The damping now switches off with the first
   coarse unit, where the load is at least IA_DC(0) + IC, about 3.6 mA at typical: wake 0.73 us,
-  VOUT within 7 mV while the code climbs to (2,9).
+  VOUT within 7 mV while the code climbs to (2,9). With the VSET clamp and the wake repairs merged
+  later the climb took another path: a borrow from (2,0) to (1,15) lifted VOUT by 16 mV for a
+  clock (4.5 and 4.7 us in two runs at typical, wake deck with the code saved); making the fine
+  units' turn-on slower (MNS at 8 um) made it 22 mV and 5.1 us, and was taken back (open).
 - **Loop 2 rang after the wake ramp because of the fast path's coupling capacitor.** With CAG at
   60 fF instead of 300 fF, the zero-load wake has no ringing (wake_peak 3.1 mV against 23.8, err0
   4.0 mV against 22.7). Undershoot rose from 128 to 142 mV. A 120 fF run stopped on 'timestep too
