@@ -1,8 +1,5 @@
-* core_op.inc: operating-point aids for emeld_core_frozen (instance Xc) in the loop benches
-* Without them the slow_cold operating points inside the settled-code search either failed into
-* ngspice's transient search (up to 26 minutes a run, and not always settled) or converged with
-* READY low and VSET precharged to 0 V. The guesses set the bias's READY chain, the start-done
-* latch and its time-out, the soft start and the boost as after start-done.
+* operating-point guesses for emeld_core_frozen (instance Xc): the settled READY chain, start-done
+* latch, time-out, soft start and boost. Without them the points fell into the transient search.
 .nodeset v(xc.xbias.rd)={vdd} v(xc.xbias.su)=0 v(xc.ready)={vdd} v(xc.done)={vdd}
 .nodeset v(xc.xea.q)={vdd} v(xc.xea.qb)=0 v(xc.xea.ts)=0 v(xc.xea.tsb)={vdd} v(xc.xea.fl)={vdd}
 .nodeset v(xc.xea.setb)=0 v(xc.xea.do)={vdd} v(xc.xea.ss)={vdd} v(xc.xea.pbw)={vdd}

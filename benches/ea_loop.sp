@@ -8,7 +8,7 @@
 .include benches/emeld_core_frozen.inc
 .include benches/frozen_code.inc
 .include benches/core_op.inc
-.nodeset v(inn)=0.9
+.nodeset v(inn)={vref}
 .param iload = 0
 Vsup vin 0 {vdd}
 Ven en 0 {vdd}

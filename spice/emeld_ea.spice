@@ -178,14 +178,12 @@ XMKC KS PB VIN VIN sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.
 XMKSW OUT KB KS VIN sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * four more units from PBW while the boosted pair sinks 4 uA
 XMKCB KS PBW VIN VIN sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-* VREF-REFERRED CLAMP AFTER START-DONE
-* VSET is held a little under its sourcing level VREF - VSG2(4 uA), 0 to 4 mV on average. With the
-* arrays above the load the fold sink then follows VOUT alone and CH takes coarse units off, and
-* the hand-over back to sourcing needs little VSET. Clamped, the slow comparator lets VSET relax by
-* 11 to 20 mVpp, and the lift past the sourcing level on release covers the FVF's slow hand-over at
-* light load: a fast comparator that held VSET still let VOUT sag 24 mV and trip CL.
-* MRV lifts VSET by VSG2 onto LIFT. At 0.5 um the 1 mA window failed at fast_hot, at 0.6 um
-* VOUT sat 4.8 mV high at zero load.
+
+* VSET LOWER CLAMP REFERRED TO VREF, AFTER START-DONE
+* Holds VSET just under its sourcing level VREF - VSG2(4 uA), so after a load release the fold sink
+* alone follows VOUT, CH takes coarse units off, and the hand-over back to MPA needs little VSET.
+* The comparator is slow on purpose: a fast one held VSET still and VOUT sagged 24 mV into CL.
+* MRV 0.55 um: 0.5 um failed the 1 mA window at fast_hot, 0.6 um left VOUT 4.8 mV high.
 XMRV VSS OUT LIFT LIFT sg13_lv_pmos w=0.55u l=0.5u as=0.187p ad=0.187p ps=1.78u pd=1.78u
 XMRC LIFT PB VIN VIN sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * LIFT against VREF, which reaches only a gate: CMPW takes the VREF side's current down and the

@@ -93,8 +93,8 @@ XMAEN A ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28
 XCAG A AG cap_cmim w=6.3u l=6.3u
 XMXP AGB PB VIN VIN sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMXD AGB AGB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* two pseudo-resistors, about 1 Mohm: AG forgets in about 0.3 us. At 2 Mohm the offset stored
-* while A saturated on the soft-start ramp held MNX on for 0.6 us after it and VOUT overshot.
+* two pseudo-resistors, about 1 Mohm: AG forgets the offset stored while A saturates on the
+* soft-start ramp. At 2 Mohm (with 300 fF) it held MNX on for 0.6 us and VOUT overshot.
 XMXR AG EN AGR VSS sg13_lv_nmos w=0.15u l=5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMXR2 AGR EN AGB VSS sg13_lv_nmos w=0.15u l=5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMAGEN AG ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
