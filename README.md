@@ -75,16 +75,17 @@ end of its log):
 
 | bench | runs | time a run (s) | sum (core-minutes) | note |
 |---|---|---|---|---|
-| load_step (16.2 us, reltol 1e-4, 10 ns step limit) | 13 (3 corners + 10 samples) | 23 to 534 | 94.5 | 23 s: sample 5, whose operating point failed; target 240 s at typical |
-| psr (10.2 us, 5 ns step limit) | 3 | 317 to 389 | 17.0 | |
-| wake (6 us, 5 ns step limit) | 3 | 71 to 177 | 7.1 | the typical run stops at 0.52 us |
-| power_down (6 us, reltol 1e-3) | 1 | 87 | 1.5 | |
-| fvf_loop (settled-code search and AC) | 9 | 68 to 619 | 36.1 | operating points fall back to ngspice's transient search |
-| ea_loop | 9 | 37 to 744 | 30.8 | as fvf_loop |
-| offset (operating point and a load sweep) | 30 | 35 to 329 | 87.4 | most mismatch samples fall back to the transient search |
+| load_step (16.2 us, reltol 1e-4, 10 ns step limit) | 13 (3 corners + 10 samples) | 29 to 567 | 100.6 | 29 s: sample 5, whose operating point failed; target 240 s at typical |
+| psr (10.2 us, 5 ns step limit) | 3 | 341 to 430 | 18.6 | |
+| wake (6 us, 5 ns step limit) | 3 | 70 to 209 | 7.7 | the typical run stops at 0.52 us |
+| power_down (6 us, reltol 1e-3) | 1 | 98 | 1.6 | |
+| fvf_loop (settled-code search and AC) | 9 | 88 to 738 | 42.6 | operating points fall back to ngspice's transient search |
+| ea_loop | 9 | 39 to 853 | 34.5 | as fvf_loop |
+| offset (operating point and a load sweep) | 30 | 33 to 365 | 105.9 | most mismatch samples fall back to the transient search |
 | bias_startup | 3 | 5 | 0.3 | |
 
-`.ci/run` printed 273.7 core-minutes of runs and 35.9 minutes of wall time on 8 cores (SIGNOFF OPEN),
+`.ci/run` printed 308.5 core-minutes of runs and 41.3 minutes of wall time on 8 cores (SIGNOFF OPEN; an
+earlier run of the same circuit, 273.7 and 35.9),
 over the 150 core-minute bound, so a 2-core machine would not finish CI in 120 minutes. The
 whole-circuit decks went back to reltol 1e-4 this round, because at 1e-3 they stopped on 'timestep
 too small'; the rest is in operating points that fall back to ngspice's transient search (loop
