@@ -74,9 +74,10 @@ XCZ Y VIN cap_cmim w=63u l=63u
 XCX X VIN cap_cmim w=26u l=26u
 
 * FAST PATH, STAGE A
-* self-biased class-AB inverter at 9 uA: CN down (droop) drives A up
-XMAN A CN VSS VSS sg13_lv_nmos w=7u l=0.5u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
-XMAL A CP VIN VIN sg13_lv_pmos w=6u l=0.25u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* self-biased class-AB inverter at about 16 uA: CN down (droop) drives A up
+* at 9 uA A rose about 0.1 V/ns and X was 0.3 V down only 5.5 ns after the edge
+XMAN A CN VSS VSS sg13_lv_nmos w=14u l=0.5u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
+XMAL A CP VIN VIN sg13_lv_pmos w=12u l=0.25u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 * CP: PB through a pseudo-resistor, CN coupled in
 XMRP CP VSS PB VIN sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XCCP CN CP cap_cmim w=8u l=8u

@@ -698,3 +698,33 @@ worst deviation from 0.9 V between 2 and 6 us (37 mV where load_step gave 22.7).
   1/gm2 whatever the fold's headroom. MUX at 1:16: no change, MFU carries 0.2 uA. 15 kohm in
   series with CC: the ringing went (2.8 mV), but VSET's precharge and clamp currents then move
   VSET by I x R, and VOUT ran to VIN at wake.
+
+## Fast path, fourth round (emeld_fvf)
+Block runs are `signoff sim benches/design.toml fvf_fast --corner CORNER` (frozen code (0,0), 0 to
+10 to 1 mA); whole-circuit runs are `signoff sim signoff/emeld.toml load_step --corner CORNER
+--samples 0`, schematic. Baseline load_step: undershoot 142.0 / 146.8 / 131.7 mV and ring
+21.5 / 2.6 / 115.6 mVpp at typical / slow_cold / fast_hot.
+- **The ring after the 0 to 10 mA edge is the fast path hunting.** fvf_fast at fast_hot: A swings
+  between the rails, X between 0.3 and 0.7 V and VOUT between 0.79 and 1.03 V with a 15 ns period
+  for about 60 ns; at typical the same hunt dies in about 40 ns and its tail is what ring_mvpp
+  sees. Stage A integrates CN's fall on 9 uA (A rose about 0.1 V/ns), so X was 0.3 V down only
+  5.5 ns after the edge, when VOUT had fallen 139 mV, and then overshot. Fix: stage A at twice
+  its width (MAN 14 um, MAL 12 um; about 16 uA). fvf_fast typical: undershoot 141.5 -> 123.1 mV,
+  ring after the step 20.0 -> 7.6 mVpp; fast_hot 131.2 -> 116.2 mV, 117 -> 68 mVpp. load_step:
+  typical undershoot 123.7 mV, ring 12.9 mVpp, err0 / err10 / err1 3.53 / 1.45 / 0.49 mV,
+  iq 70.7 uA (63.9 before); slow_cold undershoot 131.4 mV, err0 9.6 mV (8.6 before), err10 5.3,
+  err1 3.2 mV. At fast_hot the run stopped on 'timestep too small' at 10.26 us.
+- **The ring at typical is now the release's plateau.** After 10 to 1 mA the fold sink holds VOUT
+  about 100 mV high while the code steps a coarse unit a clock (1.2 us); ring_mvpp 12.9 mVpp is
+  that plateau's slope from 50 to 200 ns, the step's own tail is 8.3 mVpp (load_step, typical).
+- **Tried and taken back.** Stage A at three times: typical 121.8 mV and 16.7 mVpp, no better.
+  RF as a 20 or 100 kohm poly resistor (a resistive load for stage A): 878 and 171 mV, the gain
+  was gone. MNX at 8 um on top of the doubled stage A: fvf_fast 110.5 / 115.5 / 102.9 mV at the
+  three corners, load_step typical 110.8 mV with ring 10.7 mVpp and the windows unchanged, but at
+  slow_cold loop 2's zero-load limit cycle grew from 15.7 (baseline) to 33.9 mVpp (err0 22.3 mV,
+  err1 10.1 mV). MNX's idle raised to about 3 uA (MXD 0.5 um) with MNX at 8 um: 95 mV at typical,
+  but the idle pulled VOUT 39 mV high (I2 rose past Ib); a PMOS pull-up MPLX matched to the idle,
+  with AG's replica diode held at X's level by an NMOS follower, matched at typical only: the
+  idle was 1.3 / 3.3 / 7.5 uA against 2.2 / 3.2 / 4.5 uA of MPLX at slow_cold / typical / fast_hot
+  (the follower's level moves against X's over the corners), so at fast_hot I2 reached 10 uA,
+  the fold sink idled at 44 uA and VOUT sat 23 mV high. The undershoot stays open at 124 to 131 mV.
