@@ -713,7 +713,10 @@ Block runs are `signoff sim benches/design.toml fvf_fast --corner CORNER` (froze
   ring after the step 20.0 -> 7.6 mVpp; fast_hot 131.2 -> 116.2 mV, 117 -> 68 mVpp. load_step:
   typical undershoot 123.7 mV, ring 12.9 mVpp, err0 / err10 / err1 3.53 / 1.45 / 0.49 mV,
   iq 70.7 uA (63.9 before); slow_cold undershoot 131.4 mV, err0 9.6 mV (8.6 before), err10 5.3,
-  err1 3.2 mV. At fast_hot the run stopped on 'timestep too small' at 10.26 us.
+  err1 3.2 mV. At fast_hot that run stopped on 'timestep too small' at 10.26 us; with the
+  drain areas of the doubled devices then corrected it ran to the end: undershoot 114.0 mV, ring
+  66.8 mVpp, err0 / err10 / err1 3.37 / 2.53 / 0.19 mV (typical: 120.0 mV, 13.0 mVpp, the rest
+  unchanged).
 - **The ring at typical is now the release's plateau.** After 10 to 1 mA the fold sink holds VOUT
   about 100 mV high while the code steps a coarse unit a clock (1.2 us); ring_mvpp 12.9 mVpp is
   that plateau's slope from 50 to 200 ns, the step's own tail is 8.3 mVpp (load_step, typical).
