@@ -35,6 +35,9 @@ Xtop vin 0 vout vref clk en 0 0 0 0 emeld_top
 .option reltol=1e-4
 .control
 set num_threads=1
+* ngspice cuts trtol from 7 to 1 for the whole circuit when any XSPICE device is in it; the
+* controller's bridges integrate nothing, so the analog parts keep the usual 7
+set xtrtol=7
 tran 10n 16.2u 0 10n
 let iin = -i(vsup)
 * Units on, as summed drive voltages (thermometer codes: sum / VIN = units on).

@@ -28,6 +28,9 @@ Xtop vin 0 vout vref clk en 0 0 p2 0 emeld_top
 .option reltol=1e-4
 .control
 set num_threads=1
+* ngspice cuts trtol from 7 to 1 for the whole circuit when any XSPICE device is in it; the
+* controller's bridges integrate nothing, so the analog parts keep the usual 7
+set xtrtol=7
 tran 5n 10.2u 0 5n
 wrdata psr.dat v(vout) v(vin)
 shell sh $ROOT/tools/ngspice_cpu.sh

@@ -26,6 +26,9 @@ Xtop vin 0 vout vref clk en 0 0 0 0 emeld_top
 .option reltol=1e-4
 .control
 set num_threads=1
+* ngspice cuts trtol from 7 to 1 for the whole circuit when any XSPICE device is in it; the
+* controller's bridges integrate nothing, so the analog parts keep the usual 7
+set xtrtol=7
 tran 5n 6u 0 5n
 wrdata wake.dat v(vout) v(en)
 shell sh $ROOT/tools/ngspice_cpu.sh
