@@ -21,10 +21,11 @@ Xtop vin 0 vout vref clk en 0 0 0 0 emeld_top
 .save v(xtop.xcf.pk) v(xtop.xcf.nj) v(xtop.xcf.nk) v(xtop.xcf.pj) v(xtop.xcf.nv) v(xtop.xcf.sn) v(xtop.xcf.sp)
 .save v(xtop.xch.nq1) v(xtop.xch.nqb1) v(xtop.xch.ns1) v(xtop.xch.nr1) v(xtop.xch.ts) v(xtop.xch.te) v(xtop.xch.dp) v(xtop.xch.dn)
 .save v(xtop.xcl.nq1) v(xtop.xcl.nqb1) v(xtop.xcl.ns1) v(xtop.xcl.nr1) v(xtop.xcl.ts) v(xtop.xcl.te) v(xtop.xcl.dp) v(xtop.xcl.dn)
-* the load_step deck's tolerance and step limit
-.option reltol=1e-4
+* the load_step deck's tolerances and step limit
+.option reltol=2e-4
 .control
 set num_threads=1
+set xtrtol=7
 tran 10n 2u 0 10n
 wrdata cpu_slice.dat v(vout) v(clk) v(vin) v(xtop.cf) v(xtop.ch) v(xtop.cl)
 wrdata cpu_slice_stack.dat v(xtop.xcf.pk) v(xtop.xcf.nj) v(xtop.xcf.nk) v(xtop.xcf.pj) v(xtop.xcf.nv) v(xtop.xcf.sn) v(xtop.xcf.sp) v(xtop.xch.nq1) v(xtop.xch.nqb1) v(xtop.xch.ns1) v(xtop.xch.nr1) v(xtop.xch.ts) v(xtop.xch.te) v(xtop.xcl.nq1) v(xtop.xcl.nqb1) v(xtop.xcl.ns1) v(xtop.xcl.nr1) v(xtop.xcl.ts) v(xtop.xcl.te)

@@ -30,9 +30,10 @@ Xtop vin 0 vout vref clk en 0 0 0 0 emeld_top
 .save v(vout) i(vsup) v(xtop.x) v(xtop.vset) v(xtop.xr) v(xtop.cf) v(xtop.ch) v(xtop.cl)
 .save v(xtop.f0) v(xtop.f1) v(xtop.f2) v(xtop.f3) v(xtop.f4) v(xtop.f5) v(xtop.f6) v(xtop.f7) v(xtop.f8) v(xtop.f9) v(xtop.f10) v(xtop.f11) v(xtop.f12) v(xtop.f13) v(xtop.f14) v(xtop.f15)
 .save v(xtop.c0) v(xtop.c1) v(xtop.c2) v(xtop.c3) v(xtop.c4) v(xtop.c5) v(xtop.c6) v(xtop.c7) v(xtop.c8) v(xtop.c9) v(xtop.c10) v(xtop.c11) v(xtop.c12) v(xtop.c13) v(xtop.c14) v(xtop.c15)
-* reltol 1e-4 and a 10 ns step limit: at 1e-3, or here with a 5 ns limit, runs stopped on
-* 'timestep too small' (doc/design_notes.md)
-.option reltol=1e-4
+* reltol 2e-4 with trtol 7 (below) and a 10 ns step limit. At 1e-4 the fast_hot run stopped on
+* 'timestep too small', and at 1e-3 a rejected step fell behind the controller's Icarus time
+* (doc/design_notes.md).
+.option reltol=2e-4
 .control
 set num_threads=1
 * ngspice cuts trtol from 7 to 1 for the whole circuit when any XSPICE device is in it; the
