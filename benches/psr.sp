@@ -24,7 +24,7 @@ Xtop vin 0 vout vref clk en 0 0 p2 0 emeld_top
 
 .save v(vout) v(vin)
 * reltol 1e-4 and a 5 ns step limit with trtol 7 (below): every corner ran to the end; with
-* trtol 1 runs at both limits had stopped on 'timestep too small' (doc/design_notes.md)
+* trtol 1 and a 10 ns limit the typical run stopped on 'timestep too small' (doc/design_notes.md)
 .option reltol=1e-4
 .control
 set num_threads=1
