@@ -702,77 +702,86 @@ worst deviation from 0.9 V between 2 and 6 us (37 mV where load_step gave 22.7).
 ## Whole-circuit transients: CPU and 'timestep too small'
 Runs below are `signoff sim signoff/emeld.toml BENCH --corner CORNER --samples 0` on this branch
 (schematic), one run a line. The slice is benches/cpu_slice.sp: 2 us from EN at 1 mA with VOUT
-starting at 0.9 V, at load_step's reltol and step limit (`signoff sim benches/design.toml cpu_slice
---corner typical`); its variants are that run's deck run by ngspice with one option changed. Five to
-seven other simulations shared the 8-core machine, and the same slice deck took 26.6 and 45.2 s of
-transient CPU in two runs with identical iteration counts, so we compare timepoints and iterations
-first and CPU second.
+starting at 0.9 V, at load_step's tolerances and step limit (`signoff sim benches/design.toml
+cpu_slice --corner typical`); its variants are that run's deck run by ngspice with one option
+changed. Five to seven other simulations shared the 8-core machine: the same slice deck took 26.6
+and 45.2 s of transient CPU in two runs with identical iterations, so we compare timepoints and
+iterations first, and CPU only between runs made side by side.
 - **Starting point.** load_step at typical: 445.8 s, 17,119 accepted timepoints, err0 3.56, err10
   1.43, err1 0.49 mV, lco10 1.57, lco1 0.01 mVpp, undershoot 142.0 mV, ring 21.5 mVpp, toggles0 0,
-  iq 63.9 uA. psr at typical: 353.2 s, 8.90 dB. wake at typical stopped at 0.516 us. The slice:
-  3,398 timepoints (2,511 accepted), 11,756 iterations, 89 s, and 76 to 117 accepted points in the
-  22 ns after each clock edge, rising and falling alike.
+  iq 63.9 uA. psr at typical: 353.2 s, 8.90 dB. wake at typical stopped at 0.516 us, between clock
+  edges, while CF's Schmitt trigger switched on XR's slow rise (0.31 to 0.60 V in 12 ns). The
+  slice: 3,398 timepoints (2,511 accepted), 11,756 iterations, 89 s, and 76 to 117 accepted points
+  in the 22 ns after each clock edge, rising and falling alike.
 - **ngspice ran the whole circuit at trtol 1.** With any XSPICE device in a netlist, ngspice lowers
   the truncation-error factor trtol from its default 7 to 1 for every device (each run.log says
   "Reducing trtol to 1 for xspice 'A' devices"). Each step then has to meet a seven times tighter
-  error bound, about half the step at second order. `.option trtol` is overridden by this, which is
-  why trtol changed nothing in the first round; only the control variable xtrtol sets it. Our
-  XSPICE devices are the controller's bridges and d_cosim, which integrate nothing, so the tighter
-  factor buys the analog circuit nothing. Fix: `set xtrtol=7` in load_step, psr and wake. The
-  slice: 1,860 timepoints (1,408 accepted), 7,956 iterations, 47 s, 40 to 57 points an edge.
-- **load_step with trtol 7 at reltol 1e-4.** Typical: 293.3 s, 9,522 points, err0 3.56, err10
-  1.44, err1 0.49 mV, lco10 1.58, lco1 0.01 mVpp, undershoot 141.4 mV, ring 22.7 mVpp, toggles0 0,
-  iq 63.9 uA. slow_cold: 262.8 s, err0 8.38, err10 5.43, err1 3.88 mV, lco10 7.90, lco1 5.31 mVpp,
-  toggles0 0, iq 48.4 uA (last sign-off: 8.56, 5.57, 3.84 mV, 8.0 and 5.3 mVpp). fast_hot stopped
-  on 'timestep too small' at 3.750 us (next entry).
-- **The fast_hot stop is a knife edge, not a node.** It falls 0.47 ns into CLK's falling ramp, in
-  the zero-load window with the code at (0,0). Its last step, 1.25e-20 s, is about 107 ps cut
-  eleven times by 8, ngspice's cut after a failed Newton solve; itl4 = 100 stopped at the same
-  point, so it is not an iteration limit. The run went through 3.8 us with 1 Gohm from the comparators' eight floating
-  stack nodes to their rails, but just as well with 1 Gohm on eight driven nodes (CF's SB, MB, CKB
-  and output, CH's and CL's outputs) and with the controller replaced by 0 V sources (its outputs
-  are 0 throughout), which moves the step sequence only from 1.65 us on. The adc
-  bridges' delay at 1 ns instead of 50 ps left the trajectory identical and stopped at the same
-  point. Any change of the trajectory moves such a stop, as the earlier rounds saw; its cause is
-  still not found (open).
+  error bound, about half the step at second order. This overrides `.option trtol`, which is why
+  trtol changed nothing in the first round; only the control variable xtrtol sets it. Our XSPICE
+  devices are the controller's bridges and d_cosim, which integrate nothing, so the tighter factor
+  buys the analog circuit nothing. Fix: `set xtrtol=7` in load_step, psr and wake. The slice: 1,860
+  timepoints (1,408 accepted), 7,956 iterations, 47 s, 40 to 57 points an edge.
+- **load_step with trtol 7 at reltol 1e-4.** Typical: 293.3 s, 9,522 points, err0 3.56, err10 1.44,
+  err1 0.49 mV, lco10 1.58, lco1 0.01 mVpp, undershoot 141.4 mV, ring 22.7 mVpp, toggles0 0, iq
+  63.9 uA. slow_cold: 262.8 s, err0 8.38, err10 5.43, err1 3.88 mV, lco10 7.90, lco1 5.31 mVpp,
+  toggles0 0, iq 48.4 uA (last sign-off: 8.56, 5.57 and 3.84 mV, 8.0 and 5.3 mVpp). fast_hot
+  stopped on 'timestep too small' at 3.750 us (next entry).
+- **The fast_hot stop is a knife edge, not a node (open).** It falls 0.47 ns into CLK's falling
+  ramp, in the zero-load window with the code at (0,0). Its last step, 1.25e-20 s, is about 107 ps
+  cut eleven times by 8, ngspice's cut after a failed Newton solve, and itl4 = 100 stopped at the
+  same point. The run went through 3.8 us with 1 Gohm from the comparators' eight floating stack
+  nodes to their rails, but just as well with 1 Gohm on eight driven nodes (CF's SB, MB, CKB and
+  output, CH's and CL's outputs), and with the controller replaced by 0 V sources (its outputs
+  are 0 throughout), which changes the step sequence only from 1.65 us on. The adc bridges' delay
+  at 1 ns instead of 50 ps left the step sequence identical, and the run stopped at the same
+  point. Any change of the trajectory moves such a stop, as the earlier rounds saw, and its cause
+  is still not found.
 - **The floating stack nodes were left as they are.** In the slice at typical CF's PK rose to
-  1.26 V and NJ fell to -0.17 V (VIN 1.1 V), and NQ1 of CH and CL, and NQB1 of CL, reached 1.26 V.
+  1.26 V and NJ fell to -0.17 V (VIN 1.1 V), and NQ1 of CH and CL and NQB1 of CL reached 1.26 V.
   PK and NJ sit between the data and the clock device of CF's clocked keepers, NQ1 and NQB1 in the
   series PMOS of the SR latch's NOR gates. With both devices off, the clock device's overlap
-  capacitance kicks the node past the rail and its junction then holds it there. Every stacked
-  CMOS gate has such nodes: they carry no state, the gate's output is always driven, the node
-  is driven again as soon as either device turns on, and the junction's forward current at
-  0.16 V is negligible. The test above found no tie between them and the stops, so we changed no
-  cell for the simulator's sake.
-- **reltol with trtol 7.** load_step at typical: 2e-4 gave 7,891 points, err0 3.56, err10 1.44,
-  err1 0.49 mV, lco10 1.58, lco1 0.01 mVpp, undershoot 141.0 mV, ring 23.4 mVpp, toggles0 0, iq
-  63.9 uA (299.6 s of CPU on a loaded machine); 3e-4 gave 6,800 points and 209.7 s, but undershoot
-  138.7 mV and ring 24.1 mVpp: the fast path's first dip and its ring after the load edge are where a
-  looser tolerance shows. 1e-3 ended at 8.05 us with "XSPICE time is behind vtime": a step
-  was rejected after d_cosim had already run Icarus 10 ps further, and Icarus cannot go back, so the
-  controller was out of step with the circuit from there (signoff rejects the run). The same run
-  wrote 5,059 points and 168 s.
+  capacitance kicks the node past the rail and its junction holds it there. Every stacked CMOS
+  gate has such nodes. They carry no state, the gate's output stays driven, the node is driven
+  again as soon as either device turns on, and a junction at 0.16 V forward draws next to
+  nothing. The test above found no tie between them and the stops, so no cell was changed for
+  the simulator's sake.
+- **reltol with trtol 7** (load_step at typical). 2e-4: 7,891 points, err0 3.56, err10 1.44, err1
+  0.49 mV, lco10 1.58, lco1 0.01 mVpp, undershoot 141.0 mV, ring 23.4 mVpp, toggles0 0, iq 63.9 uA.
+  3e-4: 6,800 points and 209.7 s, but undershoot 138.7 mV and ring 24.1 mVpp; the fast path's first
+  dip and its ring after the load edge are where a looser tolerance shows. 1e-3 ended at 8.05 us
+  with "XSPICE time is behind vtime" (5,059 points, 168 s): a step was rejected after d_cosim had
+  run Icarus 10 ps past it, Icarus cannot go back, and the controller ran out of step with the
+  circuit from there (signoff gives the run no value).
 - **reltol 2e-4 kept for load_step.** It ran to the end at all three corners. slow_cold: 219.8 s,
-  err0 8.53, err10 5.10, err1 3.93 mV, lco10 7.21, lco1 5.36 mVpp, toggles0 0, iq 48.4 uA. fast_hot:
-  252.4 s, err0 3.42, err10 2.54, err1 0.19 mV, lco10 4.55, lco1 0.10 mVpp, ring 116.5 mVpp,
-  toggles0 0, iq 111.6 uA (last sign-off: 3.43, 2.55 and 0.19 mV). At slow_cold the 10 mA figures
-  moved by 0.3 mV and 0.7 mVpp between 1e-4 and 2e-4. psr and wake keep 1e-4 and their 5 ns limit.
+  err0 8.53, err10 5.10, err1 3.93 mV, lco10 7.21, lco1 5.36 mVpp, toggles0 0, iq 48.4 uA.
+  fast_hot: 252.4 s, err0 3.42, err10 2.54, err1 0.19 mV, lco10 4.55, lco1 0.10 mVpp, ring
+  116.5 mVpp, toggles0 0, iq 111.6 uA (last sign-off: 3.43, 2.55 and 0.19 mV). At slow_cold the
+  10 mA figures moved by 0.3 mV and 0.7 mVpp between 1e-4 and 2e-4. psr and wake keep 1e-4 and
+  their 5 ns limit.
+- **CPU side by side.** The starting deck and the kept one, started together at typical: 522.2
+  against 306.8 s (-41%) for 17,119 against 7,891 points. A point now costs more (39 against
+  30 ms): longer steps need more Newton iterations and more of them are rejected. So the 240 s
+  target is not met on this machine under this load (open).
 - **psr and wake with trtol 7 at 1e-4** ran to the end at all three corners. psr: 258.8 s and
   9.41 dB at typical (trtol 1: 8.90 dB), 176.6 s and 1.86 dB at slow_cold, 176.9 s and 16.14 dB at
   fast_hot. wake: 145.8 s and 4.70 us at typical, 119.8 s and 1.74 us at slow_cold, 106.4 s and
   4.92 us at fast_hot.
 - **psr's 0.5 dB is a comparator decision, not integration error.** VOUT of the two typical runs
-  agrees within 0.6 mV from 4 to 8 us and within 0.05 mV from 5 to 8 us, ripple included. At 8 us and again at 9.5 us a comparator
-  decided on another clock and the code stepped at another time (14 mV apart by 10 us), which the
-  6 to 10 us tone fit reads as 8.90 against 9.41 dB. The fit window holds code steps, so any
-  numerical change can move this figure by that much.
+  agrees within 0.6 mV from 4 to 8 us and within 0.05 mV from 5 to 8 us, ripple included. At 8 us
+  and again at 9.5 us a comparator decided on another clock and the code stepped at another time
+  (14 mV apart by 10 us), which the 6 to 10 us tone fit reads as 8.90 against 9.41 dB. The fit
+  window holds code steps, so any numerical change can move this figure by that much.
 - **Where the points go now** (load_step at typical, 13 to 15 us, 1 mA, per 200 ns clock period):
   182 with trtol 1, 103 with trtol 7, 87 at 2e-4. Of the 87, 37 follow the rising edge and 34 the
-  falling one, and 33 of them fall in the 0.5 ns after the four corners of the bench clock's 1 ns
-  ramp: at a corner ngspice restarts at first order, and the 100 ohm into CLK's load leaves an RC of about
-  10 ps. A clock source with rounded edges would remove most of these, but it is the
-  bench's stimulus and we left it. The 10 ns limit holds about 16 points a period in the quiet
-  (20 ns: 4% fewer points in the slice).
+  falling one, and 33 fall in the 0.5 ns after the four corners of the bench clock's 1 ns ramp,
+  where ngspice restarts at first order (the 100 ohm into CLK's load leaves an RC of about 10 ps).
+  The 10 ns limit holds about 16 points a period in the quiet (a 20 ns limit: 4% fewer points in
+  the slice). The operating point (gmin stepping fails, source stepping converges) is a small share:
+  the load_step deck stopped at 20 ns took 17.1 s with its netlist.
+- **A clock with tanh edges stopped the slice.** The bench clock as a behavioural source with
+  tanh edges of the same 0.8 ns 10-90% time (no corners, so no restarts) stopped on 'timestep too
+  small' at 1.449 us, at the foot of a rising edge, after 1,414 iterations on its last timepoint.
+  Taken back; the bench's pulse stays.
 - **The cost of a point is the devices' evaluation.** In the slice ngspice spent 84% of the
   analysis in loading the matrix (568 PSP devices, 160 of them in the 32 array units) and 12% in
   factoring. KLU (46.1 against 46.7 s), bypass = 1, itl4 = 40 and maxord = 3 left the iterations
