@@ -760,8 +760,20 @@ iterations first, and CPU only between runs made side by side.
   their 5 ns limit.
 - **CPU side by side.** The starting deck and the kept one, started together at typical: 522.2
   against 306.8 s (-41%) for 17,119 against 7,891 points. A point now costs more (39 against
-  30 ms): longer steps need more Newton iterations and more of them are rejected. So the 240 s
-  target is not met on this machine under this load (open).
+  30 ms): longer steps need more Newton iterations and more of them are rejected. The kept deck
+  alone took 229.5, 299.6 and 306.8 s at typical in three runs with the same figures, and 192.9
+  and 195.2 s for mismatch samples 1 and 2 (`--samples 2`, both to the end: err10 1.74 to 2.43,
+  err1 0.67 to 1.47 mV, lco10 up to 2.26 mVpp, toggles0 0). So 240 s at typical is met only on a
+  quieter machine (open). The slice at the kept settings: 1,452 timepoints, 6,372 iterations,
+  29 to 49 points an edge, 49 s.
+- **Against a tight reference.** load_step at typical with trtol 1 and reltol 3e-5 (572.7 s):
+  err0 3.57, err10 1.43, err1 0.49 mV, lco10 1.58, lco1 0.01 mVpp, undershoot 142.2 mV, ring
+  21.4 mVpp, iq 63.9 uA. The starting deck was within 0.2 mV of it everywhere. The kept deck is
+  within 0.02 mV on err0, err10, err1, lco10 and lco1, 1.2 mV low on undershoot and 2.0 mVpp high
+  on ring (trtol 7 at 1e-4: 0.8 and 1.3). ring is the swing from 50 to 200 ns after the 10 mA
+  step, and its low point is the trough of the first recovery at 6.052 us, 2.1 mV deeper in the
+  kept deck: the fast recovery right after the load edge is where the looser steps show. Both
+  are design figures of the load edge; the regulation figures hold.
 - **psr and wake with trtol 7 at 1e-4** ran to the end at all three corners. psr: 258.8 s and
   9.41 dB at typical (trtol 1: 8.90 dB), 176.6 s and 1.86 dB at slow_cold, 176.9 s and 16.14 dB at
   fast_hot. wake: 145.8 s and 4.70 us at typical, 119.8 s and 1.74 us at slow_cold, 106.4 s and
