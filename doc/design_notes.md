@@ -735,7 +735,9 @@ iterations first, and CPU only between runs made side by side.
   are 0 throughout), which changes the step sequence only from 1.65 us on. The adc bridges' delay
   at 1 ns instead of 50 ps left the step sequence identical, and the run stopped at the same
   point. Any change of the trajectory moves such a stop, as the earlier rounds saw, and its cause
-  is still not found.
+  is still not found. Once the 107 ps solve had failed, every shorter step failed too, although
+  a step of 1e-20 s leaves each node's capacitance far stronger than any device; this points at
+  state the solver or a model keeps from the failed solve rather than at the circuit.
 - **The floating stack nodes were left as they are.** In the slice at typical CF's PK rose to
   1.26 V and NJ fell to -0.17 V (VIN 1.1 V), and NQ1 of CH and CL and NQB1 of CL reached 1.26 V.
   PK and NJ sit between the data and the clock device of CF's clocked keepers, NQ1 and NQB1 in the
