@@ -763,9 +763,10 @@ iterations first, and CPU only between runs made side by side.
 - **CPU side by side.** The starting deck and the kept one, started together at typical: 522.2
   against 306.8 s (-41%) for 17,119 against 7,891 points. A point now costs more (39 against
   30 ms): longer steps need more Newton iterations and more of them are rejected. The kept deck
-  alone took 229.5, 299.6 and 306.8 s at typical in three runs with the same figures, and 192.9
-  and 195.2 s for mismatch samples 1 and 2 (`--samples 2`, both to the end: err10 1.74 to 2.43,
-  err1 0.67 to 1.47 mV, lco10 up to 2.26 mVpp, toggles0 0). So 240 s at typical is met only on a
+  alone took 229.5, 259.0, 299.6 and 306.8 s at typical in four runs with the same figures, and
+  164 to 222 s for four mismatch samples (`--samples 2`, and `--samples 2 --seed 7`), which all
+  ran to the end (err10 0.81 to 2.43, err1 0.27 to 2.61 mV, lco10 up to 2.26 mVpp, toggles0 0;
+  err0 up to 14.3 mV in one sample of seed 7). So 240 s at typical is met only on a
   quieter machine (open). The slice at the kept settings: 1,452 timepoints, 6,372 iterations,
   29 to 49 points an edge, 49 s.
 - **Against a tight reference.** load_step at typical with trtol 1 and reltol 3e-5 (572.7 s):
