@@ -21,11 +21,14 @@ Rl vout 0 180
 Xtop vin 0 vout vref clk en 0 0 0 0 emeld_top
 
 .save v(vout) v(en)
-* reltol 1e-4 and a 5 ns step limit: at 1e-3, or with a 10 ns limit, runs stopped on
-* 'timestep too small' (doc/design_notes.md)
+* reltol 1e-4 and a 5 ns step limit with trtol 7 (below): every corner ran to the end; with
+* trtol 1 the typical run stopped on 'timestep too small' at 0.52 us (doc/design_notes.md)
 .option reltol=1e-4
 .control
 set num_threads=1
+* ngspice cuts trtol from 7 to 1 for the whole circuit when any XSPICE device is in it; the
+* controller's bridges integrate nothing, so the analog parts keep the usual 7
+set xtrtol=7
 tran 5n 6u 0 5n
 wrdata wake.dat v(vout) v(en)
 shell sh $ROOT/tools/ngspice_cpu.sh
