@@ -15,10 +15,12 @@ Xc vin 0 vout vref vout x vset xr en f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f
 .save v(vout) v(vref) v(xr) v(xc.nb)
 .control
 set num_threads=1
-op
-let off = (v(vout) - v(vref)) * 1000
-echo "offset_mv = $&off"
+* one load sweep: its first point is the run's only fresh operating point
 dc il 0.5m 4m 0.25m
+meas dc vout_1ma find v(vout) at=1m
+meas dc vref_1ma find v(vref) at=1m
+let off = (vout_1ma - vref_1ma) * 1000
+echo "offset_mv = $&off"
 let d = v(xr) - vhalf
 meas dc ia_dc when d=0 rise=1
 let ia_dc_ua = ia_dc * 1e6
