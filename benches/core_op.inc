@@ -1,5 +1,7 @@
 * operating-point guesses for emeld_core_frozen (instance Xc): its settled state at typical and
-* 1 mA, with the code's own levels, nodes that sit a VSG under VIN following VIN.
+* 1 mA, with the code's own levels, nodes that sit a VSG under VIN following VIN. X follows the
+* current the arrays leave to MPA (80 uA a fine unit at typical), or a load of 10 mA at code (0,0)
+* fell into gmin stepping.
 * PSP has no step limiting, so Newton from a partial guess ran into NaN on its first
 * iterations; every node that is not pinned by a source gets a guess here.
 * RAILS AND CODE
@@ -38,7 +40,7 @@
 .nodeset v(xc.xea.cmpe)=0.27 v(xc.xea.cmpf)=0.28 v(xc.xea.cmpw)={vdd} v(xc.xea.cmps)={vdd}
 .nodeset v(xc.xea.u)=0.9 v(xc.xea.uw)=0.35 v(xc.xea.up)={vdd-0.1} v(xc.xea.ub)=0 v(xc.xea.ud)=0
 * FVF
-.nodeset v(x)={vdd-0.49}
+.nodeset v(x)={vdd-0.49-25*max(iload-80e-6*(16*nc+nf),0)} v(xc.xfvf.xz)={vdd-0.49} v(xc.xfvf.y)={vdd-0.49}
 .nodeset v(vout)=0.9 v(xc.xfvf.enb)=0 v(xc.xfvf.f)=0.14 v(xc.xfvf.vc)=0.44 v(xc.xfvf.nc)=0.12
 .nodeset v(xc.xfvf.ud)={vdd-0.12} v(xc.xfvf.m)={vdd} v(xc.xfvf.mc)=0.4
 .nodeset v(xc.xfvf.dp1)={(nc > 0) ? 0.3 : vdd} v(xc.xfvf.dmp)={(nc > 0) ? 0 : vdd}

@@ -1,10 +1,10 @@
 * offset: VOUT - VREF of the frozen-code core at 1 mA, code (0,0), one run a mismatch sample
 * The replica's offset moves IA_DC, not VOUT, so it is printed apart: ia_dc_ua is the MPA current at
 * which XR crosses CF's threshold (VIN/2), from a load sweep at code (0,0).
+.param iload = 1m
 .include benches/emeld_core_frozen.inc
 .include benches/frozen_code.inc
 .include benches/core_op.inc
-.param iload = 1m
 Vsup vin 0 {vdd}
 Ven en 0 {vdd}
 Vref vrefs 0 {vref}
