@@ -1,9 +1,9 @@
-* operating-point guesses for emeld_core_frozen (instance Xc): its settled state at typical and
-* 1 mA, with the code's own levels, nodes that sit a VSG under VIN following VIN. X follows the
-* current the arrays leave to MPA (80 uA a fine unit at typical), or a load of 10 mA at code (0,0)
-* fell into gmin stepping.
-* PSP has no step limiting, so Newton from a partial guess ran into NaN on its first
-* iterations; every node that is not pinned by a source gets a guess here.
+* operating-point guesses for emeld_core_frozen (instance Xc): every node that no source pins,
+* from the settled states at 1 mA and code (0,0) of the three corners, whose levels move together
+* with VIN there, so each guess is a line in VIN. The code nodes and switch gates follow nc and nf,
+* the latches sit in a stable state, and X follows the current the arrays leave to MPA (iload
+* comes from signoff's header; offset sets its own above this file).
+* PSP has no step limiting: from a partial guess Newton ran into NaN in its first iterations.
 * RAILS AND CODE
 .nodeset v(vin)={vdd} v(en)={vdd} v(vrefs)={vref} v(vref)={vref}
 .nodeset v(f0)={(nf > 0) ? vdd : 0} v(f1)={(nf > 1) ? vdd : 0} v(f2)={(nf > 2) ? vdd : 0} v(f3)={(nf > 3) ? vdd : 0}
@@ -24,40 +24,60 @@
 .nodeset v(xc.xswc.xu8.g)={(nc > 8) ? 0 : vdd} v(xc.xswc.xu9.g)={(nc > 9) ? 0 : vdd} v(xc.xswc.xu10.g)={(nc > 10) ? 0 : vdd} v(xc.xswc.xu11.g)={(nc > 11) ? 0 : vdd}
 .nodeset v(xc.xswc.xu12.g)={(nc > 12) ? 0 : vdd} v(xc.xswc.xu13.g)={(nc > 13) ? 0 : vdd} v(xc.xswc.xu14.g)={(nc > 14) ? 0 : vdd} v(xc.xswc.xu15.g)={(nc > 15) ? 0 : vdd}
 * BIAS
-.nodeset v(xc.nb)=0.31 v(xc.pb)={vdd-0.44} v(xc.ready)={vdd} v(xc.xbias.enb)=0 v(xc.xbias.rs)=0.09
-.nodeset v(xc.xbias.su)=0.03 v(xc.xbias.rd)={vdd} v(xc.xbias.sn1)=0 v(xc.xbias.rdb)=0 v(xc.xbias.sp1)=0.18
+.nodeset v(xc.xbias.enb)=0 v(xc.xbias.rs)={0.091+0.25*(vdd-1.1)} v(xc.xbias.su)=0.03
+.nodeset v(xc.xbias.rd)={vdd} v(xc.xbias.sn1)=0 v(xc.xbias.rdb)=0 v(xc.xbias.sp1)=0.18
+.nodeset v(xc.nb)={0.309-0.57*(vdd-1.1)} v(xc.pb)={0.667+1.50*(vdd-1.1)} v(xc.ready)={vdd}
 * ERROR AMPLIFIER
-.nodeset v(vset)=0.43 v(xc.xea.sp)=0.5 v(xc.xea.sn)=0.5 v(xc.xea.kg)=0.34 v(xc.xea.cs)={vdd-0.25}
-.nodeset v(xc.xea.d1)=0.29 v(xc.xea.vcn)=0.36 v(xc.xea.e1)=0.13 v(xc.xea.e2)=0.13 v(xc.xea.cw)=0.2
-.nodeset v(xc.xea.enb)=0 v(xc.xea.gob)=0 v(xc.xea.g1)=0 v(xc.xea.go)={vdd} v(xc.xea.d)={vdd}
-.nodeset v(xc.xea.db)=0 v(xc.xea.d2)={vdd} v(xc.xea.pre)=0 v(xc.xea.p4)={vdd} v(xc.xea.ss)={vdd}
-.nodeset v(xc.xea.dcs)={vdd} v(xc.xea.da)=0 v(xc.xea.d3)={vdd} v(xc.xea.do)={vdd} v(xc.xea.dob)=0
-.nodeset v(xc.xea.fl)={vdd} v(xc.xea.setb)=0 v(xc.xea.tc0)=0.3 v(xc.xea.tc1)=0.3 v(xc.xea.ts)=0
-.nodeset v(xc.xea.tsb)={vdd} v(xc.xea.q)={vdd} v(xc.xea.qb)=0 v(xc.xea.l1)=0.1 v(xc.xea.l3)=0.1
-.nodeset v(xc.xea.l2)=0 v(xc.xea.dnb)=0 v(xc.xea.a1)=0 v(xc.done)={vdd} v(xc.xea.pbw)={vdd}
-.nodeset v(xc.xea.k)=0.01 v(xc.xea.kb)={vdd} v(xc.xea.ks)={vdd} v(xc.xea.lift)=0.91
-.nodeset v(xc.xea.cmpt)=0.56 v(xc.xea.cmpa)={vdd-0.37} v(xc.xea.cmpb)={vdd-0.37} v(xc.xea.cmpn)=0.58
-.nodeset v(xc.xea.cmpe)=0.27 v(xc.xea.cmpf)=0.28 v(xc.xea.cmpw)={vdd} v(xc.xea.cmps)={vdd}
-.nodeset v(xc.xea.u)=0.9 v(xc.xea.uw)=0.35 v(xc.xea.up)={vdd-0.1} v(xc.xea.ub)=0 v(xc.xea.ud)=0
+.nodeset v(vset)={0.430+0.48*(vdd-1.1)} v(xc.xea.sp)=0.50 v(xc.xea.sn)=0.50 v(xc.xea.kg)=0.35
+.nodeset v(xc.xea.d1)={0.291-0.20*(vdd-1.1)} v(xc.xea.cs)={vdd-0.242-1.58*(vdd-1.1)}
+.nodeset v(xc.xea.ss)={vdd} v(xc.xea.pbw)={vdd} v(xc.xea.q)={vdd} v(xc.xea.qb)=0
+.nodeset v(xc.xea.vcn)={0.367-0.24*(vdd-1.1)} v(xc.xea.e1)={0.137+0.28*(vdd-1.1)}
+.nodeset v(xc.xea.e2)={0.142+0.31*(vdd-1.1)} v(xc.xea.cw)=0.2 v(xc.xea.enb)=0 v(xc.xea.gob)=0
+.nodeset v(xc.xea.g1)=0 v(xc.xea.go)={vdd} v(xc.xea.d)={vdd} v(xc.xea.db)=0 v(xc.xea.d2)={vdd}
+.nodeset v(xc.xea.pre)=0 v(xc.xea.p4)={vdd} v(xc.xea.dcs)={vdd} v(xc.xea.da)=0.01
+.nodeset v(xc.xea.d3)={vdd} v(xc.xea.do)={vdd} v(xc.xea.dob)=0 v(xc.xea.fl)={vdd}
+.nodeset v(xc.xea.setb)=0 v(xc.xea.tc0)={0.353+0.54*(vdd-1.1)}
+.nodeset v(xc.xea.tc1)={0.327+0.43*(vdd-1.1)} v(xc.xea.ts)=0 v(xc.xea.tsb)={vdd}
+.nodeset v(xc.xea.l1)={0.204-1.83*(vdd-1.1)} v(xc.xea.l3)={0.204-1.83*(vdd-1.1)} v(xc.xea.l2)=0
+.nodeset v(xc.xea.dnb)=0 v(xc.xea.a1)=0 v(xc.xea.k)=0.01 v(xc.xea.kb)={vdd} v(xc.xea.ks)={vdd}
+.nodeset v(xc.xea.lift)={vdd-0.194-0.95*(vdd-1.1)} v(xc.xea.cmpa)={0.737+1.63*(vdd-1.1)}
+.nodeset v(xc.xea.cmpt)={0.557+0.45*(vdd-1.1)} v(xc.xea.cmpb)={0.733+1.59*(vdd-1.1)}
+.nodeset v(xc.xea.cmpn)={0.579-0.91*(vdd-1.1)} v(xc.xea.cmpe)={0.273-0.44*(vdd-1.1)}
+.nodeset v(xc.xea.cmpw)={vdd} v(xc.xea.cmpf)={0.281-0.39*(vdd-1.1)} v(xc.xea.cmps)={vdd}
+.nodeset v(xc.xea.u)={vdd-0.200-1.00*(vdd-1.1)} v(xc.xea.uw)={0.358-0.64*(vdd-1.1)}
+.nodeset v(xc.xea.up)={vdd-0.119-0.57*(vdd-1.1)} v(xc.xea.ub)=0 v(xc.xea.ud)=0 v(xc.done)={vdd}
 * FVF
-.nodeset v(x)={vdd-0.49-25*max(iload-80e-6*(16*nc+nf),0)} v(xc.xfvf.xz)={vdd-0.49} v(xc.xfvf.y)={vdd-0.49}
-.nodeset v(vout)=0.9 v(xc.xfvf.enb)=0 v(xc.xfvf.f)=0.14 v(xc.xfvf.vc)=0.44 v(xc.xfvf.nc)=0.12
-.nodeset v(xc.xfvf.ud)={vdd-0.12} v(xc.xfvf.m)={vdd} v(xc.xfvf.mc)=0.4
+.nodeset v(x)={vdd-0.489+1.15*(vdd-1.1)-(28-50*(vdd-1.1))*(max(iload-80e-6*(1+5*(vdd-1.1))*(16*nc+nf),0)-1e-3)}
+.nodeset v(xc.xfvf.xz)={0.611+2.15*(vdd-1.1)} v(xc.xfvf.y)={0.611+2.15*(vdd-1.1)}
+.nodeset v(vout)={vref} v(xc.xfvf.enb)=0 v(xc.xfvf.f)={0.142+0.42*(vdd-1.1)}
+.nodeset v(xc.xfvf.vc)={0.440-0.30*(vdd-1.1)} v(xc.xfvf.nc)={0.118+0.34*(vdd-1.1)}
+.nodeset v(xc.xfvf.ud)={vdd-0.125-0.38*(vdd-1.1)} v(xc.xfvf.m)={vdd}
+.nodeset v(xc.xfvf.mc)={0.413-0.57*(vdd-1.1)} v(xc.xfvf.a)={0.281-0.55*(vdd-1.1)}
+.nodeset v(xc.xfvf.cp)={0.667+1.50*(vdd-1.1)} v(xc.xfvf.rf)={0.281-0.55*(vdd-1.1)}
+.nodeset v(xc.xfvf.ag)={0.282-0.98*(vdd-1.1)} v(xc.xfvf.agb)={0.282-0.98*(vdd-1.1)}
+.nodeset v(xc.xfvf.agr)={0.282-0.98*(vdd-1.1)} v(xc.xfvf.pg)={vdd-0.279+1.25*(vdd-1.1)}
+.nodeset v(xc.xfvf.pgb)={vdd-0.279+1.25*(vdd-1.1)} v(xc.xfvf.pgr)={vdd-0.279+1.25*(vdd-1.1)}
+.nodeset v(xc.cn)={0.281-0.55*(vdd-1.1)}
 .nodeset v(xc.xfvf.dp1)={(nc > 0) ? 0.3 : vdd} v(xc.xfvf.dmp)={(nc > 0) ? 0 : vdd}
-.nodeset v(xc.xfvf.a)=0.28 v(xc.cn)=0.28 v(xc.xfvf.rf)=0.28 v(xc.xfvf.cp)={vdd-0.44}
-.nodeset v(xc.xfvf.ag)=0.28 v(xc.xfvf.agr)=0.28 v(xc.xfvf.agb)=0.28
-.nodeset v(xc.xfvf.pg)={vdd-0.28} v(xc.xfvf.pgr)={vdd-0.28} v(xc.xfvf.pgb)={vdd-0.28}
+* REPLICA
+.nodeset v(xc.xrep.enb)=0 v(xc.xrep.vcr)={0.440-0.30*(vdd-1.1)} v(xc.xrep.ncr)={0.118+0.34*(vdd-1.1)}
+.nodeset v(xc.xrep.k)={(nc+nf > 0) ? 0 : vdd} v(xc.xrep.ug)={(nc+nf > 0) ? 0 : vdd}
+.nodeset v(xc.xrep.ugb)={(nc+nf > 0) ? vdd : 0}
 * COMPARATORS
 .nodeset v(xc.xcf.ckb)=0 v(xc.xcf.pj)={vdd} v(xc.xcf.s)=0 v(xc.xcf.sb)={vdd} v(xc.xcf.nv)=0
 .nodeset v(xc.xcf.nk)=0 v(xc.xcf.pk)={vdd} v(xc.cf)=0
-.nodeset v(xc.xch.tp)=0.67 v(xc.xch.am)={vdd-0.15} v(xc.xch.ap)={vdd-0.22} v(xc.xch.tq)=0.64
-.nodeset v(xc.xch.bm)={vdd-0.05} v(xc.xch.bp)=0.74 v(xc.xch.ckb)=0 v(xc.xch.ts)={vdd-0.18} v(xc.xch.te)=0
-.nodeset v(xc.xch.dp)={vdd} v(xc.xch.dn)={vdd} v(xc.xch.xn)={vdd} v(xc.xch.xp)={vdd}
+.nodeset v(xc.xch.tp)={0.672+0.60*(vdd-1.1)} v(xc.xch.am)={vdd-0.155-0.65*(vdd-1.1)}
+.nodeset v(xc.xch.ap)={vdd-0.232-0.73*(vdd-1.1)} v(xc.xch.tq)={0.630+0.86*(vdd-1.1)}
+.nodeset v(xc.xch.bm)={vdd-0.065-0.50*(vdd-1.1)} v(xc.xch.bp)=0.74
+.nodeset v(xc.xch.ts)={vdd-0.192-0.54*(vdd-1.1)}
+.nodeset v(xc.xch.ckb)=0 v(xc.xch.te)=0 v(xc.xch.dp)={vdd} v(xc.xch.dn)={vdd} v(xc.xch.xn)={vdd} v(xc.xch.xp)={vdd}
 .nodeset v(xc.xch.s)=0 v(xc.xch.ns1)=0 v(xc.xch.r)=0 v(xc.xch.nr1)=0 v(xc.xch.q)=0 v(xc.xch.qb)={vdd}
 .nodeset v(xc.xch.nq1)={vdd} v(xc.xch.nqb1)={vdd} v(xc.ch)=0 v(xc.chb)={vdd}
-.nodeset v(xc.xcl.tp)=0.67 v(xc.xcl.am)={vdd-0.15} v(xc.xcl.ap)={vdd-0.22} v(xc.xcl.tq)=0.64
-.nodeset v(xc.xcl.bm)={vdd-0.05} v(xc.xcl.bp)=0.74 v(xc.xcl.ckb)=0 v(xc.xcl.ts)={vdd-0.18} v(xc.xcl.te)=0
-.nodeset v(xc.xcl.dp)={vdd} v(xc.xcl.dn)={vdd} v(xc.xcl.xn)={vdd} v(xc.xcl.xp)={vdd}
+.nodeset v(xc.xcl.tp)={0.672+0.60*(vdd-1.1)} v(xc.xcl.am)={vdd-0.156-0.65*(vdd-1.1)}
+.nodeset v(xc.xcl.ap)={vdd-0.230-0.73*(vdd-1.1)} v(xc.xcl.tq)={0.630+0.87*(vdd-1.1)}
+.nodeset v(xc.xcl.bm)={vdd-0.067-0.50*(vdd-1.1)} v(xc.xcl.bp)=0.75
+.nodeset v(xc.xcl.ts)={vdd-0.194-0.54*(vdd-1.1)}
+.nodeset v(xc.xcl.ckb)=0 v(xc.xcl.te)=0 v(xc.xcl.dp)={vdd} v(xc.xcl.dn)={vdd} v(xc.xcl.xn)={vdd} v(xc.xcl.xp)={vdd}
 .nodeset v(xc.xcl.s)=0 v(xc.xcl.ns1)=0 v(xc.xcl.r)=0 v(xc.xcl.nr1)=0 v(xc.xcl.q)=0 v(xc.xcl.qb)={vdd}
 .nodeset v(xc.xcl.nq1)={vdd} v(xc.xcl.nqb1)={vdd} v(xc.cl)=0 v(xc.clb)={vdd}
 * Nodes held only by leakage (off stacks, CW of the amplifier's switched 3 pF, CF's keepers)

@@ -5,11 +5,11 @@
 * signal, and T = -v(vout)/v(inn) exactly (the input draws no current). pm_deg is the lowest phase
 * margin over every 0 dB crossing, at code (0,0) and at the settled code for this load (found by
 * benches/settle_code.inc); ugf_mhz is the highest crossing. No crossing prints no pm_deg.
-.param iload = 0
 .include benches/emeld_core_frozen.inc
 .include benches/frozen_code.inc
 .include benches/core_op.inc
 .nodeset v(inn)={vref}
+.param iload = 0
 Vsup vin 0 {vdd}
 Ven en 0 {vdd}
 Vref vrefs 0 {vref}

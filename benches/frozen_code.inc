@@ -34,6 +34,3 @@ VC12 c12 0 {(nc > 12) ? vdd : 0}
 VC13 c13 0 {(nc > 13) ? vdd : 0}
 VC14 c14 0 {(nc > 14) ? vdd : 0}
 VC15 c15 0 {(nc > 15) ? vdd : 0}
-* Starting guesses for the operating point: the bias reference has a zero-current state, and
-* the fixed guesses of the first cut put PB and X above VIN's working levels at slow_cold.
-.nodeset v(xc.nb)=0.33 v(xc.pb)={vdd-0.47} v(vout)=0.9 v(vset)=0.45 v(x)={vdd-0.4}

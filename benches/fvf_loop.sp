@@ -6,10 +6,10 @@
 * margin over every 0 dB crossing at code (0,0) and at the settled code for this load
 * (benches/settle_code.inc); ugf_mhz is the highest crossing. loop1_gain_1mhz is |v(X)/v(VOUT)|
 * at 1 MHz at the settled code with an AC current into VOUT: loop 1's gain from VOUT to X.
-.param iload = 0
 .include benches/emeld_core_frozen.inc
 .include benches/frozen_code.inc
 .include benches/core_op.inc
+.param iload = 0
 .param cbig = 1e-18
 .param acx = 1 acv = 0
 Vsup vin 0 {vdd}

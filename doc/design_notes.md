@@ -698,3 +698,83 @@ worst deviation from 0.9 V between 2 and 6 us (37 mV where load_step gave 22.7).
   1/gm2 whatever the fold's headroom. MUX at 1:16: no change, MFU carries 0.2 uA. 15 kohm in
   series with CC: the ringing went (2.8 mV), but VSET's precharge and clamp currents then move
   VSET by I x R, and VOUT ran to VIN at wake.
+
+## Operating points of the frozen-core benches (offset, fvf_loop, ea_loop)
+Probe decks below were cut from the run folders of `signoff sim signoff/emeld.toml offset
+--corner typical --samples 4` and run by ngspice with `optran 1 0 0 0 10u 0` (Newton alone, then
+ngspice's dump of the last iterate), one run a line, in the order made.
+- **Newton went to NaN within two iterations, at typical without mismatch too.** Every node read
+  NaN in the dump with itl1 at 1, 3 or 1000, with and without the old guesses, and at zero load.
+  The bias block alone did the same from a zero start; taking out its Schmitt feedback device MS6
+  (or the READY inverter) let it converge. Cause: PSP has no step limiting, and every node without
+  a guess starts at 0 V, VIN and EN included (a source node is not pinned in the first pass), so the
+  first step is taken around a dead circuit: near-floating logic nodes, all 32 switch gates low
+  (every unit on), the fast path's pseudo-resistor nodes. Dynamic gmin stepping then ran out of
+  its 50 iterations a step, true gmin and source stepping failed (source stepping already at 0 %
+  supply), and the transient search ran 3 to 4 minutes a sample (sample 1 stopped on 'timestep too
+  small', sample 2 was still running at 5 minutes when stopped). Its 10 us end state is not
+  settled either: the pseudo-resistor nodes have time constants of milliseconds.
+- **itl2 = 400 let dynamic gmin stepping finish**, with the old guesses, at typical, slow_cold and
+  fast_hot and for samples 1 and 2 (offset deck): 12 to 23 s and 2,000 to 5,500 iterations an
+  operating point, and the values of the transient search's successful cases (VOUT 0.899515 V,
+  VSET 0.42760 V, X 0.60953 V, typical). itl2 = 100 failed at typical, 1 mA. Too slow for the loop
+  benches: every `op`, `ac` or `dc` restarts from the guesses (an `op` after `alter il` on a
+  converged circuit went through gmin stepping again), and a loop point makes about 15 of them.
+- **A full guess converges in 0.2 s.** Every node of the settled typical state (written by
+  `wrnodev` after the gmin-stepped point) as a nodeset: samples 1 and 2 converged by Newton alone
+  in 0.2 and 0.36 s to the gmin-stepped values within 1 nV. Taking groups out showed which guesses
+  matter: VIN, EN and VREF, the switch gates, and the fast path (A, CN, RF, CP, AG, PG). The same
+  guess failed at 0 and 10 mA and at the other corners.
+- **The window comparators' latches sat at their metastable point.** gmin stepping landed CH's and
+  CL's SR latches at Q = QB = 0.585 V (typical and fast_hot; at slow_cold CH resolved and CL did
+  not), with the clock held high. Guesses now hold each latch in a stable state; CF's master is
+  left to XR, which is high or low with the code.
+- **The amplifier's CW and a few stack nodes are held only by leakage.** With everything else
+  guessed, Newton stopped in 200 iterations with CW (the bottom of the switched 3 pF, its switch off
+  after start-done) swinging between 0.216 and 0.218 V, and at the XR crossing also CF's stack
+  nodes (sample 4, 0.5 to 4 mA one at a time: five of nine loads failed). A minimum pull-down on CW
+  gated by Q converged every load, but held CW at 0 V, so MCW leaked from VSET and VOUT moved by
+  0.12 mV at typical (more when hot): taken back. `.option rshunt=1e12` gives every node 1 pS to
+  ground instead: all nine loads converged by Newton (8 s for nine operating points), and against
+  the run without it VOUT, VSET, X and XR moved by under 3 uV, CP and PG by 7 uV; only floating
+  nodes moved (the replica's off stack U1 to U3, CW from 0.22 to 0.12 V, the latch stacks).
+- **Typical guesses failed at the other corners, and a fixed X at 10 mA.** Newton-only points
+  from the typical guesses: slow_cold 1 mA, typical and slow_cold 10 mA at code (0,0) went to NaN,
+  fast_hot 1 mA converged. In `signoff sim ... fvf_loop --corner slow_cold,fast_hot` most
+  operating points then went through gmin stepping (6 to 7 a point at 0 and 1 mA, 15 at slow_cold
+  10 mA, 94 to 251 s a point). The three corners' settled states move together with VIN (NB
+  0.366 / 0.308 / 0.251 V, X at 1 mA 0.396 / 0.610 / 0.827 V at 1.0 / 1.1 / 1.2 V), so each guess
+  is now a line in VIN fitted over the three (within 8 mV for all but floating nodes), and X
+  follows the current the arrays leave to MPA, with its slope and the unit current fitted the
+  same way. Newton-only points at slow_cold 0 and 1 mA, fast_hot 1 and 10 mA and typical 0 and
+  10 mA then converged in 0.7 to 1.4 s. slow_cold at 10 mA and code (0,0) (X at 62 mV) and
+  codes whose arrays exceed the load by several mA (VOUT 0.97 V, the fold sink on) still fail.
+- **Guesses for the replica at code (0,0) hurt at 10 mA**: with XR, VOUTR and the replica's
+  current-source stack guessed for code (0,0), the bisection's codes went to gmin stepping
+  (10 and 7 a point for fvf_loop and ea_loop at typical, 10 mA, 181 and 137 s). Only the
+  replica's code-independent nodes and the stack's enable (from nc and nf) are guessed now.
+- **A bench parameter read by a guess must come from signoff's header.** With `.param iload = 0`
+  moved above the includes, the X guess read 0 A in the loop benches, because signoff defines
+  iload in its header first and again at the end; the guess of 10 mA at code (0,0) was then the
+  zero-load one. The loop benches keep their default below the includes.
+- **Kept** (benches/core_op.inc): a guess for every node of emeld_core_frozen that no source
+  pins, as above, the latches in a stable state; rshunt 1 Tohm; itl1 200 (a failing pass had run
+  1000 iterations on NaN) and itl2 400 for the gmin fallback. offset takes VOUT at 1 mA from its
+  load sweep (`meas ... at=1m`), so a run makes one fresh operating point instead of two. A sweep
+  step across CF's Schmitt threshold is a fold, and ngspice then starts a fresh operating point,
+  which is where offset's remaining gmin steppings come from.
+- **offset, `signoff sim signoff/emeld.toml offset --corner typical --samples 30 -j 2`**: all 30
+  samples give offset_mv and ia_dc_ua, 323 s of run time in all (wall time of each run from its
+  netlist to its log, one thread), against 105.9 core-minutes for CI's 33 runs with 11 samples
+  giving no offset. 25 samples converge by Newton (4 to 6 s a run); samples 7, 8, 9 and 24 go
+  through dynamic gmin stepping (19 to 42 s) and sample 5 through source stepping (125 s); none
+  reaches the transient search. Samples 1 and 2 give 0.6128 and -1.4672 mV, as the gmin-stepped
+  operating points of the same samples (0.90061278 and 0.89853278 V). 3 sigma 15.7 mV (-12.8 to
+  +15.7 mV; sample 8 +18.3 mV).
+- **fvf_loop and ea_loop at typical** (`signoff sim signoff/emeld.toml fvf_loop ea_loop --corner
+  typical -j 2`): 0 and 1 mA converge by Newton throughout (10 to 21 s a point). At 10 mA the
+  first version went through gmin stepping 7 and 8 times (146 and 186 s); with X guessed from
+  the load and code, 3 times (79 and 81 s), same figures. fvf_loop pm_deg 61.0 / 59.9 / 57.4 deg
+  and loop1_gain_1mhz 2.79 / 0.95 / 5.09 at 0 / 1 / 10 mA; ea_loop 60.1 / 66.7 / 59.3 deg (CI:
+  fvf no value / 25.3 / 57.4, ea no value / no value / 59.3). The settled code is (0,0) at 0 and
+  1 mA and 80 units at 10 mA.
