@@ -753,28 +753,62 @@ ngspice's dump of the last iterate), one run a line, in the order made.
   current-source stack guessed for code (0,0), the bisection's codes went to gmin stepping
   (10 and 7 a point for fvf_loop and ea_loop at typical, 10 mA, 181 and 137 s). Only the
   replica's code-independent nodes and the stack's enable (from nc and nf) are guessed now.
-- **A bench parameter read by a guess must come from signoff's header.** With `.param iload = 0`
-  moved above the includes, the X guess read 0 A in the loop benches, because signoff defines
-  iload in its header first and again at the end; the guess of 10 mA at code (0,0) was then the
-  zero-load one. The loop benches keep their default below the includes.
+- **frozen_code.inc carried the first cut's five guesses** (NB, PB, VOUT, VSET, X = VIN - 0.4 V)
+  next to the code sources, so the three benches set those nodes twice. Moved into the decks that
+  do not include core_op.inc; fvf_loop and ea_loop at typical, 10 mA, went through the same
+  number of gmin steppings before and after (10 and 7), so the later guess had been the one used.
 - **Kept** (benches/core_op.inc): a guess for every node of emeld_core_frozen that no source
   pins, as above, the latches in a stable state; rshunt 1 Tohm; itl1 200 (a failing pass had run
   1000 iterations on NaN) and itl2 400 for the gmin fallback. offset takes VOUT at 1 mA from its
   load sweep (`meas ... at=1m`), so a run makes one fresh operating point instead of two. A sweep
   step across CF's Schmitt threshold is a fold, and ngspice then starts a fresh operating point,
   which is where offset's remaining gmin steppings come from.
-- **offset, `signoff sim signoff/emeld.toml offset --corner typical --samples 30 -j 2`**: all 30
-  samples give offset_mv and ia_dc_ua, 323 s of run time in all (wall time of each run from its
-  netlist to its log, one thread), against 105.9 core-minutes for CI's 33 runs with 11 samples
-  giving no offset. 25 samples converge by Newton (4 to 6 s a run); samples 7, 8, 9 and 24 go
-  through dynamic gmin stepping (19 to 42 s) and sample 5 through source stepping (125 s); none
-  reaches the transient search. Samples 1 and 2 give 0.6128 and -1.4672 mV, as the gmin-stepped
-  operating points of the same samples (0.90061278 and 0.89853278 V). 3 sigma 15.7 mV (-12.8 to
-  +15.7 mV; sample 8 +18.3 mV).
+- **offset, `signoff sim signoff/emeld.toml offset --corner typical --samples 30 -j 2`** and
+  `--corner typical,slow_cold,fast_hot --samples 0`: all 33 runs give offset_mv and ia_dc_ua, in
+  227 s of run time (216 s for the 30 samples; wall time of each run from its netlist to its
+  log, one thread), against 105.9 core-minutes for CI's 33 runs, 11 of whose samples gave no
+  offset. 23 samples and the three corners converge by Newton alone (4 to 6 s a run); samples 7,
+  8, 18, 19, 24, 29 and 30 go through dynamic gmin stepping once (at a fold of the sweep or its
+  first point); none reaches source stepping or the transient search (with the first guesses of
+  this round, sample 5 had needed source stepping, 125 s). 3 sigma 15.7 mV (-12.8 to +15.7 mV);
+  typical / slow_cold / fast_hot -0.48 / -0.18 / -0.17 mV.
+- **The offset is the settled state's; sample 8 sits on the VREF-referred clamp.** A wake
+  transient of the frozen core to 16 us at 1 mA, code (0,0) (probe_state's circuit, mismatch
+  sample 1 and 8 of the same draw, averages over 15 to 16 us) against the bench's operating
+  point: sample 1 VOUT - VREF 0.6129 / 0.6127 mV, VSET 0.41421 / 0.41421 V, X 0.61043 / 0.61043 V,
+  XR 50.6 / 50.6 mV, NB 0.31709 / 0.31709 V, PB 0.65879 / 0.65879 V, DONE and PBW at VIN in both,
+  the clamp comparator's CMPW at 1.007 V in both. Sample 8: the transient still ripples by
+  17.9 mVpp on VOUT at 14 to 16 us around 21.0 mV (10 us: 20.6 mV), with CMPW at 0.84 V on
+  average and VSET 0.41851 V; the operating point gives 18.26 mV, CMPW 0.70 V, VSET 0.41443 V,
+  DONE, NB, PB and PBW as the transient. It is the equilibrium inside the clamp's relaxation, so
+  sample 8's offset is that of a circuit which the clamp holds about 20 mV high (the open item of
+  the clamp section), not a wrong operating point.
+- **The loop benches' operating points are the settled state too** (same transient, no
+  mismatch, typical). 1 mA at code (0,0), the point of fvf_loop's and ea_loop's AC: VOUT - VREF
+  -0.4847 / -0.4847 mV (transient / operating point), VSET 0.427599 / 0.427597 V, X 0.609534 /
+  0.609534 V, CMPW 1.0239 V in both. 10 mA at the settled code of 80 units (the load ramped in at
+  6 to 7 us; a 10 mA load from EN stopped the transient on 'timestep too small' at 0.14 us):
+  -0.4930 / -0.4930 mV, VSET 0.429513 / 0.429512 V, X 0.504585 / 0.504585 V, XR 80.17 / 80.17 mV,
+  DONE, NB, PB, PBW and CMPW equal to 0.1 mV.
 - **fvf_loop and ea_loop at typical** (`signoff sim signoff/emeld.toml fvf_loop ea_loop --corner
-  typical -j 2`): 0 and 1 mA converge by Newton throughout (10 to 21 s a point). At 10 mA the
-  first version went through gmin stepping 7 and 8 times (146 and 186 s); with X guessed from
-  the load and code, 3 times (79 and 81 s), same figures. fvf_loop pm_deg 61.0 / 59.9 / 57.4 deg
-  and loop1_gain_1mhz 2.79 / 0.95 / 5.09 at 0 / 1 / 10 mA; ea_loop 60.1 / 66.7 / 59.3 deg (CI:
-  fvf no value / 25.3 / 57.4, ea no value / no value / 59.3). The settled code is (0,0) at 0 and
-  1 mA and 80 units at 10 mA.
+  typical -j 2`, the typical-valued guesses of the first commit): 0 and 1 mA converge by Newton
+  throughout (10 to 21 s a point). At 10 mA that version went through gmin stepping 7 and 8
+  times (146 and 186 s); with X guessed from the load and code, 3 times (79 and 81 s), same
+  figures.
+- **fvf_loop and ea_loop at the three corners, as kept** (`signoff sim signoff/emeld.toml
+  fvf_loop ea_loop --corner typical,slow_cold,fast_hot -j 2`): every one of the 18 points gives
+  its figures, in 1018 s of run time (fvf_loop 597 s, ea_loop 421 s; CI: 77 core-minutes).
+  The 12 points at 0 and 1 mA converge by Newton alone (9 to 20 s a point). At 10 mA the points
+  still go through dynamic gmin stepping, where the search visits codes whose arrays exceed the
+  load (fast_hot once, 38 and 52 s; typical 7 and 10 times, 132 and 186 s; slow_cold 11 and 15
+  times, 195 and 251 s); none reaches source stepping or the transient search. fvf_loop pm_deg
+  at 0 / 1 / 10 mA: typical 61.0 / 59.9 / 57.4, slow_cold 0.9 / 70.1 / 94.7, fast_hot 62.6 /
+  36.9 / 29.1 deg (CI: no value / 25.3 / 57.4, 0.7 / 70.1 / 94.7, 62.6 / 36.9 / 29.1);
+  loop1_gain_1mhz typical 2.79 / 0.95 / 5.09. ea_loop pm_deg typical 60.1 / 66.7 / 59.3,
+  slow_cold -5.5 / 67.2 / 63.1, fast_hot 64.2 / 64.2 / 60.7 deg (CI: no value / no value / 59.3,
+  -5.4 / 67.2 / 63.1, 64.2 / 64.2 / 60.7). Where CI's points had converged directly the figures
+  are unchanged; CI's 25.3 deg for the FVF at typical, 1 mA, was measured at the transient
+  search's end state. Settled codes: (0,0) at 0 and 1 mA, 80 / 191 / 43 units at 10 mA.
+- **Open.** The 10 mA points' gmin steppings (about 10 of the 17 core-minutes): codes well above
+  the settled one drive VOUT up to 0.97 V with the fold sink on, a state no guess here describes.
+  Sample 8's clamp relaxation and the FVF's 0.9 deg at slow_cold, zero load, are the circuit's.
