@@ -740,19 +740,23 @@ ngspice's dump of the last iterate), one run a line, in the order made.
   nodes moved (the replica's off stack U1 to U3, CW from 0.22 to 0.12 V, the latch stacks).
 - **Typical guesses failed at the other corners, and a fixed X at 10 mA.** Newton-only points
   from the typical guesses: slow_cold 1 mA, typical and slow_cold 10 mA at code (0,0) went to NaN,
-  fast_hot 1 mA converged. In `signoff sim ... fvf_loop --corner slow_cold,fast_hot` most
-  operating points then went through gmin stepping (6 to 7 a point at 0 and 1 mA, 15 at slow_cold
-  10 mA, 94 to 251 s a point). The three corners' settled states move together with VIN (NB
-  0.366 / 0.308 / 0.251 V, X at 1 mA 0.396 / 0.610 / 0.827 V at 1.0 / 1.1 / 1.2 V), so each guess
-  is now a line in VIN fitted over the three (within 8 mV for all but floating nodes), and X
-  follows the current the arrays leave to MPA, with its slope and the unit current fitted the
-  same way. Newton-only points at slow_cold 0 and 1 mA, fast_hot 1 and 10 mA and typical 0 and
-  10 mA then converged in 0.7 to 1.4 s. slow_cold at 10 mA and code (0,0) (X at 62 mV) and
-  codes whose arrays exceed the load by several mA (VOUT 0.97 V, the fold sink on) still fail.
-- **Guesses for the replica at code (0,0) hurt at 10 mA**: with XR, VOUTR and the replica's
-  current-source stack guessed for code (0,0), the bisection's codes went to gmin stepping
-  (10 and 7 a point for fvf_loop and ea_loop at typical, 10 mA, 181 and 137 s). Only the
-  replica's code-independent nodes and the stack's enable (from nc and nf) are guessed now.
+  fast_hot 1 mA converged. In `signoff sim signoff/emeld.toml fvf_loop ea_loop --corner
+  slow_cold,fast_hot -j 2` (stopped after fvf_loop) most operating points then went through gmin
+  stepping: 7 a point at slow_cold 0 and 1 mA and fast_hot 1 mA (92 to 146 s a point), 15 at
+  slow_cold 10 mA; fast_hot at zero load converged directly (17 s). The three corners' settled
+  states move together with VIN (NB 0.366 / 0.308 / 0.251 V, X at 1 mA 0.396 / 0.610 / 0.827 V
+  at 1.0 / 1.1 / 1.2 V), so each guess is now a line in VIN fitted over the three (within 8 mV
+  for all but floating nodes), and X follows the current the arrays leave to MPA, with its slope
+  and the unit current fitted the same way. Newton-only points at slow_cold 0 and 1 mA, fast_hot
+  1 and 10 mA and typical 0 and 10 mA then converged in 0.7 to 1.4 s, and in the benches every
+  0 and 1 mA point at every corner converges directly (below). slow_cold at 10 mA and code (0,0)
+  (X at 62 mV) and codes whose arrays exceed the load by several mA (VOUT 0.97 V, the fold sink
+  on) still fail.
+- **At typical, 10 mA, the fitted guesses did worse than the typical ones** (fvf_loop and ea_loop
+  10 and 7 gmin steppings, 181 and 137 s, against 3 and 3 with the first commit's guesses). With
+  the replica's code-dependent nodes guessed for code (0,0) it was 11 for fvf_loop (212 s); they
+  are left unguessed now, apart from the stack's enable, which follows nc and nf. The cause of
+  the difference at typical is not found (open).
 - **frozen_code.inc carried the first cut's five guesses** (NB, PB, VOUT, VSET, X = VIN - 0.4 V)
   next to the code sources, so the three benches set those nodes twice. Moved into the decks that
   do not include core_op.inc; fvf_loop and ea_loop at typical, 10 mA, went through the same
