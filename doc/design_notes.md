@@ -756,7 +756,9 @@ ngspice's dump of the last iterate), one run a line, in the order made.
   10 and 7 gmin steppings, 181 and 137 s, against 3 and 3 with the first commit's guesses). With
   the replica's code-dependent nodes guessed for code (0,0) it was 11 for fvf_loop (212 s); they
   are left unguessed now, apart from the stack's enable, which follows nc and nf. The cause of
-  the difference at typical is not found (open).
+  the difference at typical is not found (open). X's guess with slope 25 V/A and 29 mV lower
+  at typical (the first commit's shape) gave 6 and 5 steppings (144 and 118 s); not kept, since
+  it was not run at the other corners.
 - **frozen_code.inc carried the first cut's five guesses** (NB, PB, VOUT, VSET, X = VIN - 0.4 V)
   next to the code sources, so the three benches set those nodes twice. Moved into the decks that
   do not include core_op.inc; fvf_loop and ea_loop at typical, 10 mA, went through the same
