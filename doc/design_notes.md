@@ -835,3 +835,123 @@ iterations first, and CPU only between runs made side by side.
   factoring. KLU (46.1 against 46.7 s), bypass = 1, itl4 = 40 and maxord = 3 left the iterations
   unchanged. The array units' five devices each set the gate edges that the figures depend on, so
   we did not merge or share them.
+
+## Operating points of the frozen-core benches (offset, fvf_loop, ea_loop)
+Probe decks below were cut from the run folders of `signoff sim signoff/emeld.toml offset
+--corner typical --samples 4` and run by ngspice with `optran 1 0 0 0 10u 0` (Newton alone, then
+ngspice's dump of the last iterate), one run a line, in the order made.
+- **Newton went to NaN within two iterations, at typical without mismatch too.** Every node read
+  NaN in the dump with itl1 at 1, 3 or 1000, with and without the old guesses, and at zero load.
+  The bias block alone did the same from a zero start; taking out its Schmitt feedback device MS6
+  (or the READY inverter) let it converge. Cause: PSP has no step limiting, and every node without
+  a guess starts at 0 V, VIN and EN included (a source node is not pinned in the first pass), so the
+  first step is taken around a dead circuit: near-floating logic nodes, all 32 switch gates low
+  (every unit on), the fast path's pseudo-resistor nodes. Dynamic gmin stepping then ran out of
+  its 50 iterations a step, true gmin and source stepping failed (source stepping already at 0 %
+  supply), and the transient search ran 3 to 4 minutes a sample (sample 1 stopped on 'timestep too
+  small', sample 2 was still running at 5 minutes when stopped). Its 10 us end state is not
+  settled either: the pseudo-resistor nodes have time constants of milliseconds.
+- **itl2 = 400 let dynamic gmin stepping finish**, with the old guesses, at typical, slow_cold and
+  fast_hot and for samples 1 and 2 (offset deck): 12 to 23 s and 2,000 to 5,500 iterations an
+  operating point, and the values of the transient search's successful cases (VOUT 0.899515 V,
+  VSET 0.42760 V, X 0.60953 V, typical). itl2 = 100 failed at typical, 1 mA. Too slow for the loop
+  benches: every `op`, `ac` or `dc` restarts from the guesses (an `op` after `alter il` on a
+  converged circuit went through gmin stepping again), and a loop point makes about 15 of them.
+- **A full guess converges in 0.2 s.** Every node of the settled typical state (written by
+  `wrnodev` after the gmin-stepped point) as a nodeset: samples 1 and 2 converged by Newton alone
+  in 0.2 and 0.36 s to the gmin-stepped values within 1 nV. Taking groups out showed which guesses
+  matter: VIN, EN and VREF, the switch gates, and the fast path (A, CN, RF, CP, AG, PG). The same
+  guess failed at 0 and 10 mA and at the other corners.
+- **The window comparators' latches sat at their metastable point.** gmin stepping landed CH's and
+  CL's SR latches at Q = QB = 0.585 V (typical and fast_hot; at slow_cold CH resolved and CL did
+  not), with the clock held high. Guesses now hold each latch in a stable state; CF's master is
+  left to XR, which is high or low with the code.
+- **The amplifier's CW and a few stack nodes are held only by leakage.** With everything else
+  guessed, Newton stopped in 200 iterations with CW (the bottom of the switched 3 pF, its switch off
+  after start-done) swinging between 0.216 and 0.218 V, and at the XR crossing also CF's stack
+  nodes (sample 4, 0.5 to 4 mA one at a time: five of nine loads failed). A minimum pull-down on CW
+  gated by Q converged every load, but held CW at 0 V, so MCW leaked from VSET and VOUT moved by
+  0.12 mV at typical (more when hot): taken back. `.option rshunt=1e12` gives every node 1 pS to
+  ground instead: all nine loads converged by Newton (8 s for nine operating points), and against
+  the run without it VOUT, VSET, X and XR moved by under 3 uV, CP and PG by 7 uV; only floating
+  nodes moved (the replica's off stack U1 to U3, CW from 0.22 to 0.12 V, the latch stacks).
+- **Typical guesses failed at the other corners, and a fixed X at 10 mA.** Newton-only points
+  from the typical guesses: slow_cold 1 mA, typical and slow_cold 10 mA at code (0,0) went to NaN,
+  fast_hot 1 mA converged. In `signoff sim signoff/emeld.toml fvf_loop ea_loop --corner
+  slow_cold,fast_hot -j 2` (stopped after fvf_loop) most operating points then went through gmin
+  stepping: 7 a point at slow_cold 0 and 1 mA and fast_hot 1 mA (92 to 146 s a point), 15 at
+  slow_cold 10 mA; fast_hot at zero load converged directly (17 s). The three corners' settled
+  states move together with VIN (NB 0.366 / 0.308 / 0.251 V, X at 1 mA 0.396 / 0.610 / 0.827 V
+  at 1.0 / 1.1 / 1.2 V), so each guess is now a line in VIN fitted over the three (within 8 mV
+  for all but floating nodes), and X follows the current the arrays leave to MPA, with its slope
+  and the unit current fitted the same way. Newton-only points at slow_cold 0 and 1 mA, fast_hot
+  1 and 10 mA and typical 0 and 10 mA then converged in 0.7 to 1.4 s, and in the benches every
+  0 and 1 mA point at every corner converges directly (below). slow_cold at 10 mA and code (0,0)
+  (X at 62 mV) and codes whose arrays exceed the load by several mA (VOUT 0.97 V, the fold sink
+  on) still fail.
+- **At typical, 10 mA, the fitted guesses did worse than the typical ones** (fvf_loop and ea_loop
+  10 and 7 gmin steppings, 181 and 137 s, against 3 and 3 with the first commit's guesses). With
+  the replica's code-dependent nodes guessed for code (0,0) it was 11 for fvf_loop (212 s); they
+  are left unguessed now, apart from the stack's enable, which follows nc and nf. The cause of
+  the difference at typical is not found (open). X's guess with slope 25 V/A and 29 mV lower
+  at typical (the first commit's shape) gave 6 and 5 steppings (144 and 118 s); not kept, since
+  it was not run at the other corners.
+- **frozen_code.inc carried the first cut's five guesses** (NB, PB, VOUT, VSET, X = VIN - 0.4 V)
+  next to the code sources, so the three benches set those nodes twice. Moved into the decks that
+  do not include core_op.inc; fvf_loop and ea_loop at typical, 10 mA, went through the same
+  number of gmin steppings before and after (10 and 7), so the later guess had been the one used.
+- **Kept** (benches/core_op.inc): a guess for every node of emeld_core_frozen that no source
+  pins, as above, the latches in a stable state; rshunt 1 Tohm; itl1 200 (a failing pass had run
+  1000 iterations on NaN) and itl2 400 for the gmin fallback. offset takes VOUT at 1 mA from its
+  load sweep (`meas ... at=1m`), so a run makes one fresh operating point instead of two. A sweep
+  step across CF's Schmitt threshold is a fold, and ngspice then starts a fresh operating point,
+  which is where offset's remaining gmin steppings come from.
+- **offset, `signoff sim signoff/emeld.toml offset --corner typical --samples 30 -j 2`** and
+  `--corner typical,slow_cold,fast_hot --samples 0`: all 33 runs give offset_mv and ia_dc_ua, in
+  227 s of run time (216 s for the 30 samples; wall time of each run from its netlist to its
+  log, one thread), against 105.9 core-minutes for CI's 33 runs, 11 of whose samples gave no
+  offset. 23 samples and the three corners converge by Newton alone (4 to 6 s a run); samples 7,
+  8, 18, 19, 24, 29 and 30 go through dynamic gmin stepping once (at a fold of the sweep or its
+  first point); none reaches source stepping or the transient search (with the first guesses of
+  this round, sample 5 had needed source stepping, 125 s). 3 sigma 15.7 mV (-12.8 to +15.7 mV);
+  typical / slow_cold / fast_hot -0.48 / -0.18 / -0.17 mV.
+- **The offset is the settled state's; sample 8 sits on the VREF-referred clamp.** A wake
+  transient of the frozen core to 16 us at 1 mA, code (0,0) (probe_state's circuit, mismatch
+  sample 1 and 8 of the same draw, averages over 15 to 16 us) against the bench's operating
+  point: sample 1 VOUT - VREF 0.6129 / 0.6127 mV, VSET 0.41421 / 0.41421 V, X 0.61043 / 0.61043 V,
+  XR 50.6 / 50.6 mV, NB 0.31709 / 0.31709 V, PB 0.65879 / 0.65879 V, DONE and PBW at VIN in both,
+  the clamp comparator's CMPW at 1.007 V in both. Sample 8: the transient still ripples by
+  17.9 mVpp on VOUT at 14 to 16 us around 21.0 mV (10 us: 20.6 mV), with CMPW at 0.84 V on
+  average and VSET 0.41851 V; the operating point gives 18.26 mV, CMPW 0.70 V, VSET 0.41443 V,
+  DONE, NB, PB and PBW as the transient. It is the equilibrium inside the clamp's relaxation, so
+  sample 8's offset is that of a circuit which the clamp holds about 20 mV high (the open item of
+  the clamp section), not a wrong operating point.
+- **The loop benches' operating points are the settled state too** (same transient, no
+  mismatch, typical). 1 mA at code (0,0), the point of fvf_loop's and ea_loop's AC: VOUT - VREF
+  -0.4847 / -0.4847 mV (transient / operating point), VSET 0.427599 / 0.427597 V, X 0.609534 /
+  0.609534 V, CMPW 1.0239 V in both. 10 mA at the settled code of 80 units (the load ramped in at
+  6 to 7 us; a 10 mA load from EN stopped the transient on 'timestep too small' at 0.14 us):
+  -0.4930 / -0.4930 mV, VSET 0.429513 / 0.429512 V, X 0.504585 / 0.504585 V, XR 80.17 / 80.17 mV,
+  DONE, NB, PB, PBW and CMPW equal to 0.1 mV.
+- **fvf_loop and ea_loop at typical** (`signoff sim signoff/emeld.toml fvf_loop ea_loop --corner
+  typical -j 2`, the typical-valued guesses of the first commit): 0 and 1 mA converge by Newton
+  throughout (10 to 21 s a point). At 10 mA that version went through gmin stepping 7 and 8
+  times (146 and 186 s); with X guessed from the load and code, 3 times (79 and 81 s), same
+  figures.
+- **fvf_loop and ea_loop at the three corners, as kept** (`signoff sim signoff/emeld.toml
+  fvf_loop ea_loop --corner typical,slow_cold,fast_hot -j 2`): every one of the 18 points gives
+  its figures, in 1018 s of run time (fvf_loop 597 s, ea_loop 421 s; CI: 77 core-minutes).
+  The 12 points at 0 and 1 mA converge by Newton alone (9 to 20 s a point). At 10 mA the points
+  still go through dynamic gmin stepping, where the search visits codes whose arrays exceed the
+  load (fast_hot once, 38 and 52 s; typical 7 and 10 times, 132 and 186 s; slow_cold 11 and 15
+  times, 195 and 251 s); none reaches source stepping or the transient search. fvf_loop pm_deg
+  at 0 / 1 / 10 mA: typical 61.0 / 59.9 / 57.4, slow_cold 0.9 / 70.1 / 94.7, fast_hot 62.6 /
+  36.9 / 29.1 deg (CI: no value / 25.3 / 57.4, 0.7 / 70.1 / 94.7, 62.6 / 36.9 / 29.1);
+  loop1_gain_1mhz typical 2.79 / 0.95 / 5.09. ea_loop pm_deg typical 60.1 / 66.7 / 59.3,
+  slow_cold -5.5 / 67.2 / 63.1, fast_hot 64.2 / 64.2 / 60.7 deg (CI: no value / no value / 59.3,
+  -5.4 / 67.2 / 63.1, 64.2 / 64.2 / 60.7). Where CI's points had converged directly the figures
+  are unchanged; CI's 25.3 deg for the FVF at typical, 1 mA, was measured at the transient
+  search's end state. Settled codes: (0,0) at 0 and 1 mA, 80 / 191 / 43 units at 10 mA.
+- **Open.** The 10 mA points' gmin steppings (about 10 of the 17 core-minutes): codes well above
+  the settled one drive VOUT up to 0.97 V with the fold sink on, a state no guess here describes.
+  Sample 8's clamp relaxation and the FVF's 0.9 deg at slow_cold, zero load, are the circuit's.
