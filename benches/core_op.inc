@@ -27,6 +27,7 @@
 .nodeset v(xc.xbias.enb)=0 v(xc.xbias.rs)={0.091+0.25*(vdd-1.1)} v(xc.xbias.su)=0.03
 .nodeset v(xc.xbias.rd)={vdd} v(xc.xbias.sn1)=0 v(xc.xbias.rdb)=0 v(xc.xbias.sp1)=0.18
 .nodeset v(xc.nb)={0.309-0.57*(vdd-1.1)} v(xc.pb)={0.667+1.50*(vdd-1.1)} v(xc.ready)={vdd}
+.nodeset v(xc.xswf.nbs)={0.309-0.57*(vdd-1.1)} v(xc.xswc.nbs)={0.309-0.57*(vdd-1.1)}
 * ERROR AMPLIFIER
 .nodeset v(vset)={0.430+0.48*(vdd-1.1)} v(xc.xea.sp)=0.50 v(xc.xea.sn)=0.50 v(xc.xea.kg)=0.35
 .nodeset v(xc.xea.d1)={0.291-0.20*(vdd-1.1)} v(xc.xea.cs)={vdd-0.242-1.58*(vdd-1.1)}
