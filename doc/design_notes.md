@@ -732,6 +732,36 @@ Block runs are `signoff sim benches/design.toml fvf_fast --corner CORNER` (froze
   (the follower's level moves against X's over the corners), so at fast_hot I2 reached 10 uA,
   the fold sink idled at 44 uA and VOUT sat 23 mV high. The undershoot stays open at 124 to 131 mV.
 
+## Wake: the climb's bias kicks (emeld_sw_fine, emeld_sw_coarse, emeld_fvf)
+Runs are `signoff sim signoff/emeld.toml wake --corner CORNER --samples 0`, schematic, some with a
+copy of the deck that saves the code, X, VSET, the comparators and NB, PB and F (not committed).
+Baseline: wake 4.70 us at typical, 4.91 at fast_hot, 1.74 at slow_cold.
+- **A borrow lifted VOUT by 16 mV because the fine drivers kicked NB.** At typical the climb ends
+  with a borrow from (2,0) to (1,15); when the 15 fine units turned on, NB rose 12 mV within 5 ns
+  (0.3079 -> 0.3202 V) and took 100 ns to settle, the fold's sink on NB pulled F 19 mV and X
+  18 mV down, and MPA lifted VOUT by 16 mV: the wake then ended at 4.70 us. The starved
+  pull-downs' gates sat on NB itself, and each one that turns on moves its channel charge onto
+  it. Fix: each array makes its own NBS from a unit diode on a PB unit (1 uA, with 0.5 pF),
+  so NB never sees the drivers. Wake at typical 1.04 us (91 s of CPU with the decks of the
+  section below); load_step at typical err0 / err10 / err1 3.35 / 1.43 / 0.49 mV, lco10 1.2 mVpp,
+  undershoot 119.1 mV, ring 11.5 mVpp, iq 72.5 uA (70.7 before, the two diodes).
+- **A filter on NB slowed the bias start-up.** The first fix held the drivers' NB behind about
+  200 kohm and 1 pF: the kick at NB fell to 2.9 mV and the borrow's lift to 11.4 mV, but
+  bias_startup at slow_cold (with the two filters added to its loads) took 1.56 us against
+  1 us, because the reference charged the 2 pF. The same filter on PB (700 kohm, 1 pF to VIN,
+  PBS at VSS while EN is low) left PB 33 mV low for microseconds after EN. Both taken back.
+- **Carry and borrow in two clocks did not help.** The controller was changed to take units off
+  one clock before it put units on (a deficit first, which MPA answers). Adding the 15 fine units
+  alone still lifted VOUT 18.6 mV at typical (the NB kick above), and the wake grew to 4.91 us at
+  typical and 5.30 us at fast_hot. Taken back; the RTL is as before.
+- **At fast_hot the borrow to coarse 0 turns the X damping back on.** While the damping is off
+  (a coarse unit on) Y keeps the level X had when it went off; at the borrow from (1,0) to (0,15)
+  MZ reconnected CZ at once and X stepped 33 mV down (0.744 -> 0.711 V), so VOUT rose 45 to
+  53 mV. Fix: the damping's NOR turns on through two 10 um PMOS into 100 fF (about 0.3 us) and
+  still turns off at once. The borrow's lift fell to 20 mV, but at fast_hot 5 mA sits at the
+  (0,15)/(1,0) boundary, where the fine code then dithers by three units with VOUT moving
+  +-9 mV, so the wake figure stays at 4.3 to 5.3 us there (open).
+
 ## Whole-circuit transients: CPU and 'timestep too small'
 Runs below are `signoff sim signoff/emeld.toml BENCH --corner CORNER --samples 0` on this branch
 (schematic), one run a line. The slice is benches/cpu_slice.sp: 2 us from EN at 1 mA with VOUT
