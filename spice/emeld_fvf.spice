@@ -60,11 +60,9 @@ XMPSEN VSET EN VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.6
 * On at light load (VOUT dominant), off from the first coarse unit up (X dominant, PSR). With the
 * damping on, X slews on the fold's few uA into CZ, too slowly to follow a coarse unit's edge.
 * RZ sets R_X at zero load; MZ has VGS = VSG of MPA, so R_X falls as MPA's current rises.
-* DMP = NOR(C0, ENB), off at once and on over about 0.3 us: while the damping is off Y keeps
-* an old level, and a hard turn-on shared CZ's charge with X (X stepped 33 mV, VOUT 45 mV)
-XMDP1 DP1 C0 VIN VIN sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMDP2 DMP ENB DP1 VIN sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XCDM DMP VSS cap_cmim w=8u l=8u
+* DMP = NOR(C0, ENB)
+XMDP1 DP1 C0 VIN VIN sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMDP2 DMP ENB DP1 VIN sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMDN1 DMP C0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMDN2 DMP ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XRZ XZ Y VSS rppd w=0.5u l=115u
