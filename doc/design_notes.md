@@ -757,10 +757,15 @@ Baseline: wake 4.70 us at typical, 4.91 at fast_hot, 1.74 at slow_cold.
 - **At fast_hot the borrow to coarse 0 turns the X damping back on.** While the damping is off
   (a coarse unit on) Y keeps the level X had when it went off; at the borrow from (1,0) to (0,15)
   MZ reconnected CZ at once and X stepped 33 mV down (0.744 -> 0.711 V), so VOUT rose 45 to
-  53 mV. Fix: the damping's NOR turns on through two 10 um PMOS into 100 fF (about 0.3 us) and
-  still turns off at once. The borrow's lift fell to 20 mV, but at fast_hot 5 mA sits at the
-  (0,15)/(1,0) boundary, where the fine code then dithers by three units with VOUT moving
-  +-9 mV, so the wake figure stays at 4.3 to 5.3 us there (open).
+  53 mV (wake 4.31 us at fast_hot with the local NB). Tried: the damping's NOR turning on through
+  two 10 um PMOS into 100 fF (about 0.3 us), still off at once. The borrow's lift fell to 20 mV,
+  but the fine code then dithered by three units at the (0,15)/(1,0) boundary (wake 5.34 us),
+  and at slow_cold the late damping after EN let loop 2 ring at zero load (load_step err0
+  38.1 mV, lco0 53 mVpp, against 6.2 mV and 12.0 mVpp without it). Taken back (open).
+- **Where the wake stands** (local NB, decks of the section below): 1.04 us at typical, 4.31 us
+  at fast_hot; load_step at slow_cold err0 / err10 / err1 6.24 / 2.11 / 3.53 mV, lco10 2.85,
+  lco1 4.99 mVpp, undershoot 126.7 mV; at fast_hot (with the slow damping turn-on, which does not
+  act there at zero load) err0 3.14, err10 2.12 mV, lco10 3.31 mVpp, undershoot 110.9 mV.
 
 ## Whole-circuit transients: CPU and 'timestep too small'
 Runs below are `signoff sim signoff/emeld.toml BENCH --corner CORNER --samples 0` on this branch
