@@ -764,8 +764,8 @@ Baseline: wake 4.70 us at typical, 4.91 at fast_hot, 1.74 at slow_cold.
   38.1 mV, lco0 53 mVpp, against 6.2 mV and 12.0 mVpp without it). Taken back (open).
 - **Where the wake stands** (local NB, decks of the section below): 1.04 us at typical, 4.31 us
   at fast_hot; load_step at slow_cold err0 / err10 / err1 6.24 / 2.11 / 3.53 mV, lco10 2.85,
-  lco1 4.99 mVpp, undershoot 126.7 mV; at fast_hot (with the slow damping turn-on, which does not
-  act there at zero load) err0 3.14, err10 2.12 mV, lco10 3.31 mVpp, undershoot 110.9 mV.
+  lco1 4.99 mVpp, undershoot 126.7 mV; at fast_hot err0 3.22, err10 2.11 mV, lco10 3.30 mVpp,
+  undershoot 110.9 mV, ring 62.6 mVpp. Wake at slow_cold 1.92 us.
 
 ## Whole-circuit transients: CPU and 'timestep too small'
 Runs below are `signoff sim signoff/emeld.toml BENCH --corner CORNER --samples 0` on this branch
