@@ -42,8 +42,8 @@ RP2 p2 0 1k
 RP3 p3 0 1k
 
 XCTL clk en rdy cf ch cl p0 p1 p2 p3 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 emeld_ctrl_cosim
-XF vin vout en 0 nb pb f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 emeld_sw_fine
-XC vin vout en 0 nb pb c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 emeld_sw_coarse
+XF vin vout en 0 pb f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 emeld_sw_fine
+XC vin vout en 0 pb c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 emeld_sw_coarse
 
 .save v(vin) i(VOUT) v(clk) v(xf.xu0.g) v(xc.xu1.g) v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6) v(f7) v(f8) v(f9) v(f10) v(f11) v(f12) v(f13) v(f14) v(f15) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14) v(c15)
 .control

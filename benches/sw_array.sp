@@ -30,8 +30,8 @@ RC0 c0_s c0 1k
 VALL all_s 0 PWL(0 0 4u 0 4.002u {vdd} 5u {vdd} 5.002u 0)
 RALL all_s all 1k
 
-XF vin vout en 0 nb pb f0 all all all all all all all all all all all all all all all emeld_sw_fine
-XC vin vout en 0 nb pb c0 all all all all all all all all all all all all all all all emeld_sw_coarse
+XF vin vout en 0 pb f0 all all all all all all all all all all all all all all all emeld_sw_fine
+XC vin vout en 0 pb c0 all all all all all all all all all all all all all all all emeld_sw_coarse
 
 .save v(rdy) v(vin) v(xf.xu0.g) v(xc.xu0.g) i(VIN) i(VOUT) v(f0) v(c0)
 .control

@@ -12,7 +12,7 @@ XMPD G D PS VIN sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd
 XCG G VIN cap_cmim w=4.3u l=4.3u
 .ends emeld_sw_fine_unit
 
-.subckt emeld_sw_fine VIN VOUT EN VSS NB PB D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
+.subckt emeld_sw_fine VIN VOUT EN VSS PB D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 * ENABLE: PBS follows PB while EN is high and sits at VSS while EN is low, so every starved
 * pull-up is then fully on and holds its gate at VIN. This replaces an EN pull-up and an EN
 * pull-down in each unit (64 devices less in the transient). D is low whenever EN is low, because

@@ -31,7 +31,7 @@ Ports, polarities and bias conventions that every leaf in spice/ keeps. The plan
 | emeld_ea | VIN INP INN OUT EN VSS NB PB READY DONE |
 | emeld_cf | VIN XR CLK EN CF VSS |
 | emeld_cmp_win | VIN INP INN CLK EN OUTP OUTN VSS NB |
-| emeld_sw_fine, emeld_sw_coarse | VIN VOUT EN VSS NB PB D0..D15 |
+| emeld_sw_fine, emeld_sw_coarse | VIN VOUT EN VSS PB D0..D15 (the drivers make their own NB copy, NBS) |
 | emeld_bias | VIN EN VSS READY NB PB |
 
 - emeld_ea: OUT (VSET) rises when INP (VREF) rises above INN (VOUT). READY is the bias
