@@ -1,4 +1,18 @@
 * emeld_fvf: flipped-voltage-follower core with its class-AB fast path
+.subckt emeld_fvf_m2_unit VOUT VSETU F NB C VSS
+* a quarter-size copy of M2 on one NB unit (about 1.1 uA), gm/ID about 14 as M2. At 0.8 um the
+* narrow device is stronger a micron than M2, so VSET sits 5 to 10 mV higher with units on,
+* clear of the VREF-referred lower clamp; at 0.6 um it sat on the clamp and the operating
+* points fell into the transient search.
+XM2U F G VOUT VOUT sg13_lv_pmos w=0.8u l=0.5u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+* off: gate held at VOUT, drain left on F, so no node floats
+XMGN G C VSETU VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMGP G C VOUT VOUT sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* the unit's own share of Ib, so M3 and X keep their rest currents
+XMBU B NB VSS VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBS F C B VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+.ends emeld_fvf_m2_unit
+
 .subckt emeld_fvf VIN VOUT X VSET CN EN VSS NB PB C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15
 
 * LOCAL ENABLE
@@ -18,6 +32,31 @@ XM2 F VSET VOUT VOUT sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd
 XMNB F NB VSS VSS sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XMPL X PB VIN VIN sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XM3 X VC F VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* M2 UNITS, ONE A COARSE BIT
+* M2's gm rises with the code: at the 10 mA code loop 1 needs about twice M2's gain at 1 MHz
+* for 16 dB of supply rejection. The units' gates take VSET through 120 kohm and follow VOUT
+* through 0.25 pF, so above about 5 MHz their gain falls away and the 10 mA crossover stays
+* near where M2 alone puts it. At code (0,0) every unit is off.
+XRU VSET VSETU VSS rppd w=0.5u l=230u
+XCU VSETU VOUT cap_cmim w=13u l=13u
+XM2U0 VOUT VSETU F NB C0 VSS emeld_fvf_m2_unit
+XM2U1 VOUT VSETU F NB C1 VSS emeld_fvf_m2_unit
+XM2U2 VOUT VSETU F NB C2 VSS emeld_fvf_m2_unit
+XM2U3 VOUT VSETU F NB C3 VSS emeld_fvf_m2_unit
+XM2U4 VOUT VSETU F NB C4 VSS emeld_fvf_m2_unit
+XM2U5 VOUT VSETU F NB C5 VSS emeld_fvf_m2_unit
+XM2U6 VOUT VSETU F NB C6 VSS emeld_fvf_m2_unit
+XM2U7 VOUT VSETU F NB C7 VSS emeld_fvf_m2_unit
+XM2U8 VOUT VSETU F NB C8 VSS emeld_fvf_m2_unit
+XM2U9 VOUT VSETU F NB C9 VSS emeld_fvf_m2_unit
+XM2U10 VOUT VSETU F NB C10 VSS emeld_fvf_m2_unit
+XM2U11 VOUT VSETU F NB C11 VSS emeld_fvf_m2_unit
+XM2U12 VOUT VSETU F NB C12 VSS emeld_fvf_m2_unit
+XM2U13 VOUT VSETU F NB C13 VSS emeld_fvf_m2_unit
+XM2U14 VOUT VSETU F NB C14 VSS emeld_fvf_m2_unit
+XM2U15 VOUT VSETU F NB C15 VSS emeld_fvf_m2_unit
+
 * cascode bias: F at 0.12 to 0.17 V, so X can fall to about 0.1 V
 XMPC VC PB VIN VIN sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMCD VC VC NC VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -70,8 +109,11 @@ XMZS X DMP XZ VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 XMZ X DMP Y VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 6 pF to VIN: corner 1/(R_X CZ) under the crossover
 XCZ Y VIN cap_cmim w=63u l=63u
-* 1 pF X to VIN: with MPA's 0.5 pF it sets the 10 mA crossover near 10 MHz, and X follows VIN
-XCX X VIN cap_cmim w=26u l=26u
+* 1 pF X to VIN: with MPA's 0.5 pF it sets the 10 mA crossover near 10 MHz, and X follows VIN.
+* 7.8 kohm in series puts a zero near 20 MHz: about 14 deg more margin at the 10 mA code, and at
+* 1 MHz X still follows VIN.
+XRX X XC VSS rppd w=0.5u l=15u
+XCX XC VIN cap_cmim w=26u l=26u
 
 * FAST PATH, STAGE A
 * self-biased class-AB inverter at 9 uA: CN down (droop) drives A up
@@ -125,4 +167,6 @@ CPARASITIC_AG AG VSS 4f
 CPARASITIC_PG PG VSS 4f
 CPARASITIC_UD UD VSS 4f
 CPARASITIC_M M VSS 4f
+CPARASITIC_VSETU VSETU VSS 20f
+CPARASITIC_XC XC VSS 2f
 .ends emeld_fvf
