@@ -1,15 +1,15 @@
 * emeld_fvf: flipped-voltage-follower core with its class-AB fast path
 .subckt emeld_fvf_m2_unit VOUT VSETU F NB C VSS
-* a quarter-size copy of M2 on one NB unit (about 1.1 uA), gm/ID about 14 as M2. At 0.8 um the
-* narrow device is stronger a micron than M2, so VSET sits 5 to 10 mV higher with units on,
-* clear of the VREF-referred lower clamp; at 0.6 um it sat on the clamp and the operating
-* points fell into the transient search.
-XM2U F G VOUT VOUT sg13_lv_pmos w=0.8u l=0.5u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+* M2 at 1.2 um on 1.5 NB units (about 1.6 uA), gm/ID about 14 as M2. The narrow device is
+* stronger a micron than M2, so VSET sits about 10 mV higher with units on, clear of the
+* VREF-referred lower clamp; with VSET on the clamp (0.6 um a NB unit) the operating points
+* fell into the transient search.
+XM2U F G VOUT VOUT sg13_lv_pmos w=1.2u l=0.5u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 * off: gate held at VOUT, drain left on F, so no node floats
 XMGN G C VSETU VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMGP G C VOUT VOUT sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * the unit's own share of Ib, so M3 and X keep their rest currents
-XMBU B NB VSS VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBU B NB VSS VSS sg13_lv_nmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMBS F C B VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends emeld_fvf_m2_unit
 
@@ -34,8 +34,8 @@ XMPL X PB VIN VIN sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.7
 XM3 X VC F VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * M2 UNITS, ONE A COARSE BIT
-* M2's gm rises with the code: at the 10 mA code loop 1 needs about twice M2's gain at 1 MHz
-* for 16 dB of supply rejection. The units' gates take VSET through 120 kohm and follow VOUT
+* M2's gm rises with the code: at the 10 mA code loop 1 needs two to three times M2's gain at
+* 1 MHz for 16 dB of supply rejection. The units' gates take VSET through 120 kohm and follow VOUT
 * through 0.25 pF, so above about 5 MHz their gain falls away and the 10 mA crossover stays
 * near where M2 alone puts it. At code (0,0) every unit is off.
 XRU VSET VSETU VSS rppd w=0.5u l=230u

@@ -698,3 +698,45 @@ worst deviation from 0.9 V between 2 and 6 us (37 mV where load_step gave 22.7).
   1/gm2 whatever the fold's headroom. MUX at 1:16: no change, MFU carries 0.2 uA. 15 kohm in
   series with CC: the ringing went (2.8 mV), but VSET's precharge and clamp currents then move
   VSET by I x R, and VOUT ran to VIN at wake.
+
+## Supply rejection at the 10 mA code (emeld_fvf)
+Figures from benches/psr_ac.sp (`signoff sim benches/design.toml psr_ac --corner CORNER --at
+ncode=N`: the frozen-code core at 10 mA, loop 1's return ratio at X from two closed-loop runs,
+the gain from VOUT to X and psr_ac_db = -20 log10 |VOUT / VIN| at 1 MHz), one run a line, in the
+order made. Code 80 is the 10 mA settled code at typical, 192 at slow_cold. Baseline at typical:
+loop 1 gain 5.09, crossing 15.1 MHz at 55 deg (57.4 in fvf_loop's finer sweep), psr_ac 10.5 dB
+(psr 8.9 dB in the whole circuit).
+- **Loop 2 takes a quarter of loop 1's gain at 1 MHz.** With VSET held by 1 F the gain from
+  VOUT to X is 6.85 and psr_ac 13.3 dB, against 5.09 and 10.5 with VSET free: the amplifier's
+  own poles put VSET's answer at 1 MHz in a phase that subtracts. Left as it is; loop 2's
+  compensation also sets the wake and the release.
+- **The fast path flattens the loop gain from 1.5 to 5 MHz.** The gain from VOUT to X falls as
+  1/f up to 1 MHz (M2 into X's 1.3 pF) and then stays near 3 up to 5 MHz, where C1 and stage A
+  add their share. So a larger M2 raises the crossover as much as the 1 MHz gain.
+- **M2's current rising with the code, first cut: 46 deg.** A quarter-size M2 unit with its own
+  NB sink behind each coarse bit (1 um, switched at its drain and its sink's source): gain 11.5,
+  psr_ac 17.7 dB, but the crossing moved to 17.8 MHz at 46 deg. VSET rose 19 mV: the narrow units
+  carry about 1.37 times M2's current a micron at the same VSG.
+- **A lag on the units' gates kept the crossing.** The units' gates take VSET through 120 kohm
+  and follow VOUT through a capacitor, so their gain falls away above the corner: 0.5 pF (2.7 MHz)
+  gave gain 9.85, psr_ac 16.3 dB, 56.7 deg at 14.1 MHz.
+- **Units at 0.6 um put VSET on the lower clamp, and the operating points failed.** With VSET
+  within 1 mV of its baseline every operating point of psr_ac fell into the transient search,
+  and the one with the 1 F hold landed in a wrong state (Z_X 8.4 kohm at 10 kHz). Gate-switched
+  units (no floating drain or source) did not change that. At 0.8 um VSET sits 10 mV higher,
+  clear of the clamp, and the points converge again: gain 9.89, psr_ac 16.6 dB, 55.8 deg. The
+  bench now takes the return ratio from two closed-loop runs of one circuit, which equals the
+  impedance ratio and needs no second kind of operating point.
+- **The 1 MHz gain against the crossover's phase.** With 0.8 um units: 1 pF lag, 57.5 deg, gain
+  8.39, psr_ac 15.0 dB; 2 pF, 58.5 deg, 6.41, 12.3 dB.
+- **7.8 kohm in series with CX gave the margin back.** A zero near 20 MHz (1 pF) lifts the
+  phase at the crossing: 0.5 pF lag, 70.0 deg at 17.4 MHz, gain 9.97, psr_ac 16.5 dB; 0.25 pF
+  lag (kept), 67.7 deg, gain 10.75, psr_ac 17.2 dB. At 1 MHz CX's 160 kohm is far above the
+  resistor, so X still follows VIN.
+- **Two NB units a unit (1.6 um) did not converge**: the first operating point fell into the
+  transient search and the second one failed there. Not pursued.
+- **slow_cold is short by more than the loop gain (open).** psr_ac at slow_cold, code 192, with
+  the 0.5 pF lag: gain 10.3 (4.1 before), but psr_ac 6.5 dB. MPA runs in triode there (X at
+  0.29 V, gds 18.7 mS against gm 26 mS), so rds gmA is only 0.35 and the return ratio at 1 MHz
+  is 3.6. X moves 4.6 times VIN's ripple, and the rejection is 4 dB below what 1 + T gives, so a
+  second path from VIN remains as at typical.
