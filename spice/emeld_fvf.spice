@@ -1,15 +1,15 @@
 * emeld_fvf: flipped-voltage-follower core with its class-AB fast path
 .subckt emeld_fvf_m2_unit VOUT VSETU F NB C VSS
-* M2 at 1.2 um on 1.5 NB units (about 1.6 uA), gm/ID about 14 as M2. The narrow device is
+* M2 at 1.6 um on two NB units (about 2.2 uA), gm/ID about 14 as M2. The narrow device is
 * stronger a micron than M2, so VSET sits about 10 mV higher with units on, clear of the
 * VREF-referred lower clamp; with VSET on the clamp (0.6 um a NB unit) the operating points
 * fell into the transient search.
-XM2U F G VOUT VOUT sg13_lv_pmos w=1.2u l=0.5u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XM2U F G VOUT VOUT sg13_lv_pmos w=1.6u l=0.5u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
 * off: gate held at VOUT, drain left on F, so no node floats
 XMGN G C VSETU VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMGP G C VOUT VOUT sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * the unit's own share of Ib, so M3 and X keep their rest currents
-XMBU B NB VSS VSS sg13_lv_nmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMBU B NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMBS F C B VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends emeld_fvf_m2_unit
 
