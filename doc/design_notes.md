@@ -740,3 +740,24 @@ loop 1 gain 5.09, crossing 15.1 MHz at 55 deg (57.4 in fvf_loop's finer sweep), 
   0.29 V, gds 18.7 mS against gm 26 mS), so rds gmA is only 0.35 and the return ratio at 1 MHz
   is 3.6. X moves 4.6 times VIN's ripple, and the rejection is 4 dB below what 1 + T gives, so a
   second path from VIN remains as at typical.
+- **Whole circuit, one unit size a run** (`signoff sim signoff/emeld.toml psr --corner typical
+  --samples 0`; 0.25 pF lag and the CX resistor in each): 0.8 um on one NB unit 13.97 dB, 1.2 um
+  on 1.5 units 15.81 dB, 1.6 um on two units (kept) 16.53 dB. psr_ac at code 80 for the last two:
+  gain 13.6 and 16.6, crossing 18.2 MHz at 64.9 and 63.2 deg, psr_ac 19.2 and 20.7 dB. The whole
+  circuit stays about 3.5 dB under psr_ac; its VOUT ripple is a clean 1 MHz tone (the 2 and 5 MHz
+  parts are under a tenth of it), so the gap is linear, not the integral loop's dither.
+- **load_step at typical did not get worse** (`signoff sim signoff/emeld.toml load_step --corner
+  typical --samples 0`; baseline err0 3.56, err10 1.43, err1 0.49 mV, lco10 1.57, lco1 0.01 mVpp,
+  toggles0 0, undershoot 142 mV). Kept sizes: err0 3.56, err10 1.28, err1 0.49 mV, lco10 1.16,
+  lco1 0.005 mVpp, toggles0 0, iq 63.9 uA, undershoot 116.2 mV, overshoot 147.0 mV, ring 20.0
+  mVpp. The undershoot gain comes from the CX resistor: X's fast capacitance is MPA's gate alone,
+  so MNX pulls X down sooner. With one NB unit a unit: the same to 0.1 mV.
+- **fvf_loop's 1 F hold lands in a wrong state when its operating point falls into the
+  transient search (open).** `signoff sim signoff/emeld.toml fvf_loop --corner typical --at
+  iload=0.01` on the 1.2 um units: the settled-code runs both fell back (a bisection point
+  failed outright, so signoff takes no value), and the deck printed a crossing at 0.52 MHz with
+  67.7 deg, which is the held state, not the loop (psr_ac on the same circuit: 18.2 MHz, 64.9
+  deg). Code (0,0): 116.4 deg at 6.6 MHz (113.4 before); loop1_gain_1mhz 13.64 (5.09 before). At
+  1 mA (code 0) the deck printed 28.9 deg at 10 MHz (25.3 before), but its code (0,0) runs fell
+  back too. A transient search holds VOUT on the 1 F; the two closed-loop runs of psr_ac do not
+  depend on it.
