@@ -761,3 +761,10 @@ loop 1 gain 5.09, crossing 15.1 MHz at 55 deg (57.4 in fvf_loop's finer sweep), 
   1 mA (code 0) the deck printed 28.9 deg at 10 MHz (25.3 before), but its code (0,0) runs fell
   back too. A transient search holds VOUT on the 1 F; the two closed-loop runs of psr_ac do not
   depend on it.
+- **1 mA, code 0, kept sizes** (psr_ac `--at ncode=0 --at iload=0.001`, typical): 68.8 deg at
+  9.5 MHz, no operating point fell back. The same bench on the baseline netlist stopped: its
+  operating point failed in the transient search, so there is no like-for-like figure.
+- **slow_cold, whole circuit: 8.0 dB (open)** (`signoff sim signoff/emeld.toml psr --corner
+  slow_cold --samples 0`, kept sizes; 2.0 dB before). The units raise loop 1's gain there too,
+  but MPA in triode leaves rds gmA near 0.35 (entry above), so the rest belongs with IA_DC and
+  MPA's headroom at slow_cold, which the review ties to loop 1's gain (R16).
