@@ -733,8 +733,9 @@ loop 1 gain 5.09, crossing 15.1 MHz at 55 deg (57.4 in fvf_loop's finer sweep), 
   phase at the crossing: 0.5 pF lag, 70.0 deg at 17.4 MHz, gain 9.97, psr_ac 16.5 dB; 0.25 pF
   lag (kept), 67.7 deg, gain 10.75, psr_ac 17.2 dB. At 1 MHz CX's 160 kohm is far above the
   resistor, so X still follows VIN.
-- **Two NB units a unit (1.6 um) did not converge**: the first operating point fell into the
-  transient search and the second one failed there. Not pursued.
+- **Two NB units a unit (1.6 um) with the 0.5 pF lag did not converge** in psr_ac: the first
+  operating point fell into the transient search and the second one failed there. With the
+  0.25 pF lag (kept) its points still fall back but finish, and the figures below come from them.
 - **slow_cold is short by more than the loop gain (open).** psr_ac at slow_cold, code 192, with
   the 0.5 pF lag: gain 10.3 (4.1 before), but psr_ac 6.5 dB. MPA runs in triode there (X at
   0.29 V, gds 18.7 mS against gm 26 mS), so rds gmA is only 0.35 and the return ratio at 1 MHz
