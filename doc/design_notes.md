@@ -769,3 +769,8 @@ loop 1 gain 5.09, crossing 15.1 MHz at 55 deg (57.4 in fvf_loop's finer sweep), 
   slow_cold --samples 0`, kept sizes; 2.0 dB before). The units raise loop 1's gain there too,
   but MPA in triode leaves rds gmA near 0.35 (entry above), so the rest belongs with IA_DC and
   MPA's headroom at slow_cold, which the review ties to loop 1's gain (R16).
+- **ea_loop at 10 mA, kept sizes: not measured** (`signoff sim signoff/emeld.toml ea_loop
+  --corner typical --at iload=0.01`). A bisection point failed in the transient search (settled
+  code 70 against fvf_loop's 80), and the settled-code run printed a DC loop gain of -171 dB, the
+  held state again; the deck's 59.0 deg belongs to code (0,0) (DC gain 47.8 dB). The 59.3 deg of
+  the last sign-off cannot be compared with it.
