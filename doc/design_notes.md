@@ -774,3 +774,6 @@ loop 1 gain 5.09, crossing 15.1 MHz at 55 deg (57.4 in fvf_loop's finer sweep), 
   code 70 against fvf_loop's 80), and the settled-code run printed a DC loop gain of -171 dB, the
   held state again; the deck's 59.0 deg belongs to code (0,0) (DC gain 47.8 dB). The 59.3 deg of
   the last sign-off cannot be compared with it.
+- **0 mA not measured.** psr_ac at code 0, zero load, kept sizes: the second run's operating
+  point failed in the transient search and the return ratio had no data. Open with the
+  operating-point aids.
