@@ -990,3 +990,82 @@ ngspice's dump of the last iterate), one run a line, in the order made.
 - **Open.** The 10 mA points' gmin steppings (about 10 of the 17 core-minutes): codes well above
   the settled one drive VOUT up to 0.97 V with the fold sink on, a state no guess here describes.
   Sample 8's clamp relaxation and the FVF's 0.9 deg at slow_cold, zero load, are the circuit's.
+
+## Supply rejection at the 10 mA code (emeld_fvf)
+Figures from benches/psr_ac.sp (`signoff sim benches/design.toml psr_ac --corner CORNER --at
+ncode=N`: the frozen-code core at 10 mA, loop 1's return ratio at X from two closed-loop runs,
+the gain from VOUT to X and psr_ac_db = -20 log10 |VOUT / VIN| at 1 MHz), one run a line, in the
+order made. Code 80 is the 10 mA settled code at typical, 192 at slow_cold. Baseline at typical:
+loop 1 gain 5.09, crossing 15.1 MHz at 55 deg (57.4 in fvf_loop's finer sweep), psr_ac 10.5 dB
+(psr 8.9 dB in the whole circuit).
+- **Loop 2 takes a quarter of loop 1's gain at 1 MHz.** With VSET held by 1 F the gain from
+  VOUT to X is 6.85 and psr_ac 13.3 dB, against 5.09 and 10.5 with VSET free: the amplifier's
+  own poles put VSET's answer at 1 MHz in a phase that subtracts. Left as it is; loop 2's
+  compensation also sets the wake and the release.
+- **The fast path flattens the loop gain from 1.5 to 5 MHz.** The gain from VOUT to X falls as
+  1/f up to 1 MHz (M2 into X's 1.3 pF) and then stays near 3 up to 5 MHz, where C1 and stage A
+  add their share. So a larger M2 raises the crossover as much as the 1 MHz gain.
+- **M2's current rising with the code, first cut: 46 deg.** A quarter-size M2 unit with its own
+  NB sink behind each coarse bit (1 um, switched at its drain and its sink's source): gain 11.5,
+  psr_ac 17.7 dB, but the crossing moved to 17.8 MHz at 46 deg. VSET rose 19 mV: the narrow units
+  carry about 1.37 times M2's current a micron at the same VSG.
+- **A lag on the units' gates kept the crossing.** The units' gates take VSET through 120 kohm
+  and follow VOUT through a capacitor, so their gain falls away above the corner: 0.5 pF (2.7 MHz)
+  gave gain 9.85, psr_ac 16.3 dB, 56.7 deg at 14.1 MHz.
+- **Units at 0.6 um put VSET on the lower clamp, and the operating points failed.** With VSET
+  within 1 mV of its baseline every operating point of psr_ac fell into the transient search,
+  and the one with the 1 F hold landed in a wrong state (Z_X 8.4 kohm at 10 kHz). Gate-switched
+  units (no floating drain or source) did not change that. At 0.8 um VSET sits 10 mV higher,
+  clear of the clamp, and the points converge again: gain 9.89, psr_ac 16.6 dB, 55.8 deg. The
+  bench now takes the return ratio from two closed-loop runs of one circuit, which equals the
+  impedance ratio and needs no second kind of operating point.
+- **The 1 MHz gain against the crossover's phase.** With 0.8 um units: 1 pF lag, 57.5 deg, gain
+  8.39, psr_ac 15.0 dB; 2 pF, 58.5 deg, 6.41, 12.3 dB.
+- **7.8 kohm in series with CX gave the margin back.** A zero near 20 MHz (1 pF) lifts the
+  phase at the crossing: 0.5 pF lag, 70.0 deg at 17.4 MHz, gain 9.97, psr_ac 16.5 dB; 0.25 pF
+  lag (kept), 67.7 deg, gain 10.75, psr_ac 17.2 dB. At 1 MHz CX's 160 kohm is far above the
+  resistor, so X still follows VIN.
+- **Two NB units a unit (1.6 um) with the 0.5 pF lag did not converge** in psr_ac: the first
+  operating point fell into the transient search and the second one failed there. With the
+  0.25 pF lag (kept) its points still fall back but finish, and the figures below come from them.
+- **slow_cold is short by more than the loop gain (open).** psr_ac at slow_cold, code 192, with
+  the 0.5 pF lag: gain 10.3 (4.1 before), but psr_ac 6.5 dB. MPA runs in triode there (X at
+  0.29 V, gds 18.7 mS against gm 26 mS), so rds gmA is only 0.35 and the return ratio at 1 MHz
+  is 3.6. X moves 4.6 times VIN's ripple, and the rejection is 4 dB below what 1 + T gives, so a
+  second path from VIN remains as at typical.
+- **Whole circuit, one unit size a run** (`signoff sim signoff/emeld.toml psr --corner typical
+  --samples 0`; 0.25 pF lag and the CX resistor in each): 0.8 um on one NB unit 13.97 dB, 1.2 um
+  on 1.5 units 15.81 dB, 1.6 um on two units (kept) 16.53 dB. psr_ac at code 80 for the last two:
+  gain 13.6 and 16.6, crossing 18.2 MHz at 64.9 and 63.2 deg, psr_ac 19.2 and 20.7 dB. The whole
+  circuit stays about 3.5 dB under psr_ac; its VOUT ripple is a clean 1 MHz tone (the 2 and 5 MHz
+  parts are under a tenth of it), so the gap is linear, not the integral loop's dither.
+- **load_step at typical did not get worse** (`signoff sim signoff/emeld.toml load_step --corner
+  typical --samples 0`; baseline err0 3.56, err10 1.43, err1 0.49 mV, lco10 1.57, lco1 0.01 mVpp,
+  toggles0 0, undershoot 142 mV). Kept sizes: err0 3.56, err10 1.28, err1 0.49 mV, lco10 1.16,
+  lco1 0.005 mVpp, toggles0 0, iq 63.9 uA, undershoot 116.2 mV, overshoot 147.0 mV, ring 20.0
+  mVpp. The undershoot gain comes from the CX resistor: X's fast capacitance is MPA's gate alone,
+  so MNX pulls X down sooner. With one NB unit a unit: the same to 0.1 mV.
+- **fvf_loop's 1 F hold lands in a wrong state when its operating point falls into the
+  transient search (open).** `signoff sim signoff/emeld.toml fvf_loop --corner typical --at
+  iload=0.01` on the 1.2 um units: the settled-code runs both fell back (a bisection point
+  failed outright, so signoff takes no value), and the deck printed a crossing at 0.52 MHz with
+  67.7 deg, which is the held state, not the loop (psr_ac on the same circuit: 18.2 MHz, 64.9
+  deg). Code (0,0): 116.4 deg at 6.6 MHz (113.4 before); loop1_gain_1mhz 13.64 (5.09 before). At
+  1 mA (code 0) the deck printed 28.9 deg at 10 MHz (25.3 before), but its code (0,0) runs fell
+  back too. A transient search holds VOUT on the 1 F; the two closed-loop runs of psr_ac do not
+  depend on it.
+- **1 mA, code 0, kept sizes** (psr_ac `--at ncode=0 --at iload=0.001`, typical): 68.8 deg at
+  9.5 MHz, no operating point fell back. The same bench on the baseline netlist stopped: its
+  operating point failed in the transient search, so there is no like-for-like figure.
+- **slow_cold, whole circuit: 8.0 dB (open)** (`signoff sim signoff/emeld.toml psr --corner
+  slow_cold --samples 0`, kept sizes; 2.0 dB before). The units raise loop 1's gain there too,
+  but MPA in triode leaves rds gmA near 0.35 (entry above), so the rest belongs with IA_DC and
+  MPA's headroom at slow_cold, which the review ties to loop 1's gain (R16).
+- **ea_loop at 10 mA, kept sizes: not measured** (`signoff sim signoff/emeld.toml ea_loop
+  --corner typical --at iload=0.01`). A bisection point failed in the transient search (settled
+  code 70 against fvf_loop's 80), and the settled-code run printed a DC loop gain of -171 dB, the
+  held state again; the deck's 59.0 deg belongs to code (0,0) (DC gain 47.8 dB). The 59.3 deg of
+  the last sign-off cannot be compared with it.
+- **0 mA not measured.** psr_ac at code 0, zero load, kept sizes: the second run's operating
+  point failed in the transient search and the return ratio had no data. Open with the
+  operating-point aids.
