@@ -51,6 +51,24 @@
 .nodeset v(x)={vdd-0.489+1.15*(vdd-1.1)-(28-50*(vdd-1.1))*(max(iload-80e-6*(1+5*(vdd-1.1))*(16*nc+nf),0)-1e-3)}
 .nodeset v(xc.xfvf.xz)={0.611+2.15*(vdd-1.1)} v(xc.xfvf.y)={0.611+2.15*(vdd-1.1)}
 .nodeset v(vout)={vref} v(xc.xfvf.enb)=0 v(xc.xfvf.f)={0.142+0.42*(vdd-1.1)}
+* M2 units: on below nc, gate at VSETU and sink on F; off, gate at VOUT and sink at VSS
+.nodeset v(xc.xfvf.vsetu)={0.430+0.48*(vdd-1.1)}
+.nodeset v(xc.xfvf.xm2u0.g)={(nc > 0) ? 0.430+0.48*(vdd-1.1) : vref} v(xc.xfvf.xm2u0.b)={(nc > 0) ? 0.142+0.42*(vdd-1.1) : 0}
+.nodeset v(xc.xfvf.xm2u1.g)={(nc > 1) ? 0.430+0.48*(vdd-1.1) : vref} v(xc.xfvf.xm2u1.b)={(nc > 1) ? 0.142+0.42*(vdd-1.1) : 0}
+.nodeset v(xc.xfvf.xm2u2.g)={(nc > 2) ? 0.430+0.48*(vdd-1.1) : vref} v(xc.xfvf.xm2u2.b)={(nc > 2) ? 0.142+0.42*(vdd-1.1) : 0}
+.nodeset v(xc.xfvf.xm2u3.g)={(nc > 3) ? 0.430+0.48*(vdd-1.1) : vref} v(xc.xfvf.xm2u3.b)={(nc > 3) ? 0.142+0.42*(vdd-1.1) : 0}
+.nodeset v(xc.xfvf.xm2u4.g)={(nc > 4) ? 0.430+0.48*(vdd-1.1) : vref} v(xc.xfvf.xm2u4.b)={(nc > 4) ? 0.142+0.42*(vdd-1.1) : 0}
+.nodeset v(xc.xfvf.xm2u5.g)={(nc > 5) ? 0.430+0.48*(vdd-1.1) : vref} v(xc.xfvf.xm2u5.b)={(nc > 5) ? 0.142+0.42*(vdd-1.1) : 0}
+.nodeset v(xc.xfvf.xm2u6.g)={(nc > 6) ? 0.430+0.48*(vdd-1.1) : vref} v(xc.xfvf.xm2u6.b)={(nc > 6) ? 0.142+0.42*(vdd-1.1) : 0}
+.nodeset v(xc.xfvf.xm2u7.g)={(nc > 7) ? 0.430+0.48*(vdd-1.1) : vref} v(xc.xfvf.xm2u7.b)={(nc > 7) ? 0.142+0.42*(vdd-1.1) : 0}
+.nodeset v(xc.xfvf.xm2u8.g)={(nc > 8) ? 0.430+0.48*(vdd-1.1) : vref} v(xc.xfvf.xm2u8.b)={(nc > 8) ? 0.142+0.42*(vdd-1.1) : 0}
+.nodeset v(xc.xfvf.xm2u9.g)={(nc > 9) ? 0.430+0.48*(vdd-1.1) : vref} v(xc.xfvf.xm2u9.b)={(nc > 9) ? 0.142+0.42*(vdd-1.1) : 0}
+.nodeset v(xc.xfvf.xm2u10.g)={(nc > 10) ? 0.430+0.48*(vdd-1.1) : vref} v(xc.xfvf.xm2u10.b)={(nc > 10) ? 0.142+0.42*(vdd-1.1) : 0}
+.nodeset v(xc.xfvf.xm2u11.g)={(nc > 11) ? 0.430+0.48*(vdd-1.1) : vref} v(xc.xfvf.xm2u11.b)={(nc > 11) ? 0.142+0.42*(vdd-1.1) : 0}
+.nodeset v(xc.xfvf.xm2u12.g)={(nc > 12) ? 0.430+0.48*(vdd-1.1) : vref} v(xc.xfvf.xm2u12.b)={(nc > 12) ? 0.142+0.42*(vdd-1.1) : 0}
+.nodeset v(xc.xfvf.xm2u13.g)={(nc > 13) ? 0.430+0.48*(vdd-1.1) : vref} v(xc.xfvf.xm2u13.b)={(nc > 13) ? 0.142+0.42*(vdd-1.1) : 0}
+.nodeset v(xc.xfvf.xm2u14.g)={(nc > 14) ? 0.430+0.48*(vdd-1.1) : vref} v(xc.xfvf.xm2u14.b)={(nc > 14) ? 0.142+0.42*(vdd-1.1) : 0}
+.nodeset v(xc.xfvf.xm2u15.g)={(nc > 15) ? 0.430+0.48*(vdd-1.1) : vref} v(xc.xfvf.xm2u15.b)={(nc > 15) ? 0.142+0.42*(vdd-1.1) : 0}
 .nodeset v(xc.xfvf.vc)={0.440-0.30*(vdd-1.1)} v(xc.xfvf.nc)={0.118+0.34*(vdd-1.1)}
 .nodeset v(xc.xfvf.ud)={vdd-0.125-0.38*(vdd-1.1)} v(xc.xfvf.m)={vdd}
 .nodeset v(xc.xfvf.mc)={0.413-0.57*(vdd-1.1)} v(xc.xfvf.a)={0.281-0.55*(vdd-1.1)}
