@@ -147,7 +147,8 @@ revised plan by hand. Each finding and the part of this repository that covers i
      - fatal
      - the class-B fast path rings at 110 MHz and its overshoot comparator bursts at 15 to 25 MHz
      - comparator and inverters removed; class-AB pull-down and AC-coupled pull-up at X with small
-       idle currents; a DC sink at VOUT mirrored from the fold (K = 240)
+       idle currents; a DC sink at VOUT mirrored from the fold (K = 240); stage A at twice its
+       width, so the pull-down starts sooner and hunts less after the step
      - row ``fvf_stability`` (fast path in the AC analysis); ``ring_mvpp`` printed by load_step
        (pending: above 10 mVpp)
    * - R13
@@ -165,16 +166,17 @@ revised plan by hand. Each finding and the part of this repository that covers i
      - serious
      - 1137 s for one load_step and 340 core-minutes for CI
      - bursts removed, array drivers cut by 64 devices, comparators with fewer points an edge,
-       block benches moved out of CI, operating-point aids for the loop and offset benches; the
-       whole-circuit decks went to reltol 1e-3 and back to 1e-4, because at 1e-3 runs stopped on
-       'timestep too small' at clock edges (pending: ``ci_cpu``)
+       block benches moved out of CI; a guess for every node of the frozen core, so the loop and
+       offset benches' operating points converge without the transient search; the
+       whole-circuit decks at xtrtol 7 (ngspice had cut the step-error factor to 1 for the
+       XSPICE bridges), load_step at reltol 2e-4
      - README's CPU table; CI prints the sum of its runs' CPU
    * - R16
      - serious
      - PSR 6.8 / -1.0 / 11.5 dB with the integral loop stopped
      - the integral loop now takes the DC current; IA_DC(0) about 2 mA; compensation switched by
-       the coarse code
-     - row ``psr``; fvf_loop prints ``loop1_gain_1mhz``
+       the coarse code; M2's bias rises with the coarse code (one M2 unit a coarse bit)
+     - row ``psr``; fvf_loop prints ``loop1_gain_1mhz``; benches/psr_ac.sp (design bench)
    * - R17
      - minor
      - pip refuses to install into a Debian system Python
@@ -190,7 +192,8 @@ revised plan by hand. Each finding and the part of this repository that covers i
      - fatal
      - a damping network that keeps X non-dominant at 10 mA caps loop 1's gain at 1 MHz near 1.3
      - the X damping network is switched off from the first coarse unit up, so X is dominant at
-       the 10 mA code at every corner (and X can follow a coarse step)
+       the 10 mA code at every corner (and X can follow a coarse step); one M2 unit a coarse bit,
+       with a lag on their gates, and 7.8 kohm in series with CX
      - row ``psr``; fvf_loop's ``loop1_gain_1mhz`` at the 10 mA code
    * - R20
      - serious
@@ -205,5 +208,6 @@ revised plan by hand. Each finding and the part of this repository that covers i
    * - R22
      - serious
      - CPU: 240 s for 16 us needs about 44 timepoints a clock edge, against 120 to 170 measured
-     - a 3 us slice timed first (benches/cpu_slice.sp); comparators at about 35 points an edge
+     - a 2 us slice timed first (benches/cpu_slice.sp); comparators at about 35 points an edge;
+       at xtrtol 7 and reltol 2e-4 a clock edge takes 29 to 49 points
      - README's CPU table; doc/design_notes.md (CPU section)
