@@ -140,7 +140,8 @@ revised plan by hand. Each finding and the part of this repository that covers i
        kick on NB ripples every current source
      - CH and CL behind a two-stage continuous preamplifier (emeld_cmp_win); CF samples XR as a
        logic level through a Schmitt trigger and a flip-flop (emeld_cf), with no input on a
-       reference or bias line
+       reference or bias line; the array drivers' starved pull-downs bias from their own NB copy
+       (15 fine units turning on had lifted NB by 12 mV and VOUT by 16 mV during the wake)
      - benches/window_trip.sp at every corner through benches/design.toml (trip points, kick on
        VREF and NB); load_step's code at 10 mA
    * - R12
