@@ -21,15 +21,16 @@ Rl vout 0 180
 Xtop vin 0 vout vref clk en 0 0 0 0 emeld_top
 
 .save v(vout) v(en)
-* reltol 1e-4 and a 5 ns step limit with trtol 7 (below): every corner ran to the end; with
-* trtol 1 the typical run stopped on 'timestep too small' at 0.52 us (doc/design_notes.md)
-.option reltol=1e-4
+* reltol 2e-4 and a 10 ns step limit with trtol 7 (below), as load_step: every corner ran to the
+* end; at 1e-4 with 5 ns the typical wake and the slow_cold psr stopped on 'timestep too small'
+* after the M2 units came in (doc/design_notes.md)
+.option reltol=2e-4
 .control
 set num_threads=1
 * ngspice cuts trtol from 7 to 1 for the whole circuit when any XSPICE device is in it; the
 * controller's bridges integrate nothing, so the analog parts keep the usual 7
 set xtrtol=7
-tran 5n 6u 0 5n
+tran 10n 6u 0 10n
 wrdata wake.dat v(vout) v(en)
 shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
