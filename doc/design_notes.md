@@ -1069,3 +1069,43 @@ loop 1 gain 5.09, crossing 15.1 MHz at 55 deg (57.4 in fvf_loop's finer sweep), 
 - **0 mA not measured.** psr_ac at code 0, zero load, kept sizes: the second run's operating
   point failed in the transient search and the return ratio had no data. Open with the
   operating-point aids.
+
+## Fourth round merged (whole circuit)
+Figures from `signoff run signoff/emeld.toml` on the merged tree (schematic; the same rows as
+`.ci/run`), with the fast path's stage A at twice its width, the arrays' local NB, the M2 units on
+the coarse code with the series resistor at CX, the decks at xtrtol 7 and the operating-point
+guesses of benches/core_op.inc. Runs one at a time are `signoff sim signoff/emeld.toml BENCH
+--corner CORNER --samples 0`.
+- **Undershoot is met at every corner:** 92.3 / 96.0 / 87.9 mV at typical / slow_cold /
+  fast_hot (142 / 147 / 132 before the round). The doubled stage A starts the pull-down sooner,
+  and the series resistor at CX leaves X's fast capacitance to MPA's gate alone.
+- **The 10 mA rows hold at every corner and over the eight mismatch samples that ran:** err10
+  1.31 / 2.24 / 1.73 mV, lco10 1.32 / 2.81 / 2.46 mVpp; samples 1.0 to 3.3 mV and 1.2 to
+  1.7 mVpp. At 1 mA lco1 is 4.34 mVpp at slow_cold; samples 5 and 6 hunt after the release
+  (67.0 and 61.7 mV), as before the round.
+- **The arrays' local NB costs about 2 dB of supply rejection (open).** psr with the local NB:
+  14.1 / 7.6 / 14.5 dB; the same tree with the drivers back on NB (a copy, not committed): 16.0 dB
+  at typical and 17.1 at fast_hot. psr_ac (`signoff sim benches/design.toml psr_ac --corner
+  typical --at ncode=80`) gives 19.0 dB and loop 1's gain at 1 MHz 20.6 on the merged tree, so the
+  small-signal loop is not what changed. The drivers' NB and NBS agree at DC, so the difference
+  comes from the switching itself: the code moves under the ripple and each unit edge kicked NB
+  differently. Not run down; the local NB stays, because it removes a 12 mV kick on every bias
+  line of the core and brings the typical wake from 4.7 to 1.1 us.
+- **psr and wake moved to load_step's settings.** After the M2 units came in, the typical wake
+  stopped on 'timestep too small' at 0.50 us and the slow_cold psr at 7.06 us with reltol 1e-4
+  and a 5 ns limit. With reltol 2e-4 and 10 ns every corner ran to the end (psr 14.06 dB at
+  typical in both settings where both ran; wake 1.11 us). With 4 ns at 1e-4 the typical wake
+  also ran (1.105 us), with 10 ns at 1e-4 it stopped at 3.94 us. Mismatch samples 4 and 8 of
+  load_step still stop (6.02 and 2.55 us).
+- **The ring figure is a slow recovery now.** After 0 to 10 mA at typical VOUT sits 30 to 50 mV
+  low from 20 to 200 ns (0.851 V at 50 ns, 0.874 V at 200 ns, code still (0,0)), and after the
+  release the plateau falls from 0.977 to 0.958 V: ring 23.0 mVpp (11.5 before the M2 units).
+  Not run down; the units' gate node VSETU (120 kohm from VSET, 0.25 pF to VOUT) loads VSET on
+  every VOUT step even with all units off, which is one candidate.
+- **Loop margins from settled operating points.** fvf_loop: 64.0 / 70.5 / 68.0 deg at typical
+  (0 / 1 / 10 mA), 3.9 / 76.4 / 82.0 at slow_cold, 64.5 / 58.4 / 49.7 at fast_hot; loop 1's gain
+  at 1 MHz at the 10 mA code 20.6 at typical and 6.5 at fast_hot. ea_loop: 59.6 / 67.7 / 59.0,
+  -8.6 / 66.9 / 71.1, 63.8 / 64.0 / 62.0. Only slow_cold at zero load misses, in both loops, and
+  load_step shows it as a 12 to 16 mVpp limit cycle at zero load there (err0 8.6 mV, in the row).
+- **CPU.** The sign-off took 92.6 core-minutes of ngspice and Python (13.9 minutes on 8 cores):
+  load_step 232 to 311 s a run, psr 158 to 176 s, wake 91 to 109 s.
