@@ -1087,9 +1087,9 @@ guesses of benches/core_op.inc. Runs one at a time are `signoff sim signoff/emel
   14.1 / 7.6 / 14.5 dB; the same tree with the drivers back on NB (a copy, not committed): 16.0 dB
   at typical and 17.1 at fast_hot. psr_ac (`signoff sim benches/design.toml psr_ac --corner
   typical --at ncode=80`) gives 19.0 dB and loop 1's gain at 1 MHz 20.6 on the merged tree, so the
-  small-signal loop is not what changed. The drivers' NB and NBS agree at DC, so the difference
-  comes from the switching itself: the code moves under the ripple and each unit edge kicked NB
-  differently. Not run down; the local NB stays, because it removes a 12 mV kick on every bias
+  small-signal loop is not what changed. The drivers' NB and NBS agree at DC, so we expect the
+  difference in the switching (the code moving under the ripple), but the psr deck does not save
+  the code and this was not run down. The local NB stays: it removes a 12 mV kick on every bias
   line of the core and brings the typical wake from 4.7 to 1.1 us.
 - **psr and wake moved to load_step's settings.** After the M2 units came in, the typical wake
   stopped on 'timestep too small' at 0.50 us and the slow_cold psr at 7.06 us with reltol 1e-4
