@@ -27,46 +27,50 @@ listed below; the datasheet comes with the model).
 ## Results
 
 State: the whole circuit regulates at every corner. The main function rows `function_typical` and
-`function` are met (worst VOUT error over the 0, 10 and 1 mA windows: 3.6 mV at typical, 8.6 at
-slow_cold, 3.4 at fast_hot), as are the accuracy rows at 1 and 10 mA, the zero-load rows,
-quiescent current, power-down and bias start-up. Undershoot, ripple at slow_cold and fast_hot,
-the mismatch rows, PSR, wake and both stability rows are not met yet. Every block is schematic
-(nothing is drawn yet). signoff/pending lists every unmet row with its best figure and reason,
-doc/design_notes.md each failure with its cause. Only `SIGNOFF PASS` is signed off; this state
-gives `SIGNOFF OPEN`.
+`function` are met (worst VOUT error over the 0, 10 and 1 mA windows: 3.4 mV at typical, 8.6 at
+slow_cold, 3.3 at fast_hot), as are undershoot, the accuracy rows at 1 and 10 mA, ripple at 10 mA,
+the zero-load rows, quiescent current, power-down and bias start-up. Ripple at 1 mA (slow_cold),
+the mismatch rows, PSR, wake (fast_hot) and both stability rows (slow_cold at zero load) are not
+met yet. Every block is schematic (nothing is drawn yet). signoff/pending lists every unmet row
+with its best figure and reason, doc/design_notes.md each failure with its cause. Only
+`SIGNOFF PASS` is signed off; this state gives `SIGNOFF OPEN`.
 
-Figures are from the sign-off inside `bash .ci/run` on a fresh clone of this revision (schematic
-netlists; build/signoff/emeld/spec/table.md of that run holds every value).
+Figures are from `signoff run signoff/emeld.toml` on this revision (schematic netlists; the same
+rows and runs as the sign-off inside `bash .ci/run`; build/signoff/emeld/spec/table.md of a run
+holds every value).
 
 | row (limit) | typical | slow_cold | fast_hot | state |
 |---|---|---|---|---|
-| function_typical: worst VOUT error, 0/10/1 mA windows (<= 15 mV) | 3.56 | | | met |
-| function, every corner (<= 15 mV) | 3.56 | 8.56 | 3.43 | met |
-| undershoot, 0 to 10 mA in 5 ns (<= 100 mV) | 142.0 | 146.8 | 131.7 | unmet |
-| accuracy at 10 mA (<= 8 mV) | 1.43 | 5.57 | 2.55 | met |
-| ripple at 10 mA (<= 4 mVpp) | 1.57 | 8.04 | 4.52 | unmet |
-| accuracy at 1 mA (<= 8 mV) | 0.49 | 3.84 | 0.19 | met |
-| ripple at 1 mA (<= 4 mVpp) | 0.01 | 5.29 | 0.10 | unmet |
-| accuracy / ripple with mismatch, 10 samples (<= 8 mV, <= 4 mVpp) | 10 mA: up to 29.5 mV / 51.6 mVpp; 1 mA: up to 89.7 mV / 150 mVpp (9 samples; sample 5's operating point failed) | | | unmet |
-| zero-load accuracy (<= 15 mV) | 3.56 | 8.56 | 3.43 | met |
+| function_typical: worst VOUT error, 0/10/1 mA windows (<= 15 mV) | 3.44 | | | met |
+| function, every corner (<= 15 mV) | 3.44 | 8.62 | 3.27 | met |
+| undershoot, 0 to 10 mA in 5 ns (<= 100 mV) | 92.3 | 96.0 | 87.9 | met |
+| accuracy at 10 mA (<= 8 mV) | 1.31 | 2.24 | 1.73 | met |
+| ripple at 10 mA (<= 4 mVpp) | 1.32 | 2.81 | 2.46 | met |
+| accuracy at 1 mA (<= 8 mV) | 0.49 | 3.00 | 0.19 | met |
+| ripple at 1 mA (<= 4 mVpp) | 0.01 | 4.34 | 0.07 | unmet |
+| accuracy / ripple with mismatch, 10 samples (<= 8 mV, <= 4 mVpp) | 10 mA: up to 3.3 mV / 1.7 mVpp; 1 mA: samples 5 and 6 at 67.0 and 61.7 mV / 92.7 and 120.8 mVpp (samples 4 and 8 stopped on 'timestep too small') | | | unmet |
+| zero-load accuracy (<= 15 mV) | 3.44 | 8.62 | 3.27 | met |
 | zero-load toggles, last 20 clocks (0) | 0 | 0 | 0 | met |
-| PSR, 40 mVpp at 1 MHz, 10 mA (>= 16 dB) | 8.89 | 1.98 | 16.14 | unmet |
-| wake with 5 mA (<= 3 us) | no value (stopped on 'timestep too small' at 0.52 us; 4.70 in a `signoff sim` run with a 10 ns step limit) | 1.73 | 4.91 | unmet |
-| power-down current (<= 10 uA, fast_hot) | | | 3.04 | met |
-| quiescent current at zero load (<= 80 uA, typical) | 63.9 | | | met |
-| FVF phase margin at 0 / 1 / 10 mA (>= 45 deg) | no value / 25.3 / 57.4 | 0.7 / 70.1 / 94.7 | 62.6 / 36.9 / 29.1 | unmet |
-| error-amplifier loop margin at 0 / 1 / 10 mA (>= 45 deg) | no value / no value / 59.3 | -5.4 / 67.2 / 63.1 | 64.2 / 64.2 / 60.7 | unmet |
+| PSR, 40 mVpp at 1 MHz, 10 mA (>= 16 dB) | 14.06 | 7.61 | 14.52 | unmet |
+| wake with 5 mA (<= 3 us) | 1.11 | 1.75 | 4.21 | unmet |
+| power-down current (<= 10 uA, fast_hot) | | | 3.05 | met |
+| quiescent current at zero load (<= 80 uA, typical) | 72.6 | | | met |
+| FVF phase margin at 0 / 1 / 10 mA (>= 45 deg) | 64.0 / 70.5 / 68.0 | 3.9 / 76.4 / 82.0 | 64.5 / 58.4 / 49.7 | unmet |
+| error-amplifier loop margin at 0 / 1 / 10 mA (>= 45 deg) | 59.6 / 67.7 / 59.0 | -8.6 / 66.9 / 71.1 | 63.8 / 64.0 / 62.0 | unmet |
 | bias start-up (<= 1 us) | 0.024 | 0.036 | 0.018 | met |
 | model, logic bench, reset test, flow | | | | not built |
 
 Design figures that no row holds, from the same run: ringing 50 to 200 ns after the load edges
-21.5 mVpp at typical, 2.6 at slow_cold and 116 at fast_hot (target 10), overshoot on 10 to 1 mA
-150 mV at typical. The window comparators (`signoff sim benches/design.toml window_trip` at
-each corner, schematic, an earlier revision with the same comparators) trip at +15.2 and -14.7 mV
-with 0.04 to 0.17 mVpp of kick on the VREF pin.
+23.0 mVpp at typical, 14.8 at slow_cold and 36.9 at fast_hot (target 10), overshoot on 10 to 1 mA
+about 150 mV at typical; fvf_loop's loop 1 gain at 1 MHz at the 10 mA code 20.6 at typical and
+6.5 at fast_hot. The offset stretch row: 3 sigma of 30 samples 16.7 mV (+-5 mV before trim). The
+window comparators (`signoff sim benches/design.toml window_trip` at each corner, schematic, an
+earlier revision with the same comparators) trip at +15.2 and -14.7 mV with 0.04 to 0.17 mVpp of
+kick on the VREF pin.
 
 The main job's plot (`make main`; doc/load_step_typical.png, made by tools/plot_load_step.py from
-the typical load_step run of that sign-off): VOUT and the switch code.
+the typical load_step run of that sign-off): VOUT and the switch code. At 10 mA the code still
+walks down by about one fine unit a clock from 8 to 11 us.
 
 ![load step at typical](doc/load_step_typical.png)
 
@@ -75,21 +79,19 @@ end of its log):
 
 | bench | runs | time a run (s) | sum (core-minutes) | note |
 |---|---|---|---|---|
-| load_step (16.2 us, reltol 1e-4, 10 ns step limit) | 13 (3 corners + 10 samples) | 29 to 567 | 100.6 | 29 s: sample 5, whose operating point failed; target 240 s at typical |
-| psr (10.2 us, 5 ns step limit) | 3 | 341 to 430 | 18.6 | |
-| wake (6 us, 5 ns step limit) | 3 | 70 to 209 | 7.7 | the typical run stops at 0.52 us |
-| power_down (6 us, reltol 1e-3) | 1 | 98 | 1.6 | |
-| fvf_loop (settled-code search and AC) | 9 | 88 to 738 | 42.6 | operating points fall back to ngspice's transient search |
-| ea_loop | 9 | 39 to 853 | 34.5 | as fvf_loop |
-| offset (operating point and a load sweep) | 30 | 33 to 365 | 105.9 | most mismatch samples fall back to the transient search |
-| bias_startup | 3 | 5 | 0.3 | |
+| load_step (16.2 us, reltol 2e-4, 10 ns step limit, xtrtol 7) | 13 (3 corners + 10 samples) | 66 to 313 | 53.2 | 66 and 108 s: samples 8 and 4, stopped on 'timestep too small' |
+| psr (10.2 us, as load_step) | 3 | 158 to 176 | 8.4 | |
+| wake (6 us, as load_step) | 3 | 92 to 109 | 5.0 | |
+| power_down (6 us, reltol 1e-3) | 1 | 103 | 1.7 | |
+| fvf_loop (settled-code search and AC) | 9 | 20 to 322 | 12.3 | 10 mA points go through gmin stepping |
+| ea_loop | 9 | 10 to 233 | 8.4 | as fvf_loop |
+| offset (operating point and a load sweep) | 30 | 3 to 34 | 3.7 | |
+| bias_startup | 3 | 5 to 6 | 0.3 | |
 
-`.ci/run` printed 308.5 core-minutes of runs and 41.3 minutes of wall time on 8 cores (SIGNOFF OPEN; an
-earlier run of the same circuit, 273.7 and 35.9),
-over the 150 core-minute bound, so a 2-core machine would not finish CI in 120 minutes. The
-whole-circuit decks went back to reltol 1e-4 this round, because at 1e-3 they stopped on 'timestep
-too small'; the rest is in operating points that fall back to ngspice's transient search (loop
-benches and the offset row's mismatch samples). It stands in signoff/pending.
+`signoff run` took 92.6 core-minutes and 13.9 minutes of wall time on 8 cores (SIGNOFF OPEN), under
+the 150 core-minute bound with room for the drawn core, the model and the flow. ngspice had run the
+whole circuit at trtol 1 because the netlist holds XSPICE devices; the decks set xtrtol back to 7.
+The loop and offset benches converge from a guess for every node of the frozen core.
 
 ## What changed from the 65 nm original, and why
 
