@@ -74,22 +74,22 @@ walks down by about one fine unit a clock from 8 to 11 us.
 
 ![load step at typical](doc/load_step_typical.png)
 
-CPU of the runs in that sign-off (one ngspice thread a run; each run's time from its netlist to the
-end of its log):
+CPU of the runs in the sign-off inside `bash .ci/run` on a fresh clone of this revision (the same
+figures as above; one ngspice thread a run; each run's time from its netlist to the end of its log):
 
 | bench | runs | time a run (s) | sum (core-minutes) | note |
 |---|---|---|---|---|
-| load_step (16.2 us, reltol 2e-4, 10 ns step limit, xtrtol 7) | 13 (3 corners + 10 samples) | 66 to 313 | 53.2 | 66 and 108 s: samples 8 and 4, stopped on 'timestep too small' |
-| psr (10.2 us, as load_step) | 3 | 158 to 176 | 8.4 | |
-| wake (6 us, as load_step) | 3 | 92 to 109 | 5.0 | |
-| power_down (6 us, reltol 1e-3) | 1 | 103 | 1.7 | |
-| fvf_loop (settled-code search and AC) | 9 | 20 to 322 | 12.3 | 10 mA points go through gmin stepping |
-| ea_loop | 9 | 10 to 233 | 8.4 | as fvf_loop |
+| load_step (16.2 us, reltol 2e-4, 10 ns step limit, xtrtol 7) | 13 (3 corners + 10 samples) | 60 to 239 | 41.3 | the two shortest: samples 8 and 4, stopped on 'timestep too small' |
+| psr (10.2 us, as load_step) | 3 | 154 to 163 | 7.9 | |
+| wake (6 us, as load_step) | 3 | 83 to 116 | 4.8 | |
+| power_down (6 us, reltol 1e-3) | 1 | 92 | 1.5 | |
+| fvf_loop (settled-code search and AC) | 9 | 17 to 321 | 12.4 | 10 mA points go through gmin stepping |
+| ea_loop | 9 | 11 to 240 | 8.6 | as fvf_loop |
 | offset (operating point and a load sweep) | 30 | 3 to 34 | 3.7 | |
 | bias_startup | 3 | 5 to 6 | 0.3 | |
 
-`signoff run` took 92.6 core-minutes and 13.9 minutes of wall time on 8 cores (SIGNOFF OPEN), under
-the 150 core-minute bound with room for the drawn core, the model and the flow. ngspice had run the
+`.ci/run` printed 80.5 core-minutes of runs and 12.0 minutes of wall time on 8 cores (LOCK PASS,
+SIGNOFF OPEN), under the 150 core-minute bound with room for the drawn core, the model and the flow. ngspice had run the
 whole circuit at trtol 1 because the netlist holds XSPICE devices; the decks set xtrtol back to 7.
 The loop and offset benches converge from a guess for every node of the frozen core.
 
