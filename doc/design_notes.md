@@ -1108,4 +1108,6 @@ guesses of benches/core_op.inc. Runs one at a time are `signoff sim signoff/emel
   -8.6 / 66.9 / 71.1, 63.8 / 64.0 / 62.0. Only slow_cold at zero load misses, in both loops, and
   load_step shows it as a 12 to 16 mVpp limit cycle at zero load there (err0 8.6 mV, in the row).
 - **CPU.** The sign-off took 92.6 core-minutes of ngspice and Python (13.9 minutes on 8 cores):
-  load_step 232 to 311 s a run, psr 158 to 176 s, wake 91 to 109 s.
+  load_step 232 to 311 s a run, psr 158 to 176 s, wake 91 to 109 s. `bash .ci/run` on a fresh
+  clone of this revision printed 80.5 core-minutes and 12.0 minutes on 8 cores, with the same
+  figures.
