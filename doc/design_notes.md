@@ -1100,8 +1100,13 @@ guesses of benches/core_op.inc. Runs one at a time are `signoff sim signoff/emel
 - **The ring figure is a slow recovery now.** After 0 to 10 mA at typical VOUT sits 30 to 50 mV
   low from 20 to 200 ns (0.851 V at 50 ns, 0.874 V at 200 ns, code still (0,0)), and after the
   release the plateau falls from 0.977 to 0.958 V: ring 23.0 mVpp (11.5 before the M2 units).
-  Not run down; the units' gate node VSETU (120 kohm from VSET, 0.25 pF to VOUT) loads VSET on
-  every VOUT step even with all units off, which is one candidate.
+  fvf_fast on the merged tree (`signoff sim benches/design.toml fvf_fast --corner typical`,
+  frozen code (0,0), so the M2 units are off): undershoot 93.8 mV, and the fast path now hunts with
+  a 6 ns period for about 30 ns (VOUT 0.82 to 0.90 V, X 0.18 to 0.50 V), against a 15 ns hunt that
+  died in 20 ns with stage A doubled alone (ring1 22.4 against 7.6 mVpp). With CX behind 7.8 kohm,
+  X is a faster node, which buys the undershoot and costs the damping of the fast path's hunt.
+  From 50 to 200 ns VOUT then climbs from 0.854 to 0.877 V with X already at its 10 mA level and
+  VSET rising (loop 2). Not run down further.
 - **Loop margins from settled operating points.** fvf_loop: 64.0 / 70.5 / 68.0 deg at typical
   (0 / 1 / 10 mA), 3.9 / 76.4 / 82.0 at slow_cold, 64.5 / 58.4 / 49.7 at fast_hot; loop 1's gain
   at 1 MHz at the 10 mA code 20.6 at typical and 6.5 at fast_hot. ea_loop: 59.6 / 67.7 / 59.0,
