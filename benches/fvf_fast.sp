@@ -1,8 +1,6 @@
 * fvf_fast: FVF core and fast path on load edges, code frozen at (0,0)
 .include benches/frozen_code.inc
-* Starting guesses for the operating point: the bias reference has a zero-current state, and
-* the fixed guesses of the first cut put PB and X above VIN's working levels at slow_cold.
-.nodeset v(xc.nb)=0.33 v(xc.pb)={vdd-0.47} v(vout)=0.9 v(vset)=0.45 v(x)={vdd-0.4}
+.include benches/first_guess.inc
 .param tstep = 0.5u
 .param tstep2 = 2u
 

@@ -3,9 +3,7 @@
 * The operating point starts from benches/probe_nodes.inc (made from probe_state's state.ns).
 .include benches/emeld_core_frozen.inc
 .include benches/frozen_code.inc
-* Starting guesses for the operating point: the bias reference has a zero-current state, and
-* the fixed guesses of the first cut put PB and X above VIN's working levels at slow_cold.
-.nodeset v(xc.nb)=0.33 v(xc.pb)={vdd-0.47} v(vout)=0.9 v(vset)=0.45 v(x)={vdd-0.4}
+.include benches/first_guess.inc
 .include benches/probe_nodes.inc
 .param iload = 0
 Vsup vin 0 {vdd}

@@ -4,9 +4,7 @@
 * 20 log10 of the ratio of the 1 MHz components of VIN and VOUT over 3 to 6 us (ldo_measure.py).
 .include benches/emeld_core_frozen.inc
 .include benches/frozen_code.inc
-* Starting guesses for the operating point: the bias reference has a zero-current state, and
-* the fixed guesses of the first cut put PB and X above VIN's working levels at slow_cold.
-.nodeset v(xc.nb)=0.33 v(xc.pb)={vdd-0.47} v(vout)=0.9 v(vset)=0.45 v(x)={vdd-0.4}
+.include benches/first_guess.inc
 .param iload = 0.01
 .param ripple = 0
 Vsup vsup 0 dc {vdd} sin({vdd} {ripple} 1meg 1u 0 0)

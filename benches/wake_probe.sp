@@ -1,9 +1,7 @@
 * wake_probe: wake of the frozen core at code (0,0) with loop 1's inner currents written out
 .include benches/emeld_core_frozen.inc
 .include benches/frozen_code.inc
-* Starting guesses for the operating point: the bias reference has a zero-current state, and
-* the fixed guesses of the first cut put PB and X above VIN's working levels at slow_cold.
-.nodeset v(xc.nb)=0.33 v(xc.pb)={vdd-0.47} v(vout)=0.9 v(vset)=0.45 v(x)={vdd-0.4}
+.include benches/first_guess.inc
 .param iload = 0
 Vsup vin 0 {vdd}
 Ven ens 0 pwl(0 0 100n 0 105n {vdd})
