@@ -74,7 +74,7 @@ walks down by about one fine unit a clock from 8 to 11 us.
 
 ![load step at typical](doc/load_step_typical.png)
 
-CPU of the runs in the sign-off inside `bash .ci/run` on a fresh clone of this revision (the same
+CPU of the runs in the sign-off inside `bash .ci/run` on a fresh clone of 24cf34c (this circuit; the same
 figures as above; one ngspice thread a run; each run's time from its netlist to the end of its log):
 
 | bench | runs | time a run (s) | sum (core-minutes) | note |
@@ -89,7 +89,7 @@ figures as above; one ngspice thread a run; each run's time from its netlist to 
 | bias_startup | 3 | 5 to 6 | 0.3 | |
 
 `.ci/run` printed 80.5 core-minutes of runs and 12.0 minutes of wall time on 8 cores (LOCK PASS,
-SIGNOFF OPEN), under the 150 core-minute bound with room for the drawn core, the model and the flow. ngspice had run the
+SIGNOFF OPEN; 79.5 and 12.1 on a later clone with only text and design decks changed), under the 150 core-minute bound with room for the drawn core, the model and the flow. ngspice had run the
 whole circuit at trtol 1 because the netlist holds XSPICE devices; the decks set xtrtol back to 7.
 The loop and offset benches converge from a guess for every node of the frozen core.
 
