@@ -3,10 +3,21 @@
 #                on every configuration in signoff/ and prints the pending list (what .ci/run calls)
 #   make main    the main job: the whole-circuit load step at typical, with a plot of VOUT and code
 #   make tables  the gm/ID and delay tables in doc/tables (generated, with their generator)
-PYTHON ?= python3
+# The Python packages live in a virtual environment that make builds on first use (a Debian system
+# Python refuses pip install); its bin/ goes first on PATH, so the benches' post scripts use it too.
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check test pytest main tables signoff design
+.PHONY: all check test pytest main tables signoff design venv
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed:
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q numpy pytest matplotlib
+	@touch $@
 
 all: rtl
 
@@ -32,28 +43,28 @@ rtl-test: build/rtl/tb_ctrl_smoke.vvp
 	$(VVP) -n $<
 
 # ---- tests of the project's own code
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q tests
 
 test: rtl pytest rtl-test
 
 # ---- sign-off: every configuration, whole; fails on FAIL or ERROR
-signoff: rtl
+signoff: rtl venv
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 	@echo "== signoff/pending"; cat signoff/pending
 
 check: test signoff
 
-main: rtl
+main: rtl venv
 	signoff sim signoff/emeld.toml load_step --corner typical --samples 0
 	$(PYTHON) tools/plot_load_step.py build/signoff/emeld.sim.load_step/spec/load_step/typical doc/load_step_typical.png
 
-tables:
+tables: venv
 	$(PYTHON) tools/gmid_tables.py doc/tables
 
 # ---- block benches with no row (benches/design.toml), one bench at one corner
 #   make design BENCH=fvf_fast CORNER=slow_cold
 BENCH ?= fvf_fast
 CORNER ?= typical
-design: rtl
+design: rtl venv
 	signoff sim benches/design.toml $(BENCH) --corner $(CORNER) --samples 0

@@ -93,7 +93,7 @@ def overshoot(t, v, t_step, t_end, pre=100e-9):
     return float(np.max(after) - level)
 
 
-def ringing(t, v, edges, t0=50e-9, t1=200e-9):
+def ringing(t, v, edges, t0=15e-9, t1=50e-9):
     """Worst peak to peak of v from t0 to t1 after each edge time, in volts."""
     return max(peak_to_peak(t, v, e + t0, e + t1) for e in edges)
 
@@ -116,6 +116,39 @@ def unit_toggles(t, sums, vdd, t0, t1):
             raise MeasureError("no settled code samples in the toggle window")
         total += int(np.sum(np.abs(np.diff(u))))
     return total
+
+
+def code_lsb(t, fsum, csum, vdd):
+    """Whole code in fine LSB (16 a coarse unit) from the summed gate drives; NaN mid-edge."""
+    fine, coarse = fsum / vdd, csum / vdd
+    code = 16 * np.rint(coarse) + np.rint(fine)
+    settled = (np.abs(fine - np.rint(fine)) < 0.1) & (np.abs(coarse - np.rint(coarse)) < 0.1)
+    return np.where(settled, code, np.nan)
+
+
+def code_at(t, code, when, span=200e-9):
+    """The last settled code in the `span` before `when`."""
+    sel = (t > when - span) & (t <= when) & np.isfinite(code)
+    if not np.any(sel):
+        raise MeasureError(f"no settled code in the {span:g} s before {when:g} s")
+    return float(code[sel][-1])
+
+
+def code_drift(t, code, spans):
+    """Largest |code(t1) - code(t0)| over the (t0, t1) spans, in LSB."""
+    return max(abs(code_at(t, code, t1) - code_at(t, code, t0)) for t0, t1 in spans)
+
+
+def recovery_time(t, v, vref, t_start, t_end, band):
+    """Time from t_start until v is back within vref +- band for good (up to t_end)."""
+    ts, vs = window(t, v, t_start, t_end)
+    outside = np.abs(vs - vref) > band
+    if outside[-1]:
+        raise MeasureError("the output is not back in the band by the end of the window")
+    if not np.any(outside):
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    return float(ts[last + 1] - t_start)
 
 
 def tone_amplitude(t, y, freq, t0, t1):
@@ -169,12 +202,13 @@ def crossing_time(t, y, level, rising=True):
 
 # ---- benches -------------------------------------------------------------------------------
 
-# load_step timing (architecture, section 6): enable at 0 with zero load; zero-load window
-# 2 to 6 us; 0 to 10 mA at 6 us; 10 mA window 10 to 11 us; 10 to 1 mA at 11 us; 1 mA window
-# 15 to 16 us.
-LOAD_STEP = {"wake": (0.0, 2e-6), "w0": (2e-6, 6e-6), "step10": 6e-6, "w10": (10e-6, 11e-6),
-             "step1": 11e-6, "w1": (15e-6, 16e-6)}
+# load_step timing: enable at 0 with zero load; zero-load window 2 to 6 us; 0 to 10 mA at 6 us;
+# 10 mA window 10 to 14 us (from 4 us after the step to the next step, 20 clocks); 10 to 1 mA at
+# 14 us; 1 mA window 18 to 22 us. The code's drift is read over the first 1 us of each window.
+LOAD_STEP = {"wake": (0.0, 2e-6), "w0": (2e-6, 6e-6), "step10": 6e-6, "w10": (10e-6, 14e-6),
+             "step1": 14e-6, "w1": (18e-6, 22e-6), "drift": ((10e-6, 11e-6), (18e-6, 19e-6))}
 LOAD_STEP_VECTORS = ["vout", "iin", "fsum", "csum"]
+RECOVERY_BAND = 15e-3
 
 
 def load_step_figures(t, w, vref, vdd):
@@ -187,11 +221,20 @@ def load_step_figures(t, w, vref, vdd):
     f["lco0_mvpp"] = 1e3 * peak_to_peak(t, w["vout"], *ls["w0"])
     f["lco10_mvpp"] = 1e3 * peak_to_peak(t, w["vout"], *ls["w10"])
     f["lco1_mvpp"] = 1e3 * peak_to_peak(t, w["vout"], *ls["w1"])
-    f["toggles0"] = unit_toggles(t, [w["fsum"], w["csum"]], vdd, *ls["w0"])
+    sums = [w["fsum"], w["csum"]]
+    f["toggles0"] = unit_toggles(t, sums, vdd, *ls["w0"])
+    f["toggles10"] = unit_toggles(t, sums, vdd, *ls["w10"])
+    f["toggles1"] = unit_toggles(t, sums, vdd, *ls["w1"])
+    code = code_lsb(t, w["fsum"], w["csum"], vdd)
+    f["code_drift_lsb"] = code_drift(t, code, ls["drift"])
+    f["code10_lsb"] = code_at(t, code, ls["w10"][1])
+    f["code1_lsb"] = code_at(t, code, ls["w1"][1])
     ti, ii = window(t, w["iin"], *ls["w0"])
     f["iq_ua"] = 1e6 * time_mean(ti, ii)
     f["undershoot_mv"] = 1e3 * undershoot(t, w["vout"], ls["step10"], ls["w10"][0])
     f["overshoot_mv"] = 1e3 * overshoot(t, w["vout"], ls["step1"], ls["w1"][0])
+    f["recover_us"] = 1e6 * recovery_time(t, w["vout"], vref, ls["step1"], ls["w1"][0],
+                                          RECOVERY_BAND)
     f["ring_mvpp"] = 1e3 * ringing(t, w["vout"], (ls["step10"], ls["step1"]))
     _, wake = window(t, w["vout"], *ls["wake"])
     f["wake_peak_mv"] = 1e3 * (float(np.max(wake)) - vref)
@@ -201,6 +244,7 @@ def load_step_figures(t, w, vref, vdd):
 PSR = {"freq": 1e6, "w": (6e-6, 10e-6)}
 PSR_FROZEN_WINDOW = (3e-6, 6e-6)
 PSR_VECTORS = ["vout", "vin"]
+PSR_CODE_VECTORS = ["vout", "vin", "fsum", "csum"]
 
 
 def psr_figures(t, w, span=PSR["w"]):
@@ -212,12 +256,31 @@ def psr_figures(t, w, span=PSR["w"]):
             "vout_ripple_mvpp": 2e3 * a_out}
 
 
-WAKE_VECTORS = ["vout", "en"]
+def psr_code_figures(t, w, vdd, span=PSR["w"]):
+    """The code's motion under the ripple: its span, toggles and 1 MHz part, in LSB."""
+    code = code_lsb(t, w["fsum"], w["csum"], vdd)
+    tc, cc = window(t, code, *span)
+    ok = np.isfinite(cc)
+    if np.count_nonzero(ok) < 3:
+        raise MeasureError("no settled code in the ripple window")
+    held = np.interp(tc, tc[ok], cc[ok])
+    return {"code_span_lsb": float(np.max(cc[ok]) - np.min(cc[ok])),
+            "code_toggles": unit_toggles(t, [w["fsum"], w["csum"]], vdd, *span),
+            "code_tone_lsb": tone_amplitude(tc, held, PSR["freq"], tc[0], tc[-1])}
 
 
-def wake_figures(t, w, vdd, band=10e-3):
+WAKE_VECTORS = ["vout", "en", "done"]
+
+
+def wake_figures(t, w, vdd, band=10e-3, final_window=200e-9):
     t_en = crossing_time(t, w["en"], vdd / 2, rising=True)
-    return {"wake_us": 1e6 * settle_time(t, w["vout"], t_en, band)}
+    t_done = crossing_time(t, w["done"], vdd / 2, rising=True)
+    tf, vf = window(t, w["vout"], t[-1] - final_window, t[-1])
+    final = time_mean(tf, vf)
+    _, after = window(t, w["vout"], t_done, t[-1])
+    return {"wake_us": 1e6 * settle_time(t, w["vout"], t_en, band, final_window),
+            "done_us": 1e6 * (t_done - t_en),
+            "excursion_after_done_mv": 1e3 * float(np.max(np.abs(after - final)))}
 
 
 def env_float(name):
@@ -244,8 +307,9 @@ def main(argv):
             t, w = read_wrdata(path, LOAD_STEP_VECTORS)
             figs = load_step_figures(t, w, env_float("SIGNOFF_VREF"), env_float("SIGNOFF_VDD"))
         elif bench == "psr":
-            t, w = read_wrdata(path, PSR_VECTORS)
+            t, w = read_wrdata(path, PSR_CODE_VECTORS)
             figs = psr_figures(t, w)
+            figs.update(psr_code_figures(t, w, env_float("SIGNOFF_VDD")))
         elif bench == "psr_frozen":
             t, w = read_wrdata(path, PSR_VECTORS)
             figs = psr_figures(t, w, PSR_FROZEN_WINDOW)

@@ -1,8 +1,9 @@
 * EMELD psr: the whole circuit at 10 mA with 40 mVpp of 1 MHz ripple on VIN (the rail through its
 * 0.1 ohm), 200 pF lane capacitance and a 90 ohm lane load (10 mA at 0.9 V, nothing while the lane
 * is unpowered). The ripple starts at 4 us, and psr_db = 20 log10(ripple at VIN / ripple at VOUT) at
-* 1 MHz over 6 to 10 us (benches/ldo_measure.py). PRESET = 4: four coarse units carry less than
-* the load at every corner (2.2 to 8.8 mA), so the preset errs low from the first clock.
+* 1 MHz over 6 to 10 us (benches/ldo_measure.py), with the code's motion over the same window.
+* PRESET = 4: four coarse units carry less than the load at every corner (2.2 to 8.8 mA), so the
+* preset errs low from the first clock.
 .include spice/emeld_top.spice
 
 Vsup vsup 0 dc {vdd} sin({vdd} 20m 1meg 4u 0 0)
@@ -22,7 +23,9 @@ Vp2 p2 0 {vdd}
 .ic v(vout)=0
 Xtop vin 0 vout vref clk en 0 0 p2 0 emeld_top
 
-.save v(vout) v(vin)
+.save v(vout) v(vin) v(xtop.x) v(xtop.vset) v(xtop.xr)
+.save v(xtop.f0) v(xtop.f1) v(xtop.f2) v(xtop.f3) v(xtop.f4) v(xtop.f5) v(xtop.f6) v(xtop.f7) v(xtop.f8) v(xtop.f9) v(xtop.f10) v(xtop.f11) v(xtop.f12) v(xtop.f13) v(xtop.f14) v(xtop.f15)
+.save v(xtop.c0) v(xtop.c1) v(xtop.c2) v(xtop.c3) v(xtop.c4) v(xtop.c5) v(xtop.c6) v(xtop.c7) v(xtop.c8) v(xtop.c9) v(xtop.c10) v(xtop.c11) v(xtop.c12) v(xtop.c13) v(xtop.c14) v(xtop.c15)
 * reltol 2e-4 and a 10 ns step limit with trtol 7 (below), as load_step: every corner ran to the
 * end; at 1e-4 with 5 ns the typical wake and the slow_cold psr stopped on 'timestep too small'
 * after the M2 units came in (doc/design_notes.md)
@@ -33,7 +36,11 @@ set num_threads=1
 * controller's bridges integrate nothing, so the analog parts keep the usual 7
 set xtrtol=7
 tran 10n 10.2u 0 10n
-wrdata psr.dat v(vout) v(vin)
+* units on, as summed drive voltages (sum / VIN = units on)
+let fsum = v(xtop.f0)+v(xtop.f1)+v(xtop.f2)+v(xtop.f3)+v(xtop.f4)+v(xtop.f5)+v(xtop.f6)+v(xtop.f7)+v(xtop.f8)+v(xtop.f9)+v(xtop.f10)+v(xtop.f11)+v(xtop.f12)+v(xtop.f13)+v(xtop.f14)+v(xtop.f15)
+let csum = v(xtop.c0)+v(xtop.c1)+v(xtop.c2)+v(xtop.c3)+v(xtop.c4)+v(xtop.c5)+v(xtop.c6)+v(xtop.c7)+v(xtop.c8)+v(xtop.c9)+v(xtop.c10)+v(xtop.c11)+v(xtop.c12)+v(xtop.c13)+v(xtop.c14)+v(xtop.c15)
+wrdata psr.dat v(vout) v(vin) fsum csum
+wrdata psr_nodes.dat v(xtop.x) v(xtop.vset) v(xtop.xr)
 shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

@@ -1,6 +1,7 @@
 * EMELD wake: the whole circuit wakes from EN with 5 mA applied (a 180 ohm lane load, which
 * draws 5 mA at 0.9 V and nothing while the lane is unpowered), 200 pF lane capacitance.
-* wake_us: from EN crossing VIN/2 to VOUT within 10 mV of its final value (benches/ldo_measure.py).
+* wake_us: from EN crossing VIN/2 to VOUT within 10 mV of its final value; excursion_after_done_mv:
+* VOUT's largest distance from that value after start-done (benches/ldo_measure.py).
 .include spice/emeld_top.spice
 
 Vsup vsup 0 {vdd}
@@ -20,7 +21,7 @@ Rl vout 0 180
 .ic v(vout)=0
 Xtop vin 0 vout vref clk en 0 0 0 0 emeld_top
 
-.save v(vout) v(en)
+.save v(vout) v(en) v(xtop.done) v(xtop.x) v(xtop.vset) v(xtop.xr)
 * reltol 2e-4 and a 10 ns step limit with trtol 7 (below), as load_step: every corner ran to the
 * end; at 1e-4 with 5 ns the typical wake and the slow_cold psr stopped on 'timestep too small'
 * after the M2 units came in (doc/design_notes.md)
@@ -31,7 +32,8 @@ set num_threads=1
 * controller's bridges integrate nothing, so the analog parts keep the usual 7
 set xtrtol=7
 tran 10n 6u 0 10n
-wrdata wake.dat v(vout) v(en)
+wrdata wake.dat v(vout) v(en) v(xtop.done)
+wrdata wake_nodes.dat v(xtop.x) v(xtop.vset) v(xtop.xr)
 shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

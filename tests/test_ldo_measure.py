@@ -41,16 +41,17 @@ def test_undershoot_and_overshoot_signs():
 
 
 def test_ringing_picks_the_worse_edge_in_either_order():
-    t = grid(12e-6, 240001)
+    t = grid(12e-6, 1200001)
     v = np.full_like(t, 0.9)
-    first = (t > 6.05e-6) & (t < 6.2e-6)
-    second = (t > 11.05e-6) & (t < 11.2e-6)
-    v[first] += 0.004 * np.sin(2 * math.pi * 100e6 * t[first])
-    v[second] += 0.002 * np.sin(2 * math.pi * 100e6 * t[second])
+    first = (t > 6.01e-6) & (t < 6.06e-6)
+    second = (t > 11.01e-6) & (t < 11.06e-6)
+    v[first] += 0.004 * np.sin(2 * math.pi * 170e6 * t[first])
+    v[second] += 0.002 * np.sin(2 * math.pi * 170e6 * t[second])
     assert lm.ringing(t, v, (6e-6, 11e-6)) == pytest.approx(0.008, rel=0.02)
     assert lm.ringing(t, v, (11e-6, 6e-6)) == pytest.approx(0.008, rel=0.02)
-    # The edge itself (before 50 ns) is not ringing.
-    v[(t > 6e-6) & (t < 6.04e-6)] -= 0.09
+    # The edge itself (before 15 ns) and the slow recovery (after 50 ns) are not ringing.
+    v[(t > 6e-6) & (t < 6.012e-6)] -= 0.09
+    v[(t > 6.06e-6) & (t < 6.2e-6)] -= 0.03
     assert lm.ringing(t, v, (6e-6, 11e-6)) == pytest.approx(0.008, rel=0.02)
 
 
@@ -99,7 +100,8 @@ def test_settle_time_known_answer():
     en = np.where(t > 1e-6, 1.1, 0.0)
     # 0.9 V reached with a 0.5 us time constant: within 10 mV after 0.5 us x ln(90).
     v = np.where(t > 1e-6, 0.9 * (1 - np.exp(-(t - 1e-6) / 0.5e-6)), 0.0)
-    got = lm.wake_figures(t, {"vout": v, "en": en}, 1.1)["wake_us"]
+    done = np.where(t > 3e-6, 1.1, 0.0)
+    got = lm.wake_figures(t, {"vout": v, "en": en, "done": done}, 1.1)["wake_us"]
     assert got == pytest.approx(0.5 * math.log(90), rel=0.01)
 
 
@@ -110,14 +112,16 @@ def test_settle_time_fails_when_not_settled():
         lm.settle_time(t, v, 1e-6, 0.01)
 
 
-def _load_step_waves(e0, e10, e1):
-    t = grid(16.5e-6, 33001)
+def _load_step_waves(e0, e10, e1, vdd=1.1):
+    t = grid(22.5e-6, 45001)
     vout = np.full_like(t, 0.9)
     vout[(t > 2e-6) & (t < 6e-6)] += e0
-    vout[(t >= 6e-6) & (t < 11e-6)] += e10
-    vout[(t >= 11e-6)] += e1
-    return t, {"vout": vout, "iin": np.full_like(t, 50e-6), "fsum": np.zeros_like(t),
-               "csum": np.zeros_like(t)}
+    vout[(t >= 6e-6) & (t < 14e-6)] += e10
+    vout[(t >= 14e-6)] += e1
+    # code 0 at zero load, (5, 3) = 83 LSB at 10 mA, (0, 9) at 1 mA
+    fsum = np.where(t < 6e-6, 0, np.where(t < 14e-6, 3, 9)) * vdd
+    csum = np.where(t < 6e-6, 0, np.where(t < 14e-6, 5, 0)) * vdd
+    return t, {"vout": vout, "iin": np.full_like(t, 50e-6), "fsum": fsum, "csum": csum}
 
 
 @pytest.mark.parametrize("errs,worst", [((0.002, 0.006, 0.001), 6.0), ((0.006, 0.002, 0.001), 6.0),
@@ -127,6 +131,70 @@ def test_reg_err_picks_the_worst_in_any_order(errs, worst):
     f = lm.load_step_figures(t, w, 0.9, 1.1)
     assert f["reg_err_mv"] == pytest.approx(worst, abs=0.01)
     assert f["iq_ua"] == pytest.approx(50.0, rel=1e-6)
+
+
+def test_code_figures_of_a_settled_run():
+    t, w = _load_step_waves(0.0, 0.0, 0.0)
+    f = lm.load_step_figures(t, w, 0.9, 1.1)
+    assert (f["code10_lsb"], f["code1_lsb"]) == (83, 9)
+    assert (f["toggles10"], f["toggles1"], f["code_drift_lsb"]) == (0, 0, 0)
+
+
+@pytest.mark.parametrize("late", [(10.5e-6, 18.5e-6, 3, 1), (18.5e-6, 10.5e-6, 1, 3)])
+def test_code_drift_picks_the_larger_window_in_either_order(late):
+    t, w = _load_step_waves(0.0, 0.0, 0.0)
+    t_a, t_b, step_a, step_b = late
+    w["fsum"] = w["fsum"] + np.where(t > t_a, step_a, 0) * 1.1 + np.where(t > t_b, step_b, 0) * 1.1
+    f = lm.load_step_figures(t, w, 0.9, 1.1)
+    assert f["code_drift_lsb"] == 3
+    # A carry, (5, 15) -> (6, 0) at 10.5 us, is one LSB of code and 16 toggles.
+    t, w = _load_step_waves(0.0, 0.0, 0.0)
+    ten = (t >= 6e-6) & (t < 14e-6)
+    w["fsum"] = np.where(ten, np.where(t < 10.5e-6, 15, 0), w["fsum"] / 1.1) * 1.1
+    w["csum"] = np.where(ten, np.where(t < 10.5e-6, 5, 6), w["csum"] / 1.1) * 1.1
+    f = lm.load_step_figures(t, w, 0.9, 1.1)
+    assert f["toggles10"] == 16
+    assert f["code_drift_lsb"] == 1
+
+
+def test_recovery_time_known_answer():
+    t, w = _load_step_waves(0.0, 0.0, 0.0)
+    tau = 0.4e-6
+    rel = (t >= 14e-6)
+    w["vout"][rel] += 0.06 * np.exp(-(t[rel] - 14e-6) / tau)
+    f = lm.load_step_figures(t, w, 0.9, 1.1)
+    assert f["recover_us"] == pytest.approx(0.4 * math.log(4), rel=0.01)
+    assert f["overshoot_mv"] == pytest.approx(60.0, abs=0.5)
+    w["vout"][t > 17.9e-6] += 0.02   # still out at the window: an error
+    with pytest.raises(lm.MeasureError):
+        lm.load_step_figures(t, w, 0.9, 1.1)
+
+
+def test_psr_code_figures():
+    t = grid(12e-6, 120001)
+    vdd = 1.1
+    fine = 8 + np.where(np.sin(2 * math.pi * 1e6 * t) > 0, 1, 0)
+    w = {"fsum": fine * vdd, "csum": np.full_like(t, 5 * vdd)}
+    f = lm.psr_code_figures(t, w, vdd)
+    assert f["code_span_lsb"] == 1
+    assert f["code_toggles"] == 8
+    # A square wave of 1 LSB peak to peak: the fundamental is 2 / pi LSB.
+    assert f["code_tone_lsb"] == pytest.approx(2 / math.pi, rel=0.03)
+    still = {"fsum": np.full_like(t, 8 * vdd), "csum": np.full_like(t, 5 * vdd)}
+    assert lm.psr_code_figures(t, still, vdd)["code_toggles"] == 0
+
+
+def test_wake_excursion_after_done():
+    t = grid(6e-6, 60001)
+    en = np.where(t > 0.2e-6, 1.1, 0.0)
+    done = np.where(t > 2.5e-6, 1.1, 0.0)
+    v = np.where(t > 0.2e-6, 0.9, 0.0)
+    v[(t > 2.6e-6) & (t < 2.7e-6)] = 0.92   # kicked 20 mV up after start-done
+    v[(t > 1.0e-6) & (t < 1.1e-6)] = 0.85   # before start-done: not counted
+    f = lm.wake_figures(t, {"vout": v, "en": en, "done": done}, 1.1)
+    assert f["excursion_after_done_mv"] == pytest.approx(20.0, abs=0.1)
+    assert f["done_us"] == pytest.approx(2.3, abs=0.01)
+    assert f["wake_us"] == pytest.approx(2.5, abs=0.01)
 
 
 def test_wake_peak_is_signed_against_vref():
