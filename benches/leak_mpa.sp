@@ -11,7 +11,7 @@ VPB pb 0 {vdd}
 VOUT vout 0 0
 XF vin vout x vset cn en 0 nb pb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 emeld_fvf
 XC1 vout cn emeld_c1
-XR vinr x vset xr en 0 nb pb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 emeld_replica
+XR vinr x vset xr xrl en 0 nb pb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 emeld_replica
 .control
 set num_threads=1
 op

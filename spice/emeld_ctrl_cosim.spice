@@ -1,8 +1,10 @@
 * emeld_ctrl_cosim: the controller (rtl/emeld_ctrl.sv) in the circuit through XSPICE d_cosim,
 * running Icarus Verilog (simulation="ivlng") on build/rtl/emeld_ctrl.vvp (make rtl), whose top
-* is rtl/emeld_ctrl_cosim.sv: one input vector, one output vector, rst_n = EN AND READY.
+* is rtl/emeld_ctrl_cosim.sv: one input vector, one output vector, rst_n = EN AND READY, the
+* decisions released by DONE.
 * Not a leaf cell: decks .include it (level above the leaves).
-* Ports: CLK EN READY CF CH CL P0..P3 (preset, bit 0 first) F0..F15 C0..C15 (codes, bit 0 first).
+* Ports: CLK EN READY DONE CF CFL CH CL P0..P3 (preset, bit 0 first) F0..F15 C0..C15 (codes, bit 0
+* first).
 *
 * Inputs: adc_bridge, threshold VIN/2 with no unknown band (in_low = in_high: a slow edge must
 * not give the flip-flops an x, which Verilog counts as a clock edge), 50 ps delay (an input
@@ -13,17 +15,19 @@
 * Each input pin carries an estimated 10 fF (its gate and the route from the comparator).
 * XSPICE's default delays (1 ns) are all overridden here.
 * d_cosim gives its port lists to the Verilog vectors most significant bit first:
-*   din[9:0]   = [clk en ready cf ch cl p3 p2 p1 p0]
+*   din[11:0]  = [clk en ready done cf cfl ch cl p3 p2 p1 p0]
 *   dout[31:0] = [c15 .. c0 f15 .. f0]
-.subckt emeld_ctrl_cosim CLK EN READY CF CH CL P0 P1 P2 P3 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15
-AIN [CLK EN READY CF CH CL P3 P2 P1 P0] [dclk den drdy dcf dch dcl dp3 dp2 dp1 dp0] emeld_ctrl_adc
+.subckt emeld_ctrl_cosim CLK EN READY DONE CF CFL CH CL P0 P1 P2 P3 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15
+AIN [CLK EN READY DONE CF CFL CH CL P3 P2 P1 P0] [dclk den drdy ddone dcf dcfl dch dcl dp3 dp2 dp1 dp0] emeld_ctrl_adc
 .model emeld_ctrl_adc adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p
-ACTL [dclk den drdy dcf dch dcl dp3 dp2 dp1 dp0] [dc15 dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 df15 df14 df13 df12 df11 df10 df9 df8 df7 df6 df5 df4 df3 df2 df1 df0] emeld_ctrl_vlog
+ACTL [dclk den drdy ddone dcf dcfl dch dcl dp3 dp2 dp1 dp0] [dc15 dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 df15 df14 df13 df12 df11 df10 df9 df8 df7 df6 df5 df4 df3 df2 df1 df0] emeld_ctrl_vlog
 .model emeld_ctrl_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/emeld_ctrl.vvp"] delay=300p
 AOUT [df0 df1 df2 df3 df4 df5 df6 df7 df8 df9 df10 df11 df12 df13 df14 df15 dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 dc8 dc9 dc10 dc11 dc12 dc13 dc14 dc15] [af0 af1 af2 af3 af4 af5 af6 af7 af8 af9 af10 af11 af12 af13 af14 af15 ac0 ac1 ac2 ac3 ac4 ac5 ac6 ac7 ac8 ac9 ac10 ac11 ac12 ac13 ac14 ac15] emeld_ctrl_dac
 .model emeld_ctrl_dac dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=100p t_fall=100p
 CPARASITIC_CLK CLK 0 10f
 CPARASITIC_CF CF 0 10f
+CPARASITIC_CFL CFL 0 10f
+CPARASITIC_DONE DONE 0 10f
 CPARASITIC_CH CH 0 10f
 CPARASITIC_CL CL 0 10f
 CPARASITIC_EN EN 0 10f
