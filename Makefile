@@ -12,7 +12,9 @@ all: rtl
 
 # ---- controller RTL
 #   make rtl       compiles what d_cosim loads: build/rtl/emeld_ctrl.vvp (emeld_ctrl_cosim on top)
-#   make rtl-test  runs the Icarus smoke bench tests/rtl/tb_ctrl_smoke.sv (exits non-zero on a failure)
+#   make rtl-test  runs the Icarus benches in tests/rtl: the rules one decision at a time
+#                  (tb_ctrl_smoke) and the loop on a behavioural plant (tb_ctrl_loop); exits non-zero
+#                  on a failure
 .PHONY: rtl rtl-test
 IVERILOG ?= iverilog
 VVP ?= vvp
@@ -28,8 +30,13 @@ build/rtl/tb_ctrl_smoke.vvp: $(RTL_SRC) tests/rtl/tb_ctrl_smoke.sv
 	@mkdir -p build/rtl
 	$(IVERILOG) -g2012 -Wall -s tb_ctrl_smoke -o $@ $^
 
-rtl-test: build/rtl/tb_ctrl_smoke.vvp
-	$(VVP) -n $<
+build/rtl/tb_ctrl_loop.vvp: $(RTL_SRC) tests/rtl/tb_ctrl_loop.sv
+	@mkdir -p build/rtl
+	$(IVERILOG) -g2012 -Wall -s tb_ctrl_loop -o $@ $^
+
+rtl-test: build/rtl/tb_ctrl_smoke.vvp build/rtl/tb_ctrl_loop.vvp
+	$(VVP) -n build/rtl/tb_ctrl_smoke.vvp
+	$(VVP) -n build/rtl/tb_ctrl_loop.vvp
 
 # ---- tests of the project's own code
 pytest:

@@ -41,7 +41,7 @@ RP1 p1 0 1k
 RP2 p2 0 1k
 RP3 p3 0 1k
 
-XCTL clk en rdy cf ch cl p0 p1 p2 p3 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 emeld_ctrl_cosim
+XCTL clk en rdy rdy cf cf ch cl p0 p1 p2 p3 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 emeld_ctrl_cosim
 XF vin vout en 0 pb f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 emeld_sw_fine
 XC vin vout en 0 pb c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 emeld_sw_coarse
 

@@ -139,7 +139,7 @@ module tb_ctrl_loop;
       fail(s);
     else begin
       n_pass++;
-      $display("pass %s", s);
+      if ($test$plusargs("verbose")) $display("pass %s", s);
     end
   endtask
 

@@ -27,7 +27,7 @@ Ports, polarities and bias conventions that every leaf in spice/ keeps. The plan
 |---|---|
 | emeld_fvf | VIN VOUT X VSET CN EN VSS NB PB C0..C15 |
 | emeld_c1 | P N |
-| emeld_replica | VIN X VSET XR EN VSS NB PB C0..C15 F0..F15 |
+| emeld_replica | VIN X VSET XR XRL EN VSS NB PB C0..C15 F0..F15 |
 | emeld_ea | VIN INP INN OUT EN VSS NB PB READY DONE |
 | emeld_cf | VIN XR CLK EN CF VSS |
 | emeld_cmp_win | VIN INP INN CLK EN OUTP OUTN VSS NB |
@@ -38,12 +38,15 @@ Ports, polarities and bias conventions that every leaf in spice/ keeps. The plan
   block's READY. DONE is digital (0 / VIN): it rises once the soft start has brought the
   amplifier's reference within about 14 mV of VREF and VOUT has stayed within about 16 mV of
   VREF for about 1.2 us (or after a time-out of about 4 us), and it stays high until EN or READY
-  falls. DONE already contains READY, so the controller's READY pin takes DONE and its reset is
-  EN AND READY AND start-done.
-- emeld_replica: XR swings rail to rail, high when the MPA current (mirrored through MPr at X)
-  exceeds IA_DC(C, F) = IA_DC(0) + alpha x (array current of code C, F). IA_DC(0) is 1.8 to 2.8 mA
-  over the corners and alpha about 0.23 (benches/replica_dc.sp). CF reads XR as a logic level
-  against VIN/2; benches/settle_code.inc uses the same threshold.
+  falls. The controller takes READY and DONE on separate pins: its reset is EN AND READY, and
+  DONE (synchronised over two clocks) releases its normal decisions.
+- emeld_replica: XR and XRL swing rail to rail. XRL is high when the MPA current (mirrored
+  through MPr at X) exceeds the hold band's lower edge IA_DC(C, F) - IF, XR when it exceeds the
+  upper edge IA_DC(C, F) + IF, where IA_DC(C, F) = IA_DC(0) + alpha x (array current of code C, F)
+  and IF is one fine unit's current at the corner. IA_DC(0) is 1.8 to 2.8 mA over the corners and
+  alpha about 0.23; the band is 1.9 to 2.0 IF wide (benches/replica_dc.sp). At code (0,0) the
+  band's upper edge exists only once IA has passed the lower one. CF and CFL read XR and XRL as
+  logic levels against VIN/2; benches/settle_code.inc reads XR (the upper edge).
 - emeld_cmp_win (CH: INP = VOUT, INN = VREF; CL: INP = VREF, INN = VOUT): OUTP goes high and
   OUTN low when INP > INN + W. It decides on the falling CLK edge and holds the decision until the
   next falling edge, so the controller samples it on the rising edge. W is 15 mV, built into the
@@ -51,11 +54,12 @@ Ports, polarities and bias conventions that every leaf in spice/ keeps. The plan
   mismatch). INP and INN reach only the gates of that pair. Two continuous stages of 0.43 uA each
   (typical) from NB stand between them and the StrongARM latch, so the latch's kick does not reach
   VREF. EN low forces OUTP low and OUTN high, and NB at VSS stops the preamplifier.
-- emeld_cf: CF is XR sampled on the falling CLK edge and held until the next falling edge. XR
+- emeld_cf: two instances, CF on XR and CFL on XRL. CF is XR sampled on the falling CLK edge and held until the next falling edge. XR
   enters a Schmitt trigger and a static master-slave flip-flop, so it sees only logic gates and CF
   loads no reference or bias line. CF rises where XR passes 0.57 to 0.65 VIN and falls where it
   drops below 0.35 to 0.45 VIN, about VIN/2 with 0.14 to 0.30 V of hysteresis over the corners.
-  CF high (XR high) steps the fine code up. EN low forces CF low at once.
+  CF high steps the fine code up, CFL low steps it down, and CF low with CFL high holds it.
+  EN low forces CF low at once.
 - emeld_fvf: CN is the fast-path gain stage's input, the bottom plate of C1 (emeld_c1 P = VOUT,
   N = CN); the stage biases CN itself. Coarse bit C0 switches the X damping off (X dominant from
   the first coarse unit up) and raises the minimum MPA current from about 12 uA to about 0.2 mA.
@@ -80,7 +84,8 @@ straps at about 0.25 fF/um. Loads inside a leaf are listed in that leaf.
 | XR | replica to CF | 50 | 10 |
 | PBS | array enable gate to 16 starved pull-ups | 200 | 40 (in each array) |
 | F0..F15, C0..C15 | controller to the array drivers | 100 | 20 each (spice/emeld_ctrl_cosim.spice) |
-| CF, CH, CL, READY | comparators and bias to the controller | 50 | 10 each (spice/emeld_ctrl_cosim.spice) |
+| XRL | replica to CFL | 50 | 10 |
+| CF, CFL, CH, CL, READY, DONE | comparators, bias and amplifier to the controller | 50 | 10 each (spice/emeld_ctrl_cosim.spice) |
 
   N = CN); the stage biases CN itself. Of the coarse code only C0 is read: from the first coarse
   unit up the X damping network is switched off and X becomes the loop's dominant pole. The ports
@@ -99,9 +104,9 @@ estimated route. VOUT, VIN and the nets between blocks (VSET, XR, NB, PB) belong
 | emeld_fvf | DMP (damping switch gates) | 20 | 4 |
 | emeld_fvf | CN, A, AG, PG (fast path) | 15 to 20 | 3 to 4 |
 | emeld_fvf | UD (fold pull-up mirror) | 20 | 4 |
-| emeld_replica | VOUTR (MPr to the 32 IREP units) | 60 | 12 |
+| emeld_replica | VOUTR, VOUTRH (MPr to the 32 IREP units, each branch) | 60 | 12 each |
 | emeld_replica | ND (mirror gate line) | 60 | 12 |
-| emeld_replica | FR, VCR, UG | 10 each | 2 each |
+| emeld_replica | FR, FRH, VCR, UG | 10 each | 2 each |
 
 ## Wire loads in emeld_ea
 The amplifier is planned at about 200 x 130 um: the 9 pF compensation capacitor and the 2.2 pF
