@@ -107,12 +107,15 @@ module emeld_ctrl #(
     wait_d   = (wait_q != 2'd0) ? wait_q - 2'd1 : 2'd0;
 
     if (cl || ch) begin
-      // Window trip: one coarse unit, or one fine unit where coarse cannot move.
+      // Window trip: one coarse unit, or one fine unit where coarse cannot move. It counts as
+      // an escalated step in its direction, so the first decision that sees it escalates again
+      // or starts the search.
       armed_d  = 1'b1;
-      run_d    = 3'd0;
+      dir_d    = cl;
+      run_d    = 3'(ESC_RUN);
       stride_d = 4'd0;
       search_d = 1'b0;
-      esc_d    = 1'b0;
+      esc_d    = 1'b1;
       wait_d   = 2'(LAG);
       if (cl) begin
         if (!c_full)      c_d = c_q + 5'd1;
