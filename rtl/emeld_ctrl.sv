@@ -4,7 +4,8 @@
 
 module emeld_ctrl #(
     parameter int ESC_RUN = 4,  // equal fine decisions before escalation
-    parameter int LAG     = 2   // clocks from a step to the first decision that sees it
+    parameter int LAG     = 2,  // clocks from a step to the first decision that sees it
+    parameter int TRIP_WAIT = 1 // decisions ignored after a window trip
 ) (
     input  logic        clk,
     input  logic        rst_n,    // EN AND READY
@@ -72,13 +73,11 @@ module emeld_ctrl #(
     else if (grow_q)        wstep = (stride_q < 4'd8) ? stride_q << 1 : 4'd8;
     else                    wstep = stride_q;
   end
-  // Escalation due where the coarse code cannot move (coarse 0 going down, 16 going up): the
-  // fine code takes 8 and the search follows.
-  logic esc_due, esc_fine;
-  assign esc_due  = armed_q && same && (run_q >= 3'(ESC_RUN));
-  assign esc_fine = esc_due && (up ? c_full : c_zero);
-  assign k = ((reversal && esc_q) || esc_fine) ? 5'd8 :
-             (stride_q != 4'd0) ? {1'b0, wstep} : 5'd1;
+  // Where the coarse code cannot move (coarse 0 going down, 16 going up) escalation gives single
+  // fine steps: the fine code leaves one unit a clock, so MPA takes the current back gradually.
+  logic esc_due;
+  assign esc_due = armed_q && same && (run_q >= 3'(ESC_RUN)) && (up ? !c_full : !c_zero);
+  assign k = (reversal && esc_q) ? 5'd8 : (stride_q != 4'd0) ? {1'b0, wstep} : 5'd1;
   always_comb begin
     mc = c_q;
     mf = f_q;
@@ -116,7 +115,7 @@ module emeld_ctrl #(
       stride_d = 4'd0;
       search_d = 1'b0;
       esc_d    = 1'b1;
-      wait_d   = 2'(LAG);
+      wait_d   = 2'(TRIP_WAIT);
       if (cl) begin
         if (!c_full)      c_d = c_q + 5'd1;
         else if (!f_full) f_d = f_q + 5'd1;
@@ -148,18 +147,11 @@ module emeld_ctrl #(
           search_d = esc_q;
           esc_d    = 1'b0;
           wait_d   = 2'(LAG);
-        end else if (esc_due && !esc_fine) begin
+        end else if (esc_due) begin
           // Escalation: a coarse step, then wait for a decision that sees it.
           c_d    = up ? c_q + 5'd1 : c_q - 5'd1;
           esc_d  = 1'b1;
           wait_d = 2'(LAG);
-        end else if (esc_fine) begin
-          armed_d  = 1'b0;
-          {c_d, f_d} = {mc, mf};
-          stride_d = 4'd4;
-          search_d = 1'b1;
-          esc_d    = 1'b0;
-          wait_d   = 2'(LAG);
         end else begin
           {c_d, f_d} = {mc, mf};
           esc_d = 1'b0;

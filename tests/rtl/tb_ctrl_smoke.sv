@@ -138,8 +138,7 @@ module tb_ctrl_smoke;
     step(0, 1'b0, 1'b1, 3, 15, "CL acts during the wait");
     step(0, 1'b1, 1'b0, 2, 15, "CH: coarse down");
     step(0, 1'b1, 1'b1, 3, 15, "CL and CH: CL wins");
-    hold(3, 15, "wait after a trip");
-    hold(3, 15, "wait after a trip");
+    hold(3, 15, "wait after a trip: one clock");
     up(4, 15, "a trip counts as an escalated step: the next up escalates");
     up(4, 15, "wait");
     up(4, 15, "wait");
@@ -152,7 +151,6 @@ module tb_ctrl_smoke;
     step(0, 1'b1, 1'b0, 0, 7, "CH to coarse 0");
     step(0, 1'b1, 1'b0, 0, 6, "CH at coarse 0 moves fine");
     hold(0, 6, "wait");
-    hold(0, 6, "wait");
     up(0, 14, "reversal against a CH trip: 8 up");
     up(0, 14, "wait");
     up(0, 14, "wait");
@@ -164,22 +162,23 @@ module tb_ctrl_smoke;
     dn(1, 0, "wait");
     dn(0, 15, "search: 1, with borrow");
 
-    // ESCALATION AT COARSE 0: the fine code takes 8 and the search follows
+    // ESCALATION AT COARSE 0: single fine steps, one a clock
     step(0, 1'b1, 1'b0, 0, 14, "CH at coarse 0: fine down, arms");
     hold(0, 14, "wait");
-    hold(0, 14, "wait");
-    dn(0, 6, "escalation at coarse 0: 8 fine down");
-    dn(0, 6, "wait");
-    dn(0, 6, "wait");
-    dn(0, 2, "search: 4");
-    dn(0, 2, "wait");
-    dn(0, 2, "wait");
-    dn(0, 0, "search: 2");
-    dn(0, 0, "wait");
-    dn(0, 0, "wait");
+    dn(0, 13, "escalation due at coarse 0: one fine unit");
+    dn(0, 12, "one a clock, no wait");
+    dn(0, 11, "one a clock");
+    up(0, 12, "reversal: 1 up, not past a coarse step");
+    up(0, 12, "wait");
+    up(0, 12, "wait");
+    hold(0, 12, "hold");
+
+    // SATURATION AT (0, 0)
+    restart(4'd0);
+    release_done(0, 0);
     dn(0, 0, "saturated at (0, 0)");
-    up(0, 1, "after the search: single steps that wait");
-    up(0, 1, "wait");
+    dn(0, 0, "a decision that cannot act does not count");
+    up(0, 1, "up 1");
 
     // FULL SCALE
     restart(4'd15);
