@@ -30,9 +30,10 @@ module emeld_ctrl #(
   logic       grow_q;             // waiting steps may still double (no turn since the hold)
   logic       esc_q;              // the last step was an escalated coarse step
   logic [1:0] wait_q;             // clocks left in which fine decisions are ignored
+  logic       blank_q;            // a window step on the last edge; its direction is dir_q
 
   logic [4:0] c_d, f_d;
-  logic       armed_d, dir_d, esc_d, search_d, grow_d;
+  logic       armed_d, dir_d, esc_d, search_d, grow_d, blank_d;
   logic [2:0] run_d;
   logic [3:0] stride_d;
   logic [1:0] wait_d;
@@ -105,7 +106,11 @@ module emeld_ctrl #(
     esc_d    = esc_q;
     wait_d   = (wait_q != 2'd0) ? wait_q - 2'd1 : 2'd0;
 
-    if (cl || ch) begin
+    blank_d  = 1'b0;
+
+    // VOUT's answer to a window step can cross the other side of the window for a clock: a trip
+    // against the last edge's window step is ignored once, and acts if it is still there.
+    if ((cl || ch) && !(blank_q && (cl != dir_q))) begin
       // Window trip: one coarse unit, or one fine unit where coarse cannot move. It counts as
       // an escalated step in its direction, so the first decision that sees it escalates again
       // or starts the search.
@@ -115,6 +120,7 @@ module emeld_ctrl #(
       stride_d = 4'd0;
       search_d = 1'b0;
       esc_d    = 1'b1;
+      blank_d  = 1'b1;
       wait_d   = 2'(TRIP_WAIT);
       if (cl) begin
         if (!c_full)      c_d = c_q + 5'd1;
@@ -123,7 +129,7 @@ module emeld_ctrl #(
         if (!c_zero)      c_d = c_q - 5'd1;
         else if (!f_zero) f_d = f_q - 5'd1;
       end
-    end else if (wait_q != 2'd0) begin
+    end else if (cl || ch || wait_q != 2'd0) begin
       // The decision still shows the code before the last step.
     end else if (hold) begin
       // Settled: the band holds the code. Escalation ends and later steps wait.
@@ -161,8 +167,10 @@ module emeld_ctrl #(
         {c_d, f_d} = {mc, mf};
         wait_d = 2'(LAG);
         if (search_q) begin
+          // A residual past the search's 15 units is then followed by doubling steps.
           stride_d = (stride_q > 4'd1) ? stride_q >> 1 : 4'd1;
           search_d = (stride_q > 4'd1);
+          grow_d   = (stride_q == 4'd1);
         end else begin
           stride_d = wstep;
           grow_d   = grow_q && (run_q == 3'd0 || up == dir_q);
@@ -184,6 +192,7 @@ module emeld_ctrl #(
       stride_q <= 4'd0;
       search_q <= 1'b0;
       grow_q   <= 1'b0;
+      blank_q  <= 1'b0;
       esc_q    <= 1'b0;
       wait_q   <= 2'd0;
     end else begin
@@ -204,6 +213,7 @@ module emeld_ctrl #(
         stride_q <= stride_d;
         search_q <= search_d;
         grow_q   <= grow_d;
+        blank_q  <= blank_d;
         esc_q    <= esc_d;
         wait_q   <= wait_d;
       end

@@ -1116,3 +1116,48 @@ guesses of benches/core_op.inc. Runs one at a time are `signoff sim signoff/emel
   load_step 232 to 311 s a run, psr 158 to 176 s, wake 91 to 109 s. `bash .ci/run` on a fresh
   clone of this revision printed 80.5 core-minutes and 12.0 minutes on 8 cores, with the same
   figures.
+
+## Integral loop: hold band, lag-aware controller, wake preset (emeld_replica, emeld_cf, emeld_ctrl)
+The fine decision now has three levels. emeld_replica has two equal branches (MPr, M2r, fold and
+the 32 IREP units each): XRL trips at the band's lower edge and XR at the upper one, because the
+upper branch sinks 8.5 fine IREP units more (4.2 um on the ND mirror). A second emeld_cf samples
+XRL (net CFL). Up is CF high, down is CFL low, and hold lies in between. The controller (rtl/
+emeld_ctrl.sv) waits out two clocks after every coarse step, searches the residual past an
+escalated step with 8, 4, 2, 1 fine units, and takes single steps after a hold, each followed
+by the same wait. A window trip counts as an escalated step, so the first decision that sees it
+either escalates again or starts the search. Escalation is armed only by start-done and by a
+window trip. A reversal or a hold disarms it. The controller's reset is EN AND READY, and DONE
+(synchronised over two clocks) releases the normal decisions. Between READY and DONE the
+preset's coarse units load one a clock while CF is high and CH is low.
+
+- **The band first came from an offset in the fold, and it was 12 to 22 IF wide.**
+  `signoff sim benches/design.toml replica_dc --corner typical,slow_cold,fast_hot --samples 0`
+  with M2r split into two halves and an ND-mirrored sink on one fold: at slow_cold the band was
+  12.5 / 17.0 / 22.2 IF at codes (0,0) / (4,0) / (8,8). At typical and fast_hot XR never rose,
+  because a sink at XR above the fold's 0.5 uA pull-up holds it low. Cause: an offset in the fold
+  moves M2r's current, so VOUTR moves and MPr, which is in triode, loses current. IA then has to
+  rise about 11 times further than 80 times the offset, by an amount that depends on X and the
+  corner. Fix: the offset is put at VOUTR, where the IREP units act, in a second branch. This
+  costs 72 devices.
+- **The band is two fine units wide, not one.** A fine step moves IA - IA_DC by (1 + alpha) IF,
+  about 1.23 IF, so a band only one unit wide can miss every code and dither. With 1/alpha units
+  on each side the band is IA_DC +- IF. From replica_dc at codes (0,0) / (4,0) / (8,8), the band
+  is 1.96 / 1.94 / 1.92 IF at typical (IF 78.1 uA), 2.05 / 2.00 / 1.96 IF at slow_cold (34.4 uA)
+  and 1.80 / 1.80 / 1.79 IF at fast_hot (135.5 uA). The lower edge at (0,0) is 2.29 / 1.78 /
+  2.79 mA and the upper 2.44 / 1.85 / 3.03 mA, so 1 mA stays at (0,0) at every corner.
+  alpha is 0.234 / 0.232 / 0.226.
+- **The unit replica would have cost 5 to 8 uA at zero load.** The upper edge needs the ND mirror,
+  which runs only while a bit is on. Fix: XRL also turns the unit replica on. At zero load and
+  1 mA it stays off. At code (0,0) the upper edge appears once IA has passed the lower one.
+  Quiescent current at typical rose from 72.6 to 74.2 uA (load_step, below).
+- **Halving and doubling together limit-cycled.** tests/rtl/tb_ctrl_loop.sv, slow_cold, code
+  48 load: careful steps that doubled on every equal decision and halved on a turn cycled
+  41, 45, 53, 49, 41 for ever. Fix: a step size doubles only until the first turn after a hold.
+  After that it only halves.
+- **Carry boundaries and a 3 mA load hold still.** In the loop bench (typical, slow_cold and
+  fast_hot figures from replica_dc, decision lags of 0, 1 and 2 clocks), loads whose settled code
+  is 32, 48 and 64 hold with no move over the last 20 clocks. At fast_hot, 3 mA lies inside the
+  band at (0,0), so nothing toggles (review R33).
+- **slow_cold needs more than 4 us for 0 to 10 mA.** A fine unit is 35 uA there, so 10 mA is 190
+  units, or 12 coarse ones. At one coarse unit every three clocks the loop bench gives 38 clocks.
+  The bench allows 40 clocks at slow_cold and 20 at the other corners.
