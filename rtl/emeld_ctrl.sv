@@ -30,10 +30,11 @@ module emeld_ctrl #(
   logic       grow_q;             // waiting steps may still double (no turn since the hold)
   logic       esc_q;              // the last step was an escalated coarse step
   logic [1:0] wait_q;             // clocks left in which fine decisions are ignored
-  logic       blank_q;            // a window step on the last edge; its direction is dir_q
+  logic [1:0] blank_q;            // clocks left in which a trip against the last window step is ignored
 
   logic [4:0] c_d, f_d;
-  logic       armed_d, dir_d, esc_d, search_d, grow_d, blank_d;
+  logic       armed_d, dir_d, esc_d, search_d, grow_d;
+  logic [1:0] blank_d;
   logic [2:0] run_d;
   logic [3:0] stride_d;
   logic [1:0] wait_d;
@@ -106,11 +107,12 @@ module emeld_ctrl #(
     esc_d    = esc_q;
     wait_d   = (wait_q != 2'd0) ? wait_q - 2'd1 : 2'd0;
 
-    blank_d  = 1'b0;
+    blank_d  = (blank_q != 2'd0) ? blank_q - 2'd1 : 2'd0;
 
-    // VOUT's answer to a window step can cross the other side of the window for a clock: a trip
-    // against the last edge's window step is ignored once, and acts if it is still there.
-    if ((cl || ch) && !(blank_q && (cl != dir_q))) begin
+    // VOUT's answer to a window step can cross the other side of the window for a clock or two
+    // (a coarse unit at fast_hot lifts VOUT by about 20 mV): a trip against the last window step
+    // is ignored for two clocks, and acts if it is still there.
+    if ((cl || ch) && !((blank_q != 2'd0) && (cl != dir_q))) begin
       // Window trip: one coarse unit, or one fine unit where coarse cannot move. It counts as
       // an escalated step in its direction, so the first decision that sees it escalates again
       // or starts the search.
@@ -120,7 +122,7 @@ module emeld_ctrl #(
       stride_d = 4'd0;
       search_d = 1'b0;
       esc_d    = 1'b1;
-      blank_d  = 1'b1;
+      blank_d  = 2'd2;
       wait_d   = 2'(TRIP_WAIT);
       if (cl) begin
         if (!c_full)      c_d = c_q + 5'd1;
@@ -192,7 +194,7 @@ module emeld_ctrl #(
       stride_q <= 4'd0;
       search_q <= 1'b0;
       grow_q   <= 1'b0;
-      blank_q  <= 1'b0;
+      blank_q  <= 2'd0;
       esc_q    <= 1'b0;
       wait_q   <= 2'd0;
     end else begin

@@ -136,9 +136,11 @@ module tb_ctrl_smoke;
     // WINDOW
     step(0, 1'b0, 1'b1, 2, 15, "CL: coarse up");
     step(0, 1'b0, 1'b1, 3, 15, "CL acts during the wait");
-    step(0, 1'b1, 1'b0, 3, 15, "CH just after a CL step is ignored once");
+    step(0, 1'b1, 1'b0, 3, 15, "CH just after a CL step is ignored");
+    step(0, 1'b1, 1'b0, 3, 15, "and ignored a second clock");
     step(0, 1'b1, 1'b0, 2, 15, "CH still there: coarse down");
     hold(2, 15, "wait after a trip: one clock");
+    hold(2, 15, "hold");
     step(0, 1'b1, 1'b1, 3, 15, "CL and CH: CL wins");
     hold(3, 15, "wait after a trip: one clock");
     up(4, 15, "a trip counts as an escalated step: the next up escalates");
