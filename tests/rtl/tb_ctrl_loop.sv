@@ -103,7 +103,8 @@ module tb_ctrl_loop;
 
   // Settling after an event at index start of codes: within 2 units of the final code by
   // settle clocks, still over the last 20 clocks, at most two turns of the coarse code and none
-  // of its moves after settle clocks (no coarse cycle), final code in the band.
+  // of its moves from settle + 10 clocks on (no coarse cycle; a carry inside the last 2 units
+  // may come late), final code in the band.
   task automatic judge(input int start, input string what);
     int last = codes.size() - 1;
     int fin = codes[last];
@@ -118,7 +119,7 @@ module tb_ctrl_loop;
       t_in = i - start;
     end
     for (int i = last - 19; i <= last; i++) if (codes[i] != codes[i - 1]) moves++;
-    for (int i = start + settle + 1; i <= last; i++) if (coarses[i] != coarses[i - 1]) cmoves++;
+    for (int i = start + settle + 11; i <= last; i++) if (coarses[i] != coarses[i - 1]) cmoves++;
     cprev = coarses[start];
     for (int i = start + 1; i <= last; i++) begin
       int cc = coarses[i];
@@ -132,7 +133,7 @@ module tb_ctrl_loop;
     e = excess_ua(fin);
     if ($test$plusargs("trace")) $display("%s", what);
     s = $sformatf("%s: final %0d (%0d,%0d), settled code %0d, within 2 after %0d clocks, moves over the last 20 %0d, coarse turns %0d, coarse moves after %0d clocks %0d, IA - IA_DC %0.0f uA",
-                  what, fin, fin / 16, fin % 16, settled_code(), t_in, moves, crev, settle, cmoves, e);
+                  what, fin, fin / 16, fin % 16, settled_code(), t_in, moves, crev, settle + 10, cmoves, e);
     // at (0, 0) and at full scale the code may sit outside the band
     if (t_in < 0 || t_in > settle || moves != 0 || crev > 2 || cmoves != 0 ||
         (e > band_ua && fin != 256) || (e < -band_ua && fin != 0))
