@@ -25,19 +25,18 @@ module emeld_ctrl #(
   logic       armed_q;            // escalation armed by start-done and by a window trip
   logic       dir_q;              // direction of the last acting fine decision (1: up)
   logic [2:0] run_q;              // equal acting fine decisions in a row, saturates at ESC_RUN
-  logic [4:0] stride_q;           // 0: single steps at once; else the step, each then waits
+  logic [3:0] stride_q;           // 0: single steps at once; else the step, each then waits
   logic       search_q;           // halving 8, 4, 2, 1 after an escalated coarse step
   logic       grow_q;             // waiting steps may still double (no turn since the hold)
-  logic       esc_q;              // the last step was an escalated coarse step or a trip
-  logic       esc2_q;             // that step was two coarse units
+  logic       esc_q;              // the last step was an escalated coarse step
   logic [1:0] wait_q;             // clocks left in which fine decisions are ignored
   logic [1:0] blank_q;            // clocks left in which a trip against the last window step is ignored
 
   logic [4:0] c_d, f_d;
-  logic       armed_d, dir_d, esc_d, esc2_d, search_d, grow_d;
+  logic       armed_d, dir_d, esc_d, search_d, grow_d;
   logic [1:0] blank_d;
   logic [2:0] run_d;
-  logic [4:0] stride_d;
+  logic [3:0] stride_d;
   logic [1:0] wait_d;
 
   // Thermometer code of n units: bit i on when i < n.
@@ -61,33 +60,26 @@ module emeld_ctrl #(
 
   // A reversal in single steps; past an escalated coarse step it starts the search.
   logic reversal;
-  assign reversal = (stride_q == 5'd0) && !same && (run_q != 3'd0);
+  assign reversal = (stride_q == 4'd0) && !same && (run_q != 3'd0);
 
   // A fine move of k units with carry and borrow; the code saturates at (0, 0) and (16, 16).
   logic [4:0] k;
   logic [4:0] mc, mf;
   // Steps that wait: the search's next stride; otherwise 1 after a hold, then double the last
   // while the decision keeps its direction, and after the first turn half of it at each turn.
-  logic [4:0] wstep;
+  logic [3:0] wstep;
   always_comb begin
     if (search_q)           wstep = stride_q;
-    else if (run_q == 3'd0) wstep = 5'd1;
-    else if (up != dir_q)   wstep = (stride_q > 5'd1) ? stride_q >> 1 : 5'd1;
-    else if (grow_q)        wstep = (stride_q < 5'd8) ? stride_q << 1 : 5'd8;
+    else if (run_q == 3'd0) wstep = 4'd1;
+    else if (up != dir_q)   wstep = (stride_q > 4'd1) ? stride_q >> 1 : 4'd1;
+    else if (grow_q)        wstep = (stride_q < 4'd8) ? stride_q << 1 : 4'd8;
     else                    wstep = stride_q;
   end
   // Where the coarse code cannot move (coarse 0 going down, 16 going up) escalation gives single
   // fine steps: the fine code leaves one unit a clock, so MPA takes the current back gradually.
   logic esc_due;
   assign esc_due = armed_q && same && (run_q >= 3'(ESC_RUN)) && (up ? !c_full : !c_zero);
-
-  // An escalation that follows a trip or another escalation takes two coarse units: the load
-  // step is then known to be large. The search past it starts at 16 instead of 8.
-  logic [4:0] esc_units, c_esc;
-  assign esc_units = esc_q ? 5'd2 : 5'd1;
-  assign c_esc = up ? ((c_q + esc_units > 5'd16) ? 5'd16 : c_q + esc_units)
-                    : ((c_q < esc_units) ? 5'd0 : c_q - esc_units);
-  assign k = (reversal && esc_q) ? (esc2_q ? 5'd16 : 5'd8) : (stride_q != 5'd0) ? wstep : 5'd1;
+  assign k = (reversal && esc_q) ? 5'd8 : (stride_q != 4'd0) ? {1'b0, wstep} : 5'd1;
   always_comb begin
     mc = c_q;
     mf = f_q;
@@ -113,7 +105,6 @@ module emeld_ctrl #(
     search_d = search_q;
     grow_d   = grow_q;
     esc_d    = esc_q;
-    esc2_d   = esc2_q;
     wait_d   = (wait_q != 2'd0) ? wait_q - 2'd1 : 2'd0;
 
     blank_d  = (blank_q != 2'd0) ? blank_q - 2'd1 : 2'd0;
@@ -128,10 +119,9 @@ module emeld_ctrl #(
       armed_d  = 1'b1;
       dir_d    = cl;
       run_d    = 3'(ESC_RUN);
-      stride_d = 5'd0;
+      stride_d = 4'd0;
       search_d = 1'b0;
       esc_d    = 1'b1;
-      esc2_d   = 1'b0;
       blank_d  = 2'd2;
       wait_d   = 2'(TRIP_WAIT);
       if (cl) begin
@@ -146,7 +136,7 @@ module emeld_ctrl #(
     end else if (hold) begin
       // Settled: the band holds the code. Escalation ends and later steps wait.
       armed_d  = 1'b0;
-      stride_d = 5'd1;
+      stride_d = 4'd1;
       search_d = 1'b0;
       grow_d   = 1'b1;
       run_d    = 3'd0;
@@ -155,21 +145,20 @@ module emeld_ctrl #(
       dir_d = up;
       run_d = same ? ((run_q < 3'(ESC_RUN)) ? run_q + 3'd1 : run_q) : 3'd1;
 
-      if (stride_q == 5'd0) begin
+      if (stride_q == 4'd0) begin
         if (reversal) begin
           // Escalation stays off until the next window trip. Past an escalated coarse step
           // the residual is under 16 units, so it is searched with 8, 4, 2, 1.
           armed_d  = 1'b0;
           {c_d, f_d} = {mc, mf};
-          stride_d = esc_q ? (esc2_q ? 5'd8 : 5'd4) : 5'd1;
+          stride_d = esc_q ? 4'd4 : 4'd1;
           search_d = esc_q;
           esc_d    = 1'b0;
           wait_d   = 2'(LAG);
         end else if (esc_due) begin
           // Escalation: a coarse step, then wait for a decision that sees it.
-          c_d    = c_esc;
+          c_d    = up ? c_q + 5'd1 : c_q - 5'd1;
           esc_d  = 1'b1;
-          esc2_d = esc_q;
           wait_d = 2'(LAG);
         end else begin
           {c_d, f_d} = {mc, mf};
@@ -181,9 +170,9 @@ module emeld_ctrl #(
         wait_d = 2'(LAG);
         if (search_q) begin
           // A residual past the search's 15 units is then followed by doubling steps.
-          stride_d = (stride_q > 5'd1) ? stride_q >> 1 : 5'd1;
-          search_d = (stride_q > 5'd1);
-          grow_d   = (stride_q == 5'd1);
+          stride_d = (stride_q > 4'd1) ? stride_q >> 1 : 4'd1;
+          search_d = (stride_q > 4'd1);
+          grow_d   = (stride_q == 4'd1);
         end else begin
           stride_d = wstep;
           grow_d   = grow_q && (run_q == 3'd0 || up == dir_q);
@@ -202,12 +191,11 @@ module emeld_ctrl #(
       armed_q  <= 1'b1;
       dir_q    <= 1'b0;
       run_q    <= 3'd0;
-      stride_q <= 5'd0;
+      stride_q <= 4'd0;
       search_q <= 1'b0;
       grow_q   <= 1'b0;
       blank_q  <= 2'd0;
       esc_q    <= 1'b0;
-      esc2_q   <= 1'b0;
       wait_q   <= 2'd0;
     end else begin
       first_q <= 1'b0;
@@ -229,7 +217,6 @@ module emeld_ctrl #(
         grow_q   <= grow_d;
         blank_q  <= blank_d;
         esc_q    <= esc_d;
-        esc2_q   <= esc2_d;
         wait_q   <= wait_d;
       end
     end
