@@ -1,5 +1,6 @@
-* EMELD load_step_mid: load_step's circuit and timeline at mid loads, 0 to 3 mA at 6 us and 3 to
-* 6 mA at 11 us (5 ns edges). Settled windows 10 to 11 us (3 mA) and 15 to 16 us (6 mA): VOUT's
+* EMELD load_step_mid: load_step's circuit and timeline at mid loads, 0 to 3 mA at 6.05 us and 3
+* to 6 mA at 11.05 us (5 ns edges, 50 ns after load_step's: at 6.0 and 6.02 us typical stopped on
+* 'timestep too small'). Settled windows 10 to 11 us (3 mA) and 15 to 16 us (6 mA): VOUT's
 * error and peak-to-peak, and the code's span in units (0: no toggle).
 .include spice/emeld_top.spice
 
@@ -18,7 +19,7 @@ Ven ens 0 pwl(0 0 100n 0 105n {vdd})
 Ren ens en 1k
 * Lane: 200 pF of domain capacitance and the load current, 5 ns edges.
 Cl vout 0 200p
-Iload vout 0 pwl(0 0 6u 0 6.005u 3m 11u 3m 11.005u 6m)
+Iload vout 0 pwl(0 0 6.05u 0 6.055u 3m 11.05u 3m 11.055u 6m)
 
 * The lane is discharged before wake (a power-gated domain starts at 0 V).
 .ic v(vout)=0

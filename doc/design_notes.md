@@ -1119,45 +1119,96 @@ guesses of benches/core_op.inc. Runs one at a time are `signoff sim signoff/emel
 
 ## Integral loop: hold band, lag-aware controller, wake preset (emeld_replica, emeld_cf, emeld_ctrl)
 The fine decision now has three levels. emeld_replica has two equal branches (MPr, M2r, fold and
-the 32 IREP units each): XRL trips at the band's lower edge and XR at the upper one, because the
-upper branch sinks 8.5 fine IREP units more (4.2 um on the ND mirror). A second emeld_cf samples
-XRL (net CFL). Up is CF high, down is CFL low, and hold lies in between. The controller (rtl/
-emeld_ctrl.sv) waits out two clocks after every coarse step, searches the residual past an
-escalated step with 8, 4, 2, 1 fine units, and takes single steps after a hold, each followed
-by the same wait. A window trip counts as an escalated step, so the first decision that sees it
-either escalates again or starts the search. Escalation is armed only by start-done and by a
-window trip. A reversal or a hold disarms it. The controller's reset is EN AND READY, and DONE
-(synchronised over two clocks) releases the normal decisions. Between READY and DONE the
-preset's coarse units load one a clock while CF is high and CH is low.
+the 32 IREP units each): XRL trips at the hold band's lower edge and XR at its upper edge,
+because the upper branch sinks 8.5 fine IREP units more (4.2 um on the ND mirror). A second
+emeld_cf samples XRL (net CFL). The code steps up while CF is high, down while CFL is low, and
+holds in between.
+
+The controller (rtl/emeld_ctrl.sv) works in three modes:
+- single steps at once, with escalation armed by start-done or by a window trip; after four
+  equal decisions a coarse step, and after every coarse step two clocks of wait (LAG);
+- a search past an escalated step or a trip: 8, 4, 2, 1 fine units, each followed by the wait;
+- after a hold or a turn, steps that each wait: 1 unit after a hold, doubling while the decision
+  keeps its direction, halving at each turn, and no doubling after the first turn.
+
+A window trip moves one coarse unit and counts as an escalated step in its direction, so the
+first decision that sees it (one clock of wait) escalates again or starts the search. A trip
+against the last window step is ignored for two clocks. Where the coarse code cannot move, an
+escalation gives single fine steps. A reversal or a hold disarms escalation, and only a window
+trip or start-done arms it again. The reset is EN AND READY. Between READY and start-done
+(synchronised over two clocks) the preset's coarse units load one a clock while CF is high and
+CH is low, and the fine code stays 0.
+
+| figure (benches/replica_dc.sp) | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| IF (uA) | 78.1 | 34.4 | 135.5 |
+| lower / upper edge at (0,0) (mA) | 2.289 / 2.442 | 1.782 / 1.852 | 2.786 / 3.030 |
+| band at (0,0) / (4,0) / (8,8) (IF) | 1.96 / 1.94 / 1.92 | 2.05 / 2.00 / 1.96 | 1.80 / 1.80 / 1.79 |
+| alpha | 0.234 | 0.232 | 0.226 |
+| a fine step in IA - IA_DC (IF) | 1.23 | 1.23 | 1.23 |
 
 - **The band first came from an offset in the fold, and it was 12 to 22 IF wide.**
   `signoff sim benches/design.toml replica_dc --corner typical,slow_cold,fast_hot --samples 0`
-  with M2r split into two halves and an ND-mirrored sink on one fold: at slow_cold the band was
-  12.5 / 17.0 / 22.2 IF at codes (0,0) / (4,0) / (8,8). At typical and fast_hot XR never rose,
-  because a sink at XR above the fold's 0.5 uA pull-up holds it low. Cause: an offset in the fold
-  moves M2r's current, so VOUTR moves and MPr, which is in triode, loses current. IA then has to
-  rise about 11 times further than 80 times the offset, by an amount that depends on X and the
-  corner. Fix: the offset is put at VOUTR, where the IREP units act, in a second branch. This
+  with M2r split into two halves and an ND-mirrored sink on one fold gave 12.5 / 17.0 / 22.2 IF
+  at codes (0,0) / (4,0) / (8,8) at slow_cold. At typical and fast_hot XR never rose, because a
+  sink at XR larger than the fold's 0.5 uA pull-up holds it low. Cause: an offset in the fold
+  changes M2r's current, so VOUTR moves, and MPr, which is in triode, loses current. IA then has
+  to move about 11 times further than 80 times the offset, by an amount that depends on X and the
+  corner. Fix: the offset is applied at VOUTR, where the IREP units act, in a second branch. This
   costs 72 devices.
 - **The band is two fine units wide, not one.** A fine step moves IA - IA_DC by (1 + alpha) IF,
-  about 1.23 IF, so a band only one unit wide can miss every code and dither. With 1/alpha units
-  on each side the band is IA_DC +- IF. From replica_dc at codes (0,0) / (4,0) / (8,8), the band
-  is 1.96 / 1.94 / 1.92 IF at typical (IF 78.1 uA), 2.05 / 2.00 / 1.96 IF at slow_cold (34.4 uA)
-  and 1.80 / 1.80 / 1.79 IF at fast_hot (135.5 uA). The lower edge at (0,0) is 2.29 / 1.78 /
-  2.79 mA and the upper 2.44 / 1.85 / 3.03 mA, so 1 mA stays at (0,0) at every corner.
-  alpha is 0.234 / 0.232 / 0.226.
+  about 1.23 IF, so a band one unit wide can fall between two codes and dither. With 1/alpha
+  units on each side the band is IA_DC +- IF (table above). The lower edge at (0,0) stays above
+  1.78 mA, so 1 mA stays at (0,0) at every corner.
 - **The unit replica would have cost 5 to 8 uA at zero load.** The upper edge needs the ND mirror,
-  which runs only while a bit is on. Fix: XRL also turns the unit replica on. At zero load and
-  1 mA it stays off. At code (0,0) the upper edge appears once IA has passed the lower one.
-  Quiescent current at typical rose from 72.6 to 74.2 uA (load_step, below).
-- **Halving and doubling together limit-cycled.** tests/rtl/tb_ctrl_loop.sv, slow_cold, code
-  48 load: careful steps that doubled on every equal decision and halved on a turn cycled
-  41, 45, 53, 49, 41 for ever. Fix: a step size doubles only until the first turn after a hold.
-  After that it only halves.
+  which runs only while a bit is on. Fix: XRL high also turns the unit replica on. At zero load
+  and 1 mA it stays off, and at code (0,0) the upper edge appears once IA has passed the lower
+  one. Quiescent current at typical went from 72.6 to 74.2 uA (load_step below).
+- **Halving and doubling together limit-cycled.** tests/rtl/tb_ctrl_loop.sv, slow_cold, code 48
+  load: waiting steps that doubled on every equal decision and halved on a turn cycled 41, 45,
+  53, 49, 41. Fix: doubling stops at the first turn after a hold.
+- **A controller that waits less than the lag limit-cycles.** The loop bench with LAG = 1 against
+  a plant of two clocks of lag failed 27 of 126 cases, with the coarse code turning 4 to 9 times.
+  In the whole circuit at typical the lag is one clock (a coarse step at 9.45 us, CF still high
+  at the 9.55 us sample, low at 9.75 us), but LAG stays 2, the review's measured figure.
 - **Carry boundaries and a 3 mA load hold still.** In the loop bench (typical, slow_cold and
-  fast_hot figures from replica_dc, decision lags of 0, 1 and 2 clocks), loads whose settled code
-  is 32, 48 and 64 hold with no move over the last 20 clocks. At fast_hot, 3 mA lies inside the
+  fast_hot figures from replica_dc, decision lags of 0, 1 and 2 clocks) loads whose settled code
+  is 32, 48 and 64 hold with no move over the last 20 clocks. At fast_hot 3 mA lies inside the
   band at (0,0), so nothing toggles (review R33).
 - **slow_cold needs more than 4 us for 0 to 10 mA.** A fine unit is 35 uA there, so 10 mA is 190
-  units, or 12 coarse ones. At one coarse unit every three clocks the loop bench gives 38 clocks.
-  The bench allows 40 clocks at slow_cold and 20 at the other corners.
+  units, or 12 coarse ones, and at one coarse unit every three clocks the loop bench takes 38
+  clocks. The bench allows 40 clocks at slow_cold and 20 at the other corners.
+
+Whole circuit, `signoff sim signoff/emeld.toml load_step --corner C --samples 0 --out
+build/sim_TAG`. The code is read from fsum and csum, sampled 190 ns after each rising edge.
+- **Attempt 1: wait after every window step, escalation after four fine steps** (sim_a1, sim_a2).
+  Typical stopped on 'timestep too small' at 10.950 us and fast_hot at 7.150 us, both at a
+  falling clock edge. Up to there at typical, CL at 6.25 us, four fine steps, escalations every
+  three clocks to 84 and the search reached 80 at 10.65 us, 4.65 us after the step.
+- **Attempt 2: a trip counts as an escalated step** (sim_a3, typical). err0 3.47, err10 0.75,
+  err1 2.99 mV, lco10 1.37, lco1 5.41 mVpp, toggles0 0, iq 74.2 uA. At 1 mA the search's 8-unit
+  step at coarse 0 (13.04 us) dropped VOUT under the window while VSET was still wound down from
+  the release. CL and CH followed, and the last move came at 14.85 us, so ripple_1ma failed.
+  Kept: the trip rule. Changed: single fine steps where the coarse code cannot move, and one
+  clock of wait after a trip (sim_a4 typical, sim_a5 fast_hot). Typical: err10 0.75, err1
+  2.12 mV, lco10 1.36, lco1 2.77 mVpp, the 10 mA code 78 from 10.25 us. fast_hot: err10 5.45 mV
+  and lco10 6.81 mVpp (missed). There CL added a coarse unit (2.2 mA) at 6.25 us, VOUT rose 21 mV
+  past VREF, CH took the unit back, and the search from 0 reached 18 only at 10.45 us.
+- **Attempt 3: an opposite trip ignored for two clocks after a window step, doubling after the
+  search** (sim_a8 typical, sim_a9 fast_hot; kept). Typical as before. fast_hot: CL 16, the CH
+  ignored, then 32, 48, 40, 44 and 42 from 9.25 us, 3.25 us after the step, and the 10 mA window
+  holds still (VOUT 0.10 mVpp). The run stopped on 'timestep too small' at 11.550 us, at a
+  falling clock edge during the release.
+- **Not kept: two coarse units an escalation after a trip** (sim_a10, typical). The first
+  escalation (16 to 48 at 6.65 us) lifted VOUT past the window, CH took a unit back, and the
+  search that followed assumed a residual under 16: the code was still 53 at 11 us against a
+  settled 78 (err10 4.52 mV, lco10 8.27 mVpp).
+- **Open: at typical the last move after 0 to 10 mA comes at 10.25 us.** Four escalations of
+  three clocks and a search of three waiting steps take 21 clocks after the CL trip. The code
+  moves from 76 to 78 in the 10 to 11 us window (2 LSB, the target's limit), and lco10 is
+  1.36 mVpp. Settling in 4 us needs the wait cut to one clock, which the loop bench's two-clock
+  lag does not allow.
+- **Open: 'timestep too small' at the comparators' inputs.** The stops of this section fall at a
+  falling clock edge or, in load_step_mid at typical (6.335 us), while XR and XRL fell through
+  0.6 V and CF's and CFL's Schmitt triggers switched. The second branch doubles the Schmitt
+  switchings. Left to the hunt for the cause (R25).
