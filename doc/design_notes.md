@@ -1208,7 +1208,22 @@ build/sim_TAG`. The code is read from fsum and csum, sampled 190 ns after each r
   moves from 76 to 78 in the 10 to 11 us window (2 LSB, the target's limit), and lco10 is
   1.36 mVpp. Settling in 4 us needs the wait cut to one clock, which the loop bench's two-clock
   lag does not allow.
-- **Open: 'timestep too small' at the comparators' inputs.** The stops of this section fall at a
-  falling clock edge or, in load_step_mid at typical (6.335 us), while XR and XRL fell through
-  0.6 V and CF's and CFL's Schmitt triggers switched. The second branch doubles the Schmitt
-  switchings. Left to the hunt for the cause (R25).
+- **fast_hot with the load edges 20 ns later** (`signoff sim benches/design.toml load_step_shift
+  --corner fast_hot --samples 0 --out build/sim_s1`, the kept controller, ldo_measure.py as post):
+  err0 3.22, err10 0.38, err1 0.19 mV, lco0 3.73, lco10 0.10, lco1 0.06 mVpp, toggles0 0,
+  undershoot 88.2 mV. The 10 mA code is 42 from 9.25 us and the 1 mA code 0 from 13.65 us, so
+  neither window sees a move.
+- **Mid loads** (benches/load_step_mid.sp, 0 to 3 mA, then 6 mA; `signoff sim benches/design.toml
+  load_step_mid --corner C --samples 0`). fast_hot: the 3 mA code is (0,0) from 8.85 us (3 mA
+  lies inside the band at (0,0)), VOUT 0.03 mVpp over 10 to 11 us; the 6 mA code is 18 from
+  13.45 us, VOUT 0.03 mVpp over 15 to 16 us, err 0.24 and 0.33 mV.
+- **wake at typical is unchanged:** 1.12 us (`signoff sim signoff/emeld.toml wake --corner
+  typical --samples 0`), 1.11 us before.
+- **Open: 'timestep too small' while CF's Schmitt trigger switches.** load_step_mid at typical
+  stopped at 6.335 us (edges at 6.00 us) and at 7.540 us (edges at 6.02 us). At both stops XR
+  was crossing CF's thresholds slowly (at 7.540 us it rose from 0.35 to 0.66 V in 30 ns while
+  CLK was high and CF's master latch was open), as in the typical wake stop of the CPU section.
+  The other stops of this section fall at a falling clock edge. The second branch doubles the
+  Schmitt switchings. We expect a buffer between XR and the Schmitt trigger (a long-channel
+  inverter pair), which keeps the trigger's snap off the high-impedance XR, to remove these
+  stops, but it was not tried: the cause is being hunted elsewhere (R25).

@@ -44,7 +44,7 @@ Ports, polarities and bias conventions that every leaf in spice/ keeps. The plan
   through MPr at X) exceeds the hold band's lower edge IA_DC(C, F) - IF, XR when it exceeds the
   upper edge IA_DC(C, F) + IF, where IA_DC(C, F) = IA_DC(0) + alpha x (array current of code C, F)
   and IF is one fine unit's current at the corner. IA_DC(0) is 1.8 to 2.8 mA over the corners and
-  alpha about 0.23; the band is 1.9 to 2.0 IF wide (benches/replica_dc.sp). At code (0,0) the
+  alpha about 0.23; the band is 1.8 to 2.05 IF wide (benches/replica_dc.sp). At code (0,0) the
   band's upper edge exists only once IA has passed the lower one. CF and CFL read XR and XRL as
   logic levels against VIN/2; benches/settle_code.inc reads XR (the upper edge).
 - emeld_cmp_win (CH: INP = VOUT, INN = VREF; CL: INP = VREF, INN = VOUT): OUTP goes high and
