@@ -3,9 +3,9 @@
 `timescale 1ns / 1ps
 
 module emeld_ctrl #(
-    parameter int ESC_RUN = 4,  // equal fine decisions before escalation
-    parameter int LAG     = 2,  // clocks from a step to the first decision that sees it
-    parameter int TRIP_WAIT = 1 // decisions ignored after a window trip
+    parameter int ESC_RUN   = 4,  // equal fine decisions before escalation
+    parameter int LAG       = 2,  // decisions ignored after a coarse or a waiting step
+    parameter int TRIP_WAIT = 1   // decisions ignored after a window trip
 ) (
     input  logic        clk,
     input  logic        rst_n,    // EN AND READY
@@ -28,9 +28,9 @@ module emeld_ctrl #(
   logic [3:0] stride_q;           // 0: single steps at once; else the step, each then waits
   logic       search_q;           // halving 8, 4, 2, 1 after an escalated coarse step
   logic       grow_q;             // waiting steps may still double (no turn since the hold)
-  logic       esc_q;              // the last step was an escalated coarse step
+  logic       esc_q;              // the last step was an escalated coarse step or a trip
   logic [1:0] wait_q;             // clocks left in which fine decisions are ignored
-  logic [1:0] blank_q;            // clocks left in which a trip against the last window step is ignored
+  logic [1:0] blank_q;            // clocks left to ignore a trip against the last window step
 
   logic [4:0] c_d, f_d;
   logic       armed_d, dir_d, esc_d, search_d, grow_d;
@@ -58,13 +58,11 @@ module emeld_ctrl #(
   assign can_act = up ? ~(c_full & f_full) : ~(c_zero & f_zero);
   assign same    = (run_q != 3'd0) && (dir_q == up);
 
-  // A reversal in single steps; past an escalated coarse step it starts the search.
+  // STEP SIZE
+  // A turn of the decision while in single steps; past an escalated step it starts the search.
   logic reversal;
   assign reversal = (stride_q == 4'd0) && !same && (run_q != 3'd0);
 
-  // A fine move of k units with carry and borrow; the code saturates at (0, 0) and (16, 16).
-  logic [4:0] k;
-  logic [4:0] mc, mf;
   // Steps that wait: the search's next stride; otherwise 1 after a hold, then double the last
   // while the decision keeps its direction, and after the first turn half of it at each turn.
   logic [3:0] wstep;
@@ -75,11 +73,18 @@ module emeld_ctrl #(
     else if (grow_q)        wstep = (stride_q < 4'd8) ? stride_q << 1 : 4'd8;
     else                    wstep = stride_q;
   end
+
   // Where the coarse code cannot move (coarse 0 going down, 16 going up) escalation gives single
   // fine steps: the fine code leaves one unit a clock, so MPA takes the current back gradually.
   logic esc_due;
   assign esc_due = armed_q && same && (run_q >= 3'(ESC_RUN)) && (up ? !c_full : !c_zero);
+
+  logic [4:0] k;
   assign k = (reversal && esc_q) ? 5'd8 : (stride_q != 4'd0) ? {1'b0, wstep} : 5'd1;
+
+  // FINE MOVE
+  // k units with carry and borrow; the code saturates at (0, 0) and (16, 16).
+  logic [4:0] mc, mf;
   always_comb begin
     mc = c_q;
     mf = f_q;
@@ -106,7 +111,6 @@ module emeld_ctrl #(
     grow_d   = grow_q;
     esc_d    = esc_q;
     wait_d   = (wait_q != 2'd0) ? wait_q - 2'd1 : 2'd0;
-
     blank_d  = (blank_q != 2'd0) ? blank_q - 2'd1 : 2'd0;
 
     // VOUT's answer to a window step can cross the other side of the window for a clock or two
