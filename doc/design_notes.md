@@ -1217,6 +1217,17 @@ build/sim_TAG`. The code is read from fsum and csum, sampled 190 ns after each r
   load_step_mid --corner C --samples 0`). fast_hot: the 3 mA code is (0,0) from 8.85 us (3 mA
   lies inside the band at (0,0)), VOUT 0.03 mVpp over 10 to 11 us; the 6 mA code is 18 from
   13.45 us, VOUT 0.03 mVpp over 15 to 16 us, err 0.24 and 0.33 mV.
+- **Mid loads at typical** (edges at 6.05 and 11.05 us, see the last item): the 3 mA code is 7
+  from 8.65 us and the 6 mA code 37 from 13.45 us; VOUT 0.02 and 0.01 mVpp, err -0.50 and
+  -0.52 mV over the two windows.
+- **slow_cold misses ripple_10ma now: 4.87 mVpp** (`signoff sim signoff/emeld.toml load_step
+  --corner slow_cold --samples 0 --out build/sim_a12`; 2.81 before). err0 9.44, err10 3.66,
+  err1 0.14 mV, lco0 16.3 (the zero-load oscillation of R23), lco1 0.19 mVpp, toggles0 0, iq
+  54.1 uA, undershoot 95.3 mV. Cause: the 10 mA code is 190 units there, and at one coarse unit
+  every three clocks it is still climbing through the window (112 at 10 us, 128 at 10.25 us,
+  each step 0.56 mA). At 1 mA the code is 0 from 13.05 us. A binary search over the whole code
+  with two clocks of wait needs about seven waiting steps, 22 clocks, so the 10 mA window cannot
+  be quiet at slow_cold unless the wait is cut to the circuit's one clock (item on LAG above).
 - **wake at typical is unchanged:** 1.12 us (`signoff sim signoff/emeld.toml wake --corner
   typical --samples 0`), 1.11 us before.
 - **Open: 'timestep too small' while CF's Schmitt trigger switches.** load_step_mid at typical
