@@ -1228,6 +1228,9 @@ build/sim_TAG`. The code is read from fsum and csum, sampled 190 ns after each r
   each step 0.56 mA). At 1 mA the code is 0 from 13.05 us. A binary search over the whole code
   with two clocks of wait needs about seven waiting steps, 22 clocks, so the 10 mA window cannot
   be quiet at slow_cold unless the wait is cut to the circuit's one clock (item on LAG above).
+- **The frozen-core benches take the new port** (XRL added in benches/emeld_core_frozen.inc,
+  fvf_fast.sp and leak_mpa.sp). fvf_fast at typical: undershoot 94.2 mV, iq 68.7 uA. fvf_loop at
+  typical, 1 mA: 68.8 deg (70.5 before; MPrH adds a finger's gate to X), settled code 0.
 - **wake at typical is unchanged:** 1.12 us (`signoff sim signoff/emeld.toml wake --corner
   typical --samples 0`), 1.11 us before.
 - **Open: 'timestep too small' while CF's Schmitt trigger switches.** load_step_mid at typical
