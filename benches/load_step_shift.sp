@@ -1,9 +1,6 @@
-* EMELD load_step_shift: load_step with its load edges 20 ns later (6.02 and 11.02 us), for runs
+* EMELD load_step_shift: load_step with its load edges 20 ns later (6.02 and 14.02 us), for runs
 * where load_step stops on 'timestep too small'; windows and figures as load_step.
-* Timeline (architecture, section 6): EN rises at 100 ns with zero load and PRESET = 0;
-* 2 to 6 us zero-load window (err0, toggles0, iq); 0 to 10 mA at 6 us with 5 ns edges
-* (undershoot); 10 to 11 us (err10, lco10); 10 to 1 mA at 11 us (overshoot); 15 to 16 us
-* (err1, lco1). Figures are computed by benches/ldo_measure.py (the bench's post command).
+* Timeline as load_step, with the edges at 6.02 and 14.02 us.
 .include spice/emeld_top.spice
 
 * Supply: the corner's VIN through 0.1 ohm of rail resistance.
@@ -21,7 +18,7 @@ Ven ens 0 pwl(0 0 100n 0 105n {vdd})
 Ren ens en 1k
 * Lane: 200 pF of domain capacitance and the load current, 5 ns edges.
 Cl vout 0 200p
-Iload vout 0 pwl(0 0 6.02u 0 6.025u 10m 11.02u 10m 11.025u 1m)
+Iload vout 0 pwl(0 0 6.02u 0 6.025u 10m 14.02u 10m 14.025u 1m)
 
 * The lane is discharged before wake (a power-gated domain starts at 0 V).
 .ic v(vout)=0
@@ -39,7 +36,7 @@ set num_threads=1
 * ngspice cuts trtol from 7 to 1 for the whole circuit when any XSPICE device is in it; the
 * controller's bridges integrate nothing, so the analog parts keep the usual 7
 set xtrtol=7
-tran 10n 16.2u 0 10n
+tran 10n 22.2u 0 10n
 let iin = -i(vsup)
 * Units on, as summed drive voltages (thermometer codes: sum / VIN = units on).
 let fsum = v(xtop.f0)+v(xtop.f1)+v(xtop.f2)+v(xtop.f3)+v(xtop.f4)+v(xtop.f5)+v(xtop.f6)+v(xtop.f7)+v(xtop.f8)+v(xtop.f9)+v(xtop.f10)+v(xtop.f11)+v(xtop.f12)+v(xtop.f13)+v(xtop.f14)+v(xtop.f15)

@@ -212,3 +212,105 @@ revised plan by hand. Each finding and the part of this repository that covers i
      - a 2 us slice timed first (benches/cpu_slice.sp); comparators at about 35 points an edge;
        at xtrtol 7 and reltol 2e-4 a clock edge takes 29 to 49 points
      - README's CPU table; doc/design_notes.md (CPU section)
+
+Review of the fourth round and of its revision
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R23
+     - fatal
+     - slow_cold, zero load: fvf_loop 3.9 deg, ea_loop -8.6 deg, VOUT rings 12 to 16 mVpp with no
+       switch moving
+     - FIXR23
+     - rows ``fvf_stability`` and ``ea_stability`` (slow_cold, 0 mA); ``lco0_mvpp`` printed by
+       load_step at every corner
+   * - R24
+     - fatal
+     - the VREF-referred VSET lower clamp sits within a few sigma of VSET's settled level: two
+       mismatch samples hunt at 1 mA
+     - FIXR24
+     - rows ``accuracy_1ma_mismatch`` and ``ripple_1ma_mismatch``; benches/clamp_margin.sp
+       (30 samples, design bench)
+   * - R25
+     - serious
+     - whole-circuit runs stop on 'timestep too small' under ordinary stimuli
+     - FIXR25
+     - ``make robust``; every mismatch sample of load_step in CI
+   * - R26
+     - serious
+     - VOUT rings at about 170 MHz for 40 ns after 0 to 10 mA; the ringing figure read 50 to
+       200 ns and missed it; 4% undershoot margin at slow_cold
+     - FIXR26
+     - row ``undershoot``; ``ring_mvpp`` (15 to 50 ns after each edge) printed by load_step
+   * - R27
+     - serious
+     - the code was still walking at 11 us, so the 10 mA window measured a moving code
+     - FIXR27
+     - ``code_drift_lsb`` printed by load_step; tests/rtl lag bench (lags 0, 1, 2)
+   * - R28
+     - serious
+     - supply rejection 14.1 / 7.6 / 14.5 dB with the code's motion under the ripple unknown
+     - the psr bench saves the code and prints its span, toggles and 1 MHz part
+     - row ``psr``
+   * - R29
+     - serious
+     - release from 10 to 1 mA: 145 mV over VREF at typical, 1.2 us above 15 mV
+     - FIXR29
+     - ``overshoot_mv`` and ``recover_us`` printed by load_step; fvf_loop and ea_loop at zero load
+       with a held coarse code
+   * - R30
+     - minor
+     - ``make main`` failed on a fresh clone (no matplotlib)
+     - the Makefile builds the virtual environment that ``main``, ``check`` and ``design`` use
+     - ``make main`` on a fresh clone
+   * - R31
+     - fatal
+     - the settled 10 mA code carries and borrows every 1.6 us: 20 mVpp
+     - the hold band (R33) keeps a settled code still; the 10 mA and 1 mA windows now run 20 clocks
+       (10 to 14 us and 18 to 22 us), so a slow carry cycle shows
+     - rows ``ripple_10ma`` and ``ripple_1ma``; ``toggles10`` and ``toggles1`` printed by
+       load_step
+   * - R32
+     - serious
+     - the preset's coarse units were on from EN through the whole soft start
+     - FIXR32
+     - tests/rtl wake cases (presets 0, matched, 15)
+   * - R33
+     - fatal
+     - a binary fine decision dithers at every settled load (12 mVpp at 3 mA, fast_hot)
+     - FIXR33
+     - ripple rows; ``toggles10``, ``toggles1``; benches/load_mid.sp (design bench)
+   * - R34
+     - fatal
+     - escalation re-armed after four equal decisions cycles the coarse code with two clocks of lag
+     - FIXR34
+     - tests/rtl lag bench at lags 0, 1, 2
+   * - R35
+     - serious
+     - an overlapping fine range holds one load in two codes while the M2 units and the damping
+       follow the coarse bits
+     - no overlap: the fine range stays at 16 units
+     - rows ``psr``, ``accuracy_1ma``; the slow ramp in ``make robust``
+   * - R36
+     - serious
+     - the preset loaded in one edge at start-done kicks VOUT at the end of the wake window
+     - FIXR36
+     - row ``wake``; ``excursion_after_done_mv`` printed by the wake bench
+   * - R37
+     - serious
+     - the robustness set ran at one tolerance and two corners
+     - FIXR37
+     - ``make robust`` (three corners, reltol 1e-4, 2e-4, 1e-3)
+   * - R38
+     - minor
+     - a wake from a charged lane pulls VSET to VSS and empties the lane
+     - FIXR38
+     - the charged-lane wake in ``make robust``
