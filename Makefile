@@ -6,7 +6,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check test pytest main tables signoff design
+.PHONY: all check test pytest main tables signoff design robust crossed
 
 all: rtl
 
@@ -57,3 +57,25 @@ BENCH ?= fvf_fast
 CORNER ?= typical
 design: rtl
 	signoff sim benches/design.toml $(BENCH) --corner $(CORNER) --samples 0
+
+# ---- robustness set (not in CI): whole-circuit variants at three corners and three reltols
+#   make robust                    every variant; prints each run's end and figures
+#   make robust ROBUST_TOLS=2e-4 ROBUST_CORNERS=typical
+ROBUST_BENCHES ?= robust_load robust_ramp robust_psr robust_wake
+ROBUST_CORNERS ?= typical,slow_cold,fast_hot
+ROBUST_TOLS ?= 2e-4 1e-4 1e-3
+robust: rtl
+	@for tol in $(ROBUST_TOLS); do \
+	  signoff sim benches/robust.toml $(ROBUST_BENCHES) --corner $(ROBUST_CORNERS) --samples 0 \
+	    -j 2 --at rtol=$$tol --out build/robust/rtol_$$tol || true; \
+	done
+	$(PYTHON) benches/robust/robust_report.py table build/robust
+
+# ---- crossed corners (not in CI): the block benches at benches/crossed.toml's corners
+CROSSED_BENCHES ?= bias_startup sw_array replica_dc cf_sample window_trip fvf_fast ea_clamp offset
+CROSSED_CORNERS ?= ss_hot,ff_cold,ff_hot_low,ss_bcs,ff_wcs,sf_low,fs_low
+crossed: rtl
+	@for b in $(CROSSED_BENCHES); do \
+	  signoff sim benches/crossed.toml $$b --corner $(CROSSED_CORNERS) --samples 0 -j 2 \
+	    --out build/crossed/$$b || true; \
+	done

@@ -1,0 +1,34 @@
+* EMELD robust_load: load_step's circuit and sources with other step sizes and times
+.include spice/emeld_top.spice
+
+* SOURCES (as load_step)
+Vsup vsup 0 {vdd}
+Rsup vsup vin 0.1
+Vref vrefs 0 {vref}
+Rref vrefs vref 1k
+Cref vref 0 1p
+Vclk clks 0 pulse(0 {vdd} 50n 1n 1n 99n 200n)
+Rclk clks clk 100
+Ven ens 0 pwl(0 0 100n 0 105n {vdd})
+Ren ens en 1k
+Cl vout 0 200p
+
+* LOAD: 0 to 5 mA at 3 us, back to 0 at 4.5 us, 0 to 10 mA at 6.037 us (off the 200 ns clock
+* grid by 37 ns), 10 to 1 mA at 7.52 us; 5 ns edges
+Iload vout 0 pwl(0 0 3u 0 3.005u 5m 4.5u 5m 4.505u 0 6.037u 0 6.042u 10m 7.52u 10m 7.525u 1m)
+
+.ic v(vout)=0
+Xtop vin 0 vout vref clk en 0 0 0 0 emeld_top
+
+.save v(vout) v(xtop.x) v(xtop.vset)
+.param rtol=2e-4
+.csparam rtol={rtol}
+.control
+set num_threads=1
+set xtrtol=7
+option reltol=$&rtol
+tran 10n 9u 0 10n
+wrdata robust.dat v(vout) v(xtop.x) v(xtop.vset)
+shell sh $ROOT/tools/ngspice_cpu.sh
+.endc
+.end
