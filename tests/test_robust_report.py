@@ -57,6 +57,13 @@ def test_wake_lowest_point_after_enable():
     assert f["vout_max_mv"] == pytest.approx(950.0)
 
 
+def test_wake_stopped_before_enable_has_no_figures():
+    t = np.linspace(0.0, 50e-9, 101)
+    v = np.full_like(t, 0.9)
+    f = rr.figures("wake", t, {"vout": v, "x": v, "vset": v})
+    assert f == {"end_us": pytest.approx(0.05), "ended": 0}
+
+
 def test_garbled_or_missing_data_fails(tmp_path):
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     assert subprocess.run([sys.executable, SCRIPT, "load"], env=env,

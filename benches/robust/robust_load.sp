@@ -21,12 +21,17 @@ Iload vout 0 pwl(0 0 3u 0 3.005u 5m 4.5u 5m 4.505u 0 6.037u 0 6.042u 10m 7.52u 1
 Xtop vin 0 vout vref clk en 0 0 0 0 emeld_top
 
 .save v(vout) v(xtop.x) v(xtop.vset)
+* KLU: with Sparse 1.3 a Newton step at some time points came out at kilovolts (a poor pivot
+* on the refactored matrix), PSP then returned NaN and the run stopped on 'timestep too small'
+* (doc/design_notes.md)
+.option klu
 .param rtol=2e-4
 .csparam rtol={rtol}
 .control
 set num_threads=1
 set xtrtol=7
 option reltol=$&rtol
+print rtol
 tran 10n 9u 0 10n
 wrdata robust.dat v(vout) v(xtop.x) v(xtop.vset)
 shell sh $ROOT/tools/ngspice_cpu.sh

@@ -25,12 +25,17 @@ Vp2 p2 0 {vdd}
 Xtop vin 0 vout vref clk en 0 0 p2 0 emeld_top
 
 .save v(vout) v(vin) v(xtop.x)
+* KLU: with Sparse 1.3 a Newton step at some time points came out at kilovolts (a poor pivot
+* on the refactored matrix), PSP then returned NaN and the run stopped on 'timestep too small'
+* (doc/design_notes.md)
+.option klu
 .param rtol=2e-4
 .csparam rtol={rtol}
 .control
 set num_threads=1
 set xtrtol=7
 option reltol=$&rtol
+print rtol
 tran 10n 8.9u 0 10n
 wrdata robust.dat v(vout) v(vin) v(xtop.x)
 shell sh $ROOT/tools/ngspice_cpu.sh

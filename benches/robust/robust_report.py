@@ -12,6 +12,8 @@ import os
 import re
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 import ldo_measure as lm  # noqa: E402
 
@@ -52,7 +54,7 @@ def figures(kind, t, w):
     t_stop = DECKS[kind][0]
     end, ended = run_end(t, t_stop)
     f = {"end_us": 1e6 * end, "ended": int(ended)}
-    if kind == "wake":
+    if kind == "wake" and np.count_nonzero(t >= WAKE_EN) >= 3:
         _, v = lm.window(t, w["vout"], WAKE_EN, t[-1])
         f["vout_min_mv"] = 1e3 * float(v.min())
         f["vout_max_mv"] = 1e3 * float(v.max())
