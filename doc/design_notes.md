@@ -1116,3 +1116,63 @@ guesses of benches/core_op.inc. Runs one at a time are `signoff sim signoff/emel
   load_step 232 to 311 s a run, psr 158 to 176 s, wake 91 to 109 s. `bash .ci/run` on a fresh
   clone of this revision printed 80.5 core-minutes and 12.0 minutes on 8 cores, with the same
   figures.
+
+## Simulation robustness and crossed corners (h-robust)
+Stops below were reproduced outside signoff on the decks signoff wrote, with the kit's mismatch
+libraries and `.option seed=N` for sample N (that is how signoff draws a sample), and with every
+node saved; each figure comes from one such run.
+
+### The 'timestep too small' stops
+- **Three stops, each deterministic.** load_step sample 8 stops at 2.5505 us (CLK at 0.555 V on its
+  falling ramp) and sample 4 at 6.0221 us (17 ns after the 10 mA edge, while the fast path hunts),
+  both as in the sign-off. The charged-lane wake of the robustness set (below) stops at 50.476 ns
+  at typical, with EN still low and the whole macro off: a 20-second repro. Each ends with a
+  1.25e-20 s step, ngspice's delmin (1e-19 s at the 10 ns limit) cut once more by 8 after a failed
+  Newton solve, and it stops at the same point with itl4 = 100 and with `convlimit=0`.
+- **Not the cosimulation.** The wake and sample 8 stop at the same time to 5 digits with d_cosim
+  and the DAC bridges replaced by 0 V sources (ADC bridges only), and the wake also with no XSPICE
+  device at all. ngspice then names node "vin" instead of "cause unrecorded": with XSPICE in the
+  netlist the trouble node is not reported. Moving CLK's ADC threshold to 0.45 and 0.3 VIN left
+  the stops where they were, and no run printed a d_cosim warning ("behind vtime", "in the past").
+- **Not the rppd.** With every rppd replaced by an ideal resistor of its nominal value and its
+  capacitance to the body, the wake stopped at the same 50.476 ns. (Samples 4 and 8 ran on with
+  ideal resistors, but their trajectories changed from 50 ns on, so that proves nothing.)
+- **The Newton step goes to kilovolts, then PSP returns NaN.** We trapped the first invalid
+  floating-point operation (FE_INVALID unmasked under gdb once the transient had started). In the
+  wake it is log(-1.91) inside psp103.osdi for XMTP2 of emeld_ea, and the voltages handed to that
+  evaluation were 1849 V at its gate and 3614 V at its source: the iterate had already diverged.
+  In sample 8 the first NaN comes from XM4 of CH's latch. From then on the solution vector is NaN,
+  ngspice cuts the step and the same happens at every shorter step. The "V(i1,c) exceeds vmax"
+  warnings of the rppd models are the same thing in the operating point: vmax is left at the
+  model's default of 9.9e9 V, so the warning means an iterate of more than 1e10 V (with `set
+  ngdebug` ngspice reports "node vin is nan" in the first operating-point iterations, then gmin
+  stepping converges; with a `.nodeset` from a converged point the operating point converges by
+  Newton alone).
+- **The cause is the linear solve.** The wake deck with `.option klu` reproduces the same 20
+  timepoints (times within 2e-18 s, nodes within 0.2 mV) and then solves the step at 50.636 ns
+  at which Sparse 1.3 diverged, and runs on; Sparse with `pivrel=0.1` also runs. So at one and the
+  same matrix, Sparse's LU (ngspice refactors on the pivot order of the last reorder and reorders
+  only on an exactly zero pivot) returns a kilovolt update and KLU does not. The most poorly
+  conditioned rows at the last good point are nodes that float while EN is low (the smallest
+  pivots of the factored matrix: the replica's U1 to U3 and G1, the FVF's AGR and RF, CF's PK and
+  NV), and these are also where the Sparse and KLU solutions of the good points differ most (0.1
+  to 0.2 mV). The fourth round's open entry (the fast_hot stop that "points at state the solver
+  keeps from the failed solve") is the same mechanism.
+- **Mend: KLU in every whole-circuit deck** (load_step, psr, wake, power_down and the robustness
+  decks), a deck setting that removes the cause rather than moving the stop. Sample 8 with KLU ran
+  to 3 us, sample 4 to 7 us, the charged-lane wake to its end (5 us). load_step at typical with KLU
+  against Sparse (same revision, same day): err0 3.4378 / 3.4379, err10 1.3133 / 1.3117, err1
+  0.4878 / 0.4878 mV, lco10 1.3166 / 1.3175 mVpp, undershoot 93.48 / 92.34 mV, overshoot
+  145.3 / 145.4 mV, ring 23.50 / 23.04 mVpp, iq 72.60 / 72.60 uA, toggles0 0 / 0; CPU 271 / 386 s
+  on a shared machine. The undershoot moved 1.1 mV, about what a different step sequence moves it.
+- **The wrapper stays as it is.** d_cosim runs Icarus only after a converged solve; it cannot set
+  a breakpoint at a future clock edge from the netlist, and the pulse source already puts
+  breakpoints at every corner of the clock. What the plan suspected (a step rejected after Icarus
+  had run past it) was seen once, at reltol 1e-3 in the fourth round ("behind vtime"); it is
+  checked again by the set's 1e-3 runs below.
+- **Proposed, not done: drive the nodes that float while EN is low.** Besides the linear-solve
+  fix, the ill-conditioned rows would go with a reset level on each node left between two off
+  devices (as TC1 of emeld_ea already has): the replica's U1 to U3 and G1, the FVF's AGR and RF (the
+  pseudo-resistor midpoints, off while EN is low), CF's PK and NV, and Y/XZ of the X damping (the
+  operating point leaves Y at 0.268 V, set by leakage, and the two solvers disagree there by
+  0.2 mV). These blocks belong to other topics, so we leave the change to their owners.
