@@ -33,10 +33,6 @@ Xtop vin 0 vout vref clk en 0 0 0 0 emeld_top
 * reltol 2e-4 with trtol 7 (below) and a 10 ns step limit. At 1e-4 the fast_hot run stopped on
 * 'timestep too small', and at 1e-3 a rejected step fell behind the controller's Icarus time
 * (doc/design_notes.md).
-* KLU: with Sparse 1.3 a Newton step at some time points came out at kilovolts (a poor pivot
-* on the refactored matrix), PSP then returned NaN and the run stopped on 'timestep too small'
-* (doc/design_notes.md)
-.option klu
 .option reltol=2e-4
 .control
 set num_threads=1

@@ -26,10 +26,6 @@ Xtop vin 0 vout vref clk en 0 0 0 0 emeld_top
 
 .save v(vout) i(vsup)
 * reltol 1e-3 and a 10 ns step limit: checked against reltol 1e-4 (doc/design_notes.md)
-* KLU: with Sparse 1.3 a Newton step at some time points came out at kilovolts (a poor pivot
-* on the refactored matrix), PSP then returned NaN and the run stopped on 'timestep too small'
-* (doc/design_notes.md)
-.option klu
 .option reltol=1e-3
 .control
 set num_threads=1

@@ -26,10 +26,6 @@ Xtop vin 0 vout vref clk en 0 0 p2 0 emeld_top
 * reltol 2e-4 and a 10 ns step limit with trtol 7 (below), as load_step: every corner ran to the
 * end; at 1e-4 with 5 ns the typical wake and the slow_cold psr stopped on 'timestep too small'
 * after the M2 units came in (doc/design_notes.md)
-* KLU: with Sparse 1.3 a Newton step at some time points came out at kilovolts (a poor pivot
-* on the refactored matrix), PSP then returned NaN and the run stopped on 'timestep too small'
-* (doc/design_notes.md)
-.option klu
 .option reltol=2e-4
 .control
 set num_threads=1
