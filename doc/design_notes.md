@@ -1119,8 +1119,8 @@ guesses of benches/core_op.inc. Runs one at a time are `signoff sim signoff/emel
 
 ## Simulation robustness and crossed corners (h-robust)
 Stops below were reproduced outside signoff on the decks signoff wrote, with the kit's mismatch
-libraries and `.option seed=N` for sample N (that is how signoff draws a sample), and with every
-node saved; each figure comes from one such run.
+libraries and `.option seed=N` for sample N (that is how signoff draws a sample) and every node
+saved; each figure comes from one such run.
 
 ### The 'timestep too small' stops
 - **Three stops, each deterministic.** load_step sample 8 stops at 2.5505 us (CLK at 0.555 V on its
@@ -1128,7 +1128,7 @@ node saved; each figure comes from one such run.
   both as in the sign-off. The charged-lane wake of the robustness set (below) stops at 50.476 ns
   at typical, with EN still low and the whole macro off: a 20-second repro. Each ends with a
   1.25e-20 s step, ngspice's delmin (1e-19 s at the 10 ns limit) cut once more by 8 after a failed
-  Newton solve, and it stops at the same point with itl4 = 100 and with `convlimit=0`.
+  Newton solve. itl4 = 100 and `convlimit=0` stop at the same point.
 - **Not the cosimulation.** The wake and sample 8 stop at the same time to 5 digits with d_cosim
   and the DAC bridges replaced by 0 V sources (ADC bridges only), and the wake also with no XSPICE
   device at all. ngspice then names node "vin" instead of "cause unrecorded": with XSPICE in the
@@ -1141,38 +1141,113 @@ node saved; each figure comes from one such run.
   floating-point operation (FE_INVALID unmasked under gdb once the transient had started). In the
   wake it is log(-1.91) inside psp103.osdi for XMTP2 of emeld_ea, and the voltages handed to that
   evaluation were 1849 V at its gate and 3614 V at its source: the iterate had already diverged.
-  In sample 8 the first NaN comes from XM4 of CH's latch. From then on the solution vector is NaN,
-  ngspice cuts the step and the same happens at every shorter step. The "V(i1,c) exceeds vmax"
-  warnings of the rppd models are the same thing in the operating point: vmax is left at the
-  model's default of 9.9e9 V, so the warning means an iterate of more than 1e10 V (with `set
-  ngdebug` ngspice reports "node vin is nan" in the first operating-point iterations, then gmin
-  stepping converges; with a `.nodeset` from a converged point the operating point converges by
-  Newton alone).
-- **The cause is the linear solve.** The wake deck with `.option klu` reproduces the same 20
-  timepoints (times within 2e-18 s, nodes within 0.2 mV) and then solves the step at 50.636 ns
-  at which Sparse 1.3 diverged, and runs on; Sparse with `pivrel=0.1` also runs. So at one and the
-  same matrix, Sparse's LU (ngspice refactors on the pivot order of the last reorder and reorders
-  only on an exactly zero pivot) returns a kilovolt update and KLU does not. The most poorly
-  conditioned rows at the last good point are nodes that float while EN is low (the smallest
-  pivots of the factored matrix: the replica's U1 to U3 and G1, the FVF's AGR and RF, CF's PK and
-  NV), and these are also where the Sparse and KLU solutions of the good points differ most (0.1
-  to 0.2 mV). The fourth round's open entry (the fast_hot stop that "points at state the solver
-  keeps from the failed solve") is the same mechanism.
-- **Mend: KLU in every whole-circuit deck** (load_step, psr, wake, power_down and the robustness
-  decks), a deck setting that removes the cause rather than moving the stop. Sample 8 with KLU ran
-  to 3 us, sample 4 to 7 us, the charged-lane wake to its end (5 us). load_step at typical with KLU
-  against Sparse (same revision, same day): err0 3.4378 / 3.4379, err10 1.3133 / 1.3117, err1
-  0.4878 / 0.4878 mV, lco10 1.3166 / 1.3175 mVpp, undershoot 93.48 / 92.34 mV, overshoot
-  145.3 / 145.4 mV, ring 23.50 / 23.04 mVpp, iq 72.60 / 72.60 uA, toggles0 0 / 0; CPU 271 / 386 s
-  on a shared machine. The undershoot moved 1.1 mV, about what a different step sequence moves it.
+  In sample 8 the first NaN comes from XM4 of CH's latch. From then on the solution is NaN, and
+  every shorter step fails the same way. The rppd's "V(i1,c) exceeds vmax" warnings are the same
+  divergence in the operating point: the kit leaves vmax at the model's default of 9.9e9 V, so the
+  warning means an iterate past 1e10 V (with `set ngdebug` ngspice prints "node vin is nan" in the
+  first operating-point iterations; gmin stepping then converges).
+- **The singular rows are PSP's noise nodes.** Each PSP103 instance has an internal node NOI for
+  the induced gate noise (`I(NOIR) <+ V(NOIR)/mig`, plus CGeff). It has no other DC path, and
+  1/mig swings with bias over tens of decades: in the wake's factored matrix at its last good
+  point (`mdump`, node numbers read from ngspice's node list under gdb) the NOI pivots are the
+  extreme ones, 1e40 S on M2r of the replica (mig at its 1e-40 floor), 1.2e17 S on XMTP2 of the
+  amplifier (the device that produced the first NaN), 3e14 to 3e15 S on devices of CF, the bias
+  and the M2 units' gate switches; at slow_cold KLU reports NOI nodes of the bias block as
+  singular (0 S, below). ngspice refactors with Sparse 1.3 on the pivot order of its last reorder
+  and reorders only on an exactly zero pivot, so when an iterate takes such a node's conductance
+  to nearly nothing the stale pivot is tiny and the update is kilovolts. KLU, given the same deck,
+  reproduces the same 20 timepoints (within 2e-18 s and 0.2 mV), solves the step at 50.636 ns
+  where Sparse diverged, and runs on; Sparse with `pivrel=0.1` also runs. But KLU stops where the
+  row is exactly singular: at slow_cold the robustness decks with KLU stopped at 0.1506 us after
+  "singular matrix: check node n.xtop.xbias.xmsu2.nsg13_lv_nmos#NOI" (and xmna) had made the
+  operating point fail through source stepping. The fourth round's open entry (the fast_hot stop
+  that "points at state the solver keeps from the failed solve") fits the same mechanism.
+- **Mend: KLU and 0.1 nS from every node to ground (`.option klu rshunt=1e10`)** in the
+  whole-circuit decks (load_step, psr, wake, power_down and the robustness decks). rshunt gives
+  each NOI node a conductance floor, which no change of the circuit can, since the node is inside
+  the kit's model; KLU copes with the 1e17 to 1e40 S pivots that remain. At the circuit's own nodes
+  0.1 nS is far below every bias path (the pseudo-resistors are a few Mohm, the weakest bias branch
+  40 nA). Each half alone was tried first and falls short:
+  - KLU alone: sample 8 ran to 3 us, sample 4 to 7 us, the typical charged-lane wake and the
+    typical robust_psr to their ends; load_step at typical against Sparse (same day): err0
+    3.4378 / 3.4379, err10 1.3133 / 1.3117, err1 0.4878 / 0.4878 mV, lco10 1.3166 / 1.3175 mVpp,
+    undershoot 93.48 / 92.34 mV, overshoot 145.3 / 145.4 mV, ring 23.50 / 23.04 mVpp, iq 72.60 /
+    72.60 uA, toggles0 0 / 0, CPU 271 / 386 s on a shared machine. But robust_load and robust_ramp
+    at slow_cold stopped at 0.1506 us (singular NOI rows, above).
+  - rshunt alone, on Sparse: the slow_cold deck ran (0.6 us cut, operating point by dynamic gmin
+    stepping, no singular-matrix warning under KLU either), the typical charged-lane wake ran to
+    its end, sample 8 to 3 us and sample 4 to 7 us; but robust_psr at typical stopped at 7.874 us
+    (7.867 us without it), in the 10 MHz burst.
+  - Both together: the table of the robustness set below.
 - **The wrapper stays as it is.** d_cosim runs Icarus only after a converged solve; it cannot set
   a breakpoint at a future clock edge from the netlist, and the pulse source already puts
   breakpoints at every corner of the clock. What the plan suspected (a step rejected after Icarus
-  had run past it) was seen once, at reltol 1e-3 in the fourth round ("behind vtime"); it is
-  checked again by the set's 1e-3 runs below.
-- **Proposed, not done: drive the nodes that float while EN is low.** Besides the linear-solve
-  fix, the ill-conditioned rows would go with a reset level on each node left between two off
-  devices (as TC1 of emeld_ea already has): the replica's U1 to U3 and G1, the FVF's AGR and RF (the
-  pseudo-resistor midpoints, off while EN is low), CF's PK and NV, and Y/XZ of the X damping (the
-  operating point leaves Y at 0.268 V, set by leakage, and the two solvers disagree there by
-  0.2 mV). These blocks belong to other topics, so we leave the change to their owners.
+  had run past it) was seen once, at reltol 1e-3 in the fourth round ("behind vtime"), and did not
+  appear in any run of this topic.
+- **Also seen: nodes that float while EN is low.** The next poorly conditioned rows after the NOI
+  nodes are circuit nodes between two off devices while EN is low (the replica's U1 to U3 and G1,
+  the FVF's AGR and RF, CF's PK and NV, and Y/XZ of the X damping, which the operating point
+  leaves at 0.268 V by leakage), and there the Sparse and KLU solutions of good points differ by
+  0.1 to 0.2 mV. A reset level on each (as TC1 of emeld_ea has) would be cleaner; these blocks
+  belong to other topics, so we leave it to their owners.
+
+### Robustness set (`make robust`)
+Four decks in benches/robust/, run through benches/robust.toml (which includes design.toml), each
+under 10 us, all at load_step's step limit and trtol and at the reltol given by `--at rtol=`
+(default 2e-4, the decks' own). `make robust` runs every deck at the three corners and at reltol
+2e-4, 1e-4 and 1e-3 (36 runs, about 3 core-minutes each) and prints one line a run with the time
+reached and whether it ended; `make robust ROBUST_TOLS=2e-4 ROBUST_CORNERS=typical` is a subset.
+
+| deck | stimulus | also prints |
+|---|---|---|
+| robust_load | 0 to 5 mA at 3 us, 5 to 0 at 4.5 us, 0 to 10 mA at 6.037 us (off the clock grid), 10 to 1 mA at 7.52 us; 5 ns edges; to 9 us | |
+| robust_ramp | 0 to 5 mA at 3 us, 5 to 10 mA from 4 to 6 us, 10 to 1 mA at 7 us; to 9 us | |
+| robust_psr | psr's 10 mA load and PRESET; 40 mVpp on VIN at 0.3 MHz (3.5 to 6.83 us), 3 MHz (to 7.83 us), 10 MHz (to 8.83 us); to 8.9 us | rejection of each burst over its second half |
+| robust_wake | VOUT starts at 0.9 V with EN low, no load, EN rises at 0.2 us; to 5 us | VOUT's lowest and highest point after EN |
+
+### Crossed corners (`make crossed`)
+benches/crossed.toml includes design.toml and adds seven corners across the specification's range
+that the sign-off's three leave out: ss_hot (ss, 1.0 V, 85 C, wcs passives), ff_cold (ff, 1.2 V,
+-20 C, bcs), ff_hot_low (ff, 1.0 V, 85 C, bcs), ss_bcs (ss, 1.0 V, -20 C, bcs passives), ff_wcs
+(ff, 1.2 V, 85 C, wcs passives), sf_low and fs_low (1.0 V, 27 C, typical passives). Each block's
+shortest bench ran once at each (`signoff sim benches/crossed.toml BENCH --corner ... --samples
+0`, schematic; offset without mismatch, so its figure is the systematic part).
+
+| corner | start-up (us) | IF (uA) | full scale (mA) | coarse edge (ns) | IA_DC(0) (mA) | alpha | CF up / down (VIN) | CF delay up (ns) | W of CH / CL (mV) | fvf_fast undershoot / overshoot (mV) | ring (mVpp) | clamp I2 (uA) | offset (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_hot | 0.041 | 31.2 | 8.48 | 88 | 1.98 | 0.252 | 0.610 / 0.403 | 0.6 | 18.2 / -17.7 | 101.3 / 99 | 6.0 | 5.37 | 0.25 |
+| ff_cold | 0.016 | 156.2 | 42.49 | 101 | 2.34 | 0.225 | 0.584 / 0.428 | 136.6 | 12.2 / -12.7 | 96.2 / 186 | 68.2 | 5.37 | -0.62 |
+| ff_hot_low | 0.026 | 43.3 | 11.78 | 66 | 2.31 | 0.355 | 0.594 / 0.448 | 0.4 | 19.2 / -18.7 | 98.9 / 79 | 23.1 | 6.30 | 3.89 |
+| ss_bcs | 0.037 | 35.1 | 9.54 | 88 | 2.09 | 0.228 | 0.648 / 0.352 | 0.7 | 15.2 / -15.7 | 91.5 / 88 | 22.3 | 4.88 | -0.12 |
+| ff_wcs | 0.018 | 138.1 | 37.55 | 100 | 2.30 | 0.226 | 0.565 / 0.448 | 0.3 | 14.2 / -14.7 | 94.6 / 186 | 49.5 | 6.23 | -0.08 |
+| sf_low | 0.031 | 41.7 | 11.33 | 92 | 2.00 | 0.284 | 0.641 / 0.435 | 0.5 | 15.2 / -15.7 | 94.0 / 82 | 22.1 | 4.97 | 4.73 |
+| fs_low | 0.030 | 35.5 | 9.64 | 89 | 1.98 | 0.307 | 0.587 / 0.373 | 27.3 | 14.2 / -14.7 | 103.1 / 86 | 10.4 | 5.18 | -0.45 |
+
+Every bench ran to its end at every crossing, and the bias starts, the windows trip and the clamp
+acts everywhere. What misses or moves out of the range the three sign-off corners show:
+- **The array's full scale is 8.48 mA at ss_hot, short of the 10 mA load.** The units were sized
+  for slow_cold (9.5 mA); heat costs more mobility than cold does, so at ss and 85 C with 1.0 V the
+  code saturates at full scale and MPA must carry at least 1.5 mA more than IA_DC asks. A load
+  step at ss_hot is the check (not run here).
+- **fvf_fast's undershoot passes 100 mV at ss_hot (101.3) and fs_low (103.1).** The frozen-code
+  core bench reads 93.8 at typical, so these two crossings take most of the margin the R26 target
+  of 85 mV was meant to keep; the whole-circuit load_step at those corners is the binding check.
+- **The fast path rings after the release at fast and cold or fast with wcs passives:** ring
+  68.2 mVpp at ff_cold and 49.5 at ff_wcs (target 10), overshoot 186 mV at both, against 23.1 at
+  ff_hot_low. Both corners run at 1.2 V, where stage A and MNX are strongest.
+- **W of the window comparators spreads to 12.2 mV (ff_cold) and 19.2 mV (ff_hot_low).** The
+  width ratio and the longer INN device cancel each other's temperature drift only along the
+  sign-off corners' diagonal (slow with cold, fast with hot); crossed, the two drifts add, 15 +-
+  4.2 mV against the +-1 mV claimed in doc/interfaces.md.
+- **alpha rises to 0.355 at ff_hot_low and 0.31 at fs_low** (0.23 on the diagonal): at the 10 mA
+  code IA_DC is about 1 mA higher there, which MPA carries.
+- **Systematic offset 4.7 mV at sf_low and 3.9 at ff_hot_low** (below 1 mV elsewhere), most of the
+  +-5 mV before mismatch.
+- **CF changes inside the wrong clock phase at ff_cold (and late at fs_low).** At ff_cold CF rose
+  36 ns after a rising CLK edge, while its slave should hold: XR reached the Schmitt trigger's
+  upper threshold during CLK high, and in one 0.96 ns step XB, M, MB, the slave's S and SB and CF
+  all switched together. Either MB's edge kicks the slave's keeper-held node S over through the
+  off pass gates, or Newton landed the slave latch in its other state over a step too long for the
+  regenerative event; a rerun with a 20 ps step limit around 12.887 us would tell, and was not
+  made. At fs_low CF moved 27.3 ns after the sampling edge instead of under 1 ns. The controller
+  samples CF on the rising edge, so a CF that moves in the high phase can change at that edge.
