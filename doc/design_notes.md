@@ -1178,7 +1178,17 @@ saved; each figure comes from one such run.
     stepping, no singular-matrix warning under KLU either), the typical charged-lane wake ran to
     its end, sample 8 to 3 us and sample 4 to 7 us; but robust_psr at typical stopped at 7.874 us
     (7.867 us without it), in the 10 MHz burst.
-  - Both together: the table of the robustness set below.
+  - Both together: every run of the robustness set below ended, and load_step at typical gives
+    err0 3.479, err10 1.343, err1 0.506 mV, lco10 1.315, lco1 0.006 mVpp, toggles0 0, iq 73.02 uA
+    (0.42 more: the shunts), undershoot 92.62, overshoot 145.1 mV, ring 22.50 mVpp, 314 s.
+- **What the shunt moves: the nodes that float while EN is low.** Their operating-point level is
+  set by leakage, and 0.1 nS overrides it: Y of the X damping goes from 0.269 to 0.077 V, the
+  replica's G1 from 1.06 to 0.12 V and U1 from 1.09 to 0.03 V. The wake then starts from another
+  state, and load_step's wake_peak (0 to 2 us) reads +44.5 mV against -2.4 mV. With 1e-16 S
+  instead, KLU still stopped at slow_cold ("singular matrix: check node xtop.xea.sn", the
+  amplifier's follower source, floating while EN is low) and Y came out at 0.579 V, so these
+  levels are not defined by the circuit at all: the wake depends on where the operating point
+  happens to leave them. The charged-lane wake shows the same (below).
 - **The wrapper stays as it is.** d_cosim runs Icarus only after a converged solve; it cannot set
   a breakpoint at a future clock edge from the netlist, and the pulse source already puts
   breakpoints at every corner of the clock. What the plan suspected (a step rejected after Icarus
@@ -1237,8 +1247,8 @@ acts everywhere. What misses or moves out of the range the three sign-off corner
   ff_hot_low. Both corners run at 1.2 V, where stage A and MNX are strongest.
 - **W of the window comparators spreads to 12.2 mV (ff_cold) and 19.2 mV (ff_hot_low).** The
   width ratio and the longer INN device cancel each other's temperature drift only along the
-  sign-off corners' diagonal (slow with cold, fast with hot); crossed, the two drifts add, 15 +-
-  4.2 mV against the +-1 mV claimed in doc/interfaces.md.
+  sign-off corners' diagonal (slow with cold, fast with hot); crossed, the two drifts add, and W
+  spans 12.2 to 19.2 mV against the 15 +- 1 mV of doc/interfaces.md.
 - **alpha rises to 0.355 at ff_hot_low and 0.31 at fs_low** (0.23 on the diagonal): at the 10 mA
   code IA_DC is about 1 mA higher there, which MPA carries.
 - **Systematic offset 4.7 mV at sf_low and 3.9 at ff_hot_low** (below 1 mV elsewhere), most of the
