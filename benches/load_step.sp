@@ -33,11 +33,6 @@ Xtop vin 0 vout vref clk en 0 0 0 0 emeld_top
 * reltol 2e-4 with trtol 7 (below) and a 10 ns step limit. At 1e-4 the fast_hot run stopped on
 * 'timestep too small', and at 1e-3 a rejected step fell behind the controller's Icarus time
 * (doc/design_notes.md).
-* KLU and 0.1 nS from every node to ground: a PSP103 device's induced-gate-noise node (NOI) has
-* no DC path but 1/mig, which swings from 0 to 1e40 S with bias. Sparse 1.3 then solves on a stale
-* tiny pivot and a Newton step goes to kilovolts (PSP returns NaN, 'timestep too small'); KLU
-* alone stops where the row is exactly singular (doc/design_notes.md)
-.option klu rshunt=1e10
 .option reltol=2e-4
 .control
 set num_threads=1

@@ -26,11 +26,6 @@ Xtop vin 0 vout vref clk en 0 0 0 0 emeld_top
 
 .save v(vout) i(vsup)
 * reltol 1e-3 and a 10 ns step limit: checked against reltol 1e-4 (doc/design_notes.md)
-* KLU and 0.1 nS from every node to ground: a PSP103 device's induced-gate-noise node (NOI) has
-* no DC path but 1/mig, which swings from 0 to 1e40 S with bias. Sparse 1.3 then solves on a stale
-* tiny pivot and a Newton step goes to kilovolts (PSP returns NaN, 'timestep too small'); KLU
-* alone stops where the row is exactly singular (doc/design_notes.md)
-.option klu rshunt=1e10
 .option reltol=1e-3
 .control
 set num_threads=1

@@ -26,11 +26,6 @@ Xtop vin 0 vout vref clk en 0 0 p2 0 emeld_top
 * reltol 2e-4 and a 10 ns step limit with trtol 7 (below), as load_step: every corner ran to the
 * end; at 1e-4 with 5 ns the typical wake and the slow_cold psr stopped on 'timestep too small'
 * after the M2 units came in (doc/design_notes.md)
-* KLU and 0.1 nS from every node to ground: a PSP103 device's induced-gate-noise node (NOI) has
-* no DC path but 1/mig, which swings from 0 to 1e40 S with bias. Sparse 1.3 then solves on a stale
-* tiny pivot and a Newton step goes to kilovolts (PSP returns NaN, 'timestep too small'); KLU
-* alone stops where the row is exactly singular (doc/design_notes.md)
-.option klu rshunt=1e10
 .option reltol=2e-4
 .control
 set num_threads=1
