@@ -18,10 +18,11 @@ Cl vout 0 200p
 Xtop vin 0 vout vref clk en 0 0 0 0 emeld_top
 
 .save v(vout) v(xtop.x) v(xtop.vset)
-* rshunt: a PSP103 device's induced-gate-noise node (NOI) has no DC conductance once the device
-* is far off, so the matrix is singular there; 0.1 nS from every node to ground gives it one
-* (doc/design_notes.md)
-.option rshunt=1e10
+* KLU and 0.1 nS from every node to ground: a PSP103 device's induced-gate-noise node (NOI) has
+* no DC path but 1/mig, which swings from 0 to 1e40 S with bias. Sparse 1.3 then solves on a stale
+* tiny pivot and a Newton step goes to kilovolts (PSP returns NaN, 'timestep too small'); KLU
+* alone stops where the row is exactly singular (doc/design_notes.md)
+.option klu rshunt=1e10
 .param rtol=2e-4
 .csparam rtol={rtol}
 .control

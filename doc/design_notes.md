@@ -1162,7 +1162,7 @@ saved; each figure comes from one such run.
   "singular matrix: check node n.xtop.xbias.xmsu2.nsg13_lv_nmos#NOI" (and xmna) had made the
   operating point fail through source stepping. The fourth round's open entry (the fast_hot stop
   that "points at state the solver keeps from the failed solve") fits the same mechanism.
-- **Mend: KLU and 0.1 nS from every node to ground (`.option klu rshunt=1e10`)** in the
+- **Mend tried: KLU and 0.1 nS from every node to ground (`.option klu rshunt=1e10`)** in the
   whole-circuit decks (load_step, psr, wake, power_down and the robustness decks). rshunt gives
   each NOI node a conductance floor, which no change of the circuit can, since the node is inside
   the kit's model; KLU copes with the 1e17 to 1e40 S pivots that remain. At the circuit's own nodes
@@ -1178,7 +1178,8 @@ saved; each figure comes from one such run.
     stepping, no singular-matrix warning under KLU either), the typical charged-lane wake ran to
     its end, sample 8 to 3 us and sample 4 to 7 us; but robust_psr at typical stopped at 7.874 us
     (7.867 us without it), in the 10 MHz burst.
-  - Both together: every run of the robustness set below ended, and load_step at typical gives
+  - Both together: samples 8 and 4 ran past their stops (3 and 6.5 us runs), seven of the nine
+    robustness runs below ended, and load_step at typical gives
     err0 3.479, err10 1.343, err1 0.506 mV, lco10 1.315, lco1 0.006 mVpp, toggles0 0, iq 73.02 uA
     (0.42 more: the shunts), undershoot 92.62, overshoot 145.1 mV, ring 22.50 mVpp, 314 s.
 - **What the shunt moves: the nodes that float while EN is low.** Their operating-point level is
@@ -1275,7 +1276,7 @@ ended, in each solver setting this topic tried (Sparse is the sign-off's state b
 | robust_ramp | slow_cold | | stopped at 0.1506 us | ended (173 s) |
 | robust_psr | slow_cold | | ended (147 s) | ended (205 s) |
 | robust_wake | slow_cold | | ended (89 s) | ended (108 s) |
-| robust_load | fast_hot | | ended (187 s) | FAST_HOT_LOAD |
+| robust_load | fast_hot | | ended (187 s) | stopped at 6.150 us |
 
 - **Not every run ends yet (open).** With KLU and the shunt, robust_ramp at typical stopped at
   4.516 us, halfway up the 5 to 10 mA ramp, after KLU had reported "singular matrix: check node
@@ -1285,7 +1286,17 @@ ended, in each solver setting this topic tried (Sparse is the sign-off's state b
   ran this deck to its end; KLU does. We stop here on it: three settings tried, each taken as far as
   the runs above. A mend that keeps KLU would bound the step across the latches' decisions, and
   one that keeps Sparse would need its pivots refreshed (ngspice reorders only on an exactly zero
-  pivot); neither is in reach of a deck's options today.
+  pivot); neither is in reach of a deck's options today. robust_load at fast_hot also stopped
+  with KLU and the shunt, at 6.150 us (150 ns after the 0 to 10 mA edge), after "singular matrix:
+  check node n.xtop.xea.xmvdb.nsg13_lv_pmos#NOI": a noise node singular in spite of the 0.1 nS,
+  which we did not run down either. The other settings of the set (slow_cold and fast_hot for
+  every deck, reltol 1e-4 and 1e-3) were not run for lack of time.
+- **So the decks' setting is the lead's call.** The sign-off decks (load_step, psr, wake,
+  power_down) with `.option klu rshunt=1e10` are commit 1ea455e, reverted at the branch's tip: it
+  fixes mismatch samples 4 and 8 (each half alone fixed them too) and keeps load_step's typical
+  figures, but it was not run over the sign-off's corners, and in the robustness set it stopped
+  two runs that Sparse or KLU alone ran. The robustness decks keep KLU and the shunt, so `make
+  robust` shows where that setting still stops.
 - **psr at other frequencies** (the bursts' second halves): 23.6 dB at 0.3 MHz, 7.6 at 3 MHz and
   3.5 at 10 MHz at typical; 19.6, 1.8 and 1.4 dB at slow_cold. Above 1 MHz the rejection falls
   off fast (R28's curve).
