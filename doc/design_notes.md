@@ -1216,6 +1216,49 @@ reached and whether it ended; `make robust ROBUST_TOLS=2e-4 ROBUST_CORNERS=typic
 | robust_psr | psr's 10 mA load and PRESET; 40 mVpp on VIN at 0.3 MHz (3.5 to 6.83 us), 3 MHz (to 7.83 us), 10 MHz (to 8.83 us); to 8.9 us | rejection of each burst over its second half |
 | robust_wake | VOUT starts at 0.9 V with EN low, no load, EN rises at 0.2 us; to 5 us | VOUT's lowest and highest point after EN |
 
+Results at the decks' own reltol (2e-4), one run a cell: the time reached and whether the run
+ended, in each solver setting this topic tried (Sparse is the sign-off's state before it).
+
+| deck | corner | Sparse | KLU | KLU and rshunt (kept) |
+|---|---|---|---|---|
+| robust_load | typical | ended (222 s) | ended (186 s) | ended (261 s) |
+| robust_ramp | typical | ended (206 s) | ended (170 s) | stopped at 4.516 us (133 s) |
+| robust_psr | typical | stopped at 7.867 us | ended (183 s) | ended (213 s) |
+| robust_wake | typical | stopped at 0.0505 us | ended (85 s) | ended (125 s) |
+| robust_load | slow_cold | | stopped at 0.1506 us | ended (191 s) |
+| robust_ramp | slow_cold | | stopped at 0.1506 us | ended (173 s) |
+| robust_psr | slow_cold | | ended (147 s) | ended (205 s) |
+| robust_wake | slow_cold | | ended (89 s) | ended (108 s) |
+| robust_load | fast_hot | | ended (187 s) | stopped at 6.150 us |
+
+- **Not every run ends yet (open).** With KLU and the shunt, robust_ramp at typical stopped at
+  4.516 us, halfway up the 5 to 10 mA ramp, after KLU had reported "singular matrix: check node
+  xtop.xch.r" six times: R of CH's SR latch, a node that is always driven, so the singular block is
+  most likely the latch's cross-coupled pair at its switching point rather than a missing DC path
+  (not run down). Sparse does not flag such a block and
+  ran this deck to its end; KLU does. We stop here on it: three settings tried, each taken as far as
+  the runs above. A mend that keeps KLU would bound the step across the latches' decisions, and
+  one that keeps Sparse would need its pivots refreshed (ngspice reorders only on an exactly zero
+  pivot); neither is in reach of a deck's options today. robust_load at fast_hot also stopped
+  with KLU and the shunt, at 6.150 us (150 ns after the 0 to 10 mA edge), after "singular matrix:
+  check node n.xtop.xea.xmvdb.nsg13_lv_pmos#NOI": a noise node singular in spite of the 0.1 nS,
+  which we did not run down either. The other settings of the set (slow_cold and fast_hot for
+  every deck, reltol 1e-4 and 1e-3) were not run for lack of time.
+- **So the decks' setting is the lead's call.** The sign-off decks (load_step, psr, wake,
+  power_down) with `.option klu rshunt=1e10` are commit 1ea455e, reverted at the branch's tip: it
+  fixes mismatch samples 4 and 8 (each half alone fixed them too) and keeps load_step's typical
+  figures, but it was not run over the sign-off's corners, and in the robustness set it stopped
+  two runs that Sparse or KLU alone ran. The robustness decks keep KLU and the shunt, so `make
+  robust` shows where that setting still stops.
+- **psr at other frequencies** (the bursts' second halves): 23.6 dB at 0.3 MHz, 7.6 at 3 MHz and
+  3.5 at 10 MHz at typical; 19.6, 1.8 and 1.4 dB at slow_cold. Above 1 MHz the rejection falls
+  off fast (R28's curve).
+- **Charged-lane wake (R38).** With VOUT at 0.9 V and EN rising at 0.2 us, VOUT's lowest point
+  after EN was 656 mV at typical and 708 mV at slow_cold (KLU and shunt), and 566 and 6.6 mV in
+  the KLU runs; its highest 1093 and 999 mV (990 and 907). So the soft start restarting from 0 V
+  pulls the lane down by 200 mV to all of it, as R38 says, and how far depends on the levels the
+  power-down nodes start from (above). The lane also overshoots to 1.09 V at typical.
+
 ### Crossed corners (`make crossed`)
 benches/crossed.toml includes design.toml and adds seven corners across the specification's range
 that the sign-off's three leave out: ss_hot (ss, 1.0 V, 85 C, wcs passives), ff_cold (ff, 1.2 V,
@@ -1262,46 +1305,3 @@ acts everywhere. What misses or moves out of the range the three sign-off corner
   regenerative event; a rerun with a 20 ps step limit around 12.887 us would tell, and was not
   made. At fs_low CF moved 27.3 ns after the sampling edge instead of under 1 ns. The controller
   samples CF on the rising edge, so a CF that moves in the high phase can change at that edge.
-
-Results at the decks' own reltol (2e-4), one run a cell: the time reached and whether the run
-ended, in each solver setting this topic tried (Sparse is the sign-off's state before it).
-
-| deck | corner | Sparse | KLU | KLU and rshunt (kept) |
-|---|---|---|---|---|
-| robust_load | typical | ended (222 s) | ended (186 s) | ended (261 s) |
-| robust_ramp | typical | ended (206 s) | ended (170 s) | stopped at 4.516 us (133 s) |
-| robust_psr | typical | stopped at 7.867 us | ended (183 s) | ended (213 s) |
-| robust_wake | typical | stopped at 0.0505 us | ended (85 s) | ended (125 s) |
-| robust_load | slow_cold | | stopped at 0.1506 us | ended (191 s) |
-| robust_ramp | slow_cold | | stopped at 0.1506 us | ended (173 s) |
-| robust_psr | slow_cold | | ended (147 s) | ended (205 s) |
-| robust_wake | slow_cold | | ended (89 s) | ended (108 s) |
-| robust_load | fast_hot | | ended (187 s) | stopped at 6.150 us |
-
-- **Not every run ends yet (open).** With KLU and the shunt, robust_ramp at typical stopped at
-  4.516 us, halfway up the 5 to 10 mA ramp, after KLU had reported "singular matrix: check node
-  xtop.xch.r" six times: R of CH's SR latch, a node that is always driven, so the singular block is
-  most likely the latch's cross-coupled pair at its switching point rather than a missing DC path
-  (not run down). Sparse does not flag such a block and
-  ran this deck to its end; KLU does. We stop here on it: three settings tried, each taken as far as
-  the runs above. A mend that keeps KLU would bound the step across the latches' decisions, and
-  one that keeps Sparse would need its pivots refreshed (ngspice reorders only on an exactly zero
-  pivot); neither is in reach of a deck's options today. robust_load at fast_hot also stopped
-  with KLU and the shunt, at 6.150 us (150 ns after the 0 to 10 mA edge), after "singular matrix:
-  check node n.xtop.xea.xmvdb.nsg13_lv_pmos#NOI": a noise node singular in spite of the 0.1 nS,
-  which we did not run down either. The other settings of the set (slow_cold and fast_hot for
-  every deck, reltol 1e-4 and 1e-3) were not run for lack of time.
-- **So the decks' setting is the lead's call.** The sign-off decks (load_step, psr, wake,
-  power_down) with `.option klu rshunt=1e10` are commit 1ea455e, reverted at the branch's tip: it
-  fixes mismatch samples 4 and 8 (each half alone fixed them too) and keeps load_step's typical
-  figures, but it was not run over the sign-off's corners, and in the robustness set it stopped
-  two runs that Sparse or KLU alone ran. The robustness decks keep KLU and the shunt, so `make
-  robust` shows where that setting still stops.
-- **psr at other frequencies** (the bursts' second halves): 23.6 dB at 0.3 MHz, 7.6 at 3 MHz and
-  3.5 at 10 MHz at typical; 19.6, 1.8 and 1.4 dB at slow_cold. Above 1 MHz the rejection falls
-  off fast (R28's curve).
-- **Charged-lane wake (R38).** With VOUT at 0.9 V and EN rising at 0.2 us, VOUT's lowest point
-  after EN was 656 mV at typical and 708 mV at slow_cold (KLU and shunt), and 566 and 6.6 mV in
-  the KLU runs; its highest 1093 and 999 mV (990 and 907). So the soft start restarting from 0 V
-  pulls the lane down by 200 mV to all of it, as R38 says, and how far depends on the levels the
-  power-down nodes start from (above). The lane also overshoots to 1.09 V at typical.
