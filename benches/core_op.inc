@@ -49,7 +49,7 @@
 .nodeset v(xc.xea.up)={vdd-0.119-0.57*(vdd-1.1)} v(xc.xea.ub)=0 v(xc.xea.ud)=0 v(xc.done)={vdd}
 * FVF
 .nodeset v(x)={vdd-0.489+1.15*(vdd-1.1)-(28-50*(vdd-1.1))*(max(iload-80e-6*(1+5*(vdd-1.1))*(16*nc+nf),0)-1e-3)}
-.nodeset v(xc.xfvf.xz)={0.611+2.15*(vdd-1.1)} v(xc.xfvf.y)={0.611+2.15*(vdd-1.1)}
+.nodeset v(xc.xfvf.y)={0.611+2.15*(vdd-1.1)}
 .nodeset v(vout)={vref} v(xc.xfvf.enb)=0 v(xc.xfvf.f)={0.142+0.42*(vdd-1.1)}
 * M2 units: on below nc, gate at VSETU and sink on F; off, gate at VOUT and sink at VSS
 .nodeset v(xc.xfvf.vsetu)={0.430+0.48*(vdd-1.1)}
