@@ -10,6 +10,10 @@
 .include benches/core_op.inc
 .nodeset v(inn)={vref}
 .param iload = 0
+* coarse units held on at the second point instead of the settled code (the state while the code
+* walks down after a release); negative: the settled code
+.param hold = -1
+.csparam holdc = {hold}
 Vsup vin 0 {vdd}
 Ven en 0 {vdd}
 Vref vrefs 0 {vref}
@@ -32,7 +36,15 @@ foreach code 0 1
     alterparam nf = 0
     reset
   else
+    if holdc lt 0
 .include benches/settle_code.inc
+    else
+      alterparam nc = $&holdc
+      alterparam nf = 0
+      reset
+      let ncode16 = 16*holdc
+      set ncode = "$&ncode16"
+    end
     echo "settled_code_units = $ncode"
   end
   ac dec 50 10 1g

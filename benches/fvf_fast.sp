@@ -60,6 +60,14 @@ if ring2 gt ring1
   let ring_mvpp = ring2
 end
 
+* RINGING OF THE FAST PATH, 15 TO 50 NS AFTER EACH EDGE
+meas tran f1max max v(vout) from=0.515u to=0.55u
+meas tran f1min min v(vout) from=0.515u to=0.55u
+meas tran f2max max v(vout) from=2.015u to=2.05u
+meas tran f2min min v(vout) from=2.015u to=2.05u
+let fring1 = (f1max - f1min)*1000
+let fring2 = (f2max - f2min)*1000
+
 * X FALL: FROM THE EDGE TO X 0.3 V LOWER
 let xth = x0 - 0.3
 meas tran tx when v(x)=xth fall=1 from=0.5u
@@ -74,6 +82,8 @@ echo "overshoot_mv = $&overshoot_mv"
 echo "ring1_mvpp = $&ring1"
 echo "ring2_mvpp = $&ring2"
 echo "ring_mvpp = $&ring_mvpp"
+echo "fast_ring1_mvpp = $&fring1"
+echo "fast_ring2_mvpp = $&fring2"
 echo "x_fall_ns = $&x_fall_ns"
 echo "sink_idle0_ua = $&sink_idle0_ua"
 echo "sink_idle10_ua = $&sink_idle10_ua"

@@ -10,6 +10,10 @@
 .include benches/frozen_code.inc
 .include benches/core_op.inc
 .param iload = 0
+* coarse units held on at the second point instead of the settled code (the state while the code
+* walks down after a release); negative: the settled code
+.param hold = -1
+.csparam holdc = {hold}
 .param cbig = 1e-18
 .param acx = 1 acv = 0
 Vsup vin 0 {vdd}
@@ -41,7 +45,15 @@ ac dec 50 1k 10g
 set po1 = $curplot
 * settled code: the search leaves the code there; closed and open AC runs (pc2, po2)
 alterparam cbig = 1e-18
+if holdc lt 0
 .include benches/settle_code.inc
+else
+  alterparam nc = $&holdc
+  alterparam nf = 0
+  reset
+  let ncode16 = 16*holdc
+  set ncode = "$&ncode16"
+end
 echo "settled_code_units = $ncode"
 ac dec 50 1k 10g
 set pc2 = $curplot
