@@ -106,11 +106,12 @@ XMDP1 DP1 C0 VIN VIN sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.8
 XMDP2 DMP ENB DP1 VIN sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMDN1 DMP C0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMDN2 DMP ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* 1.6 um: R_X 22 kohm at slow_cold zero load at 2 um (the zero above the crossover, 4 deg),
+* 1.5 um: R_X 22 kohm at slow_cold zero load at 2 um (the zero above the crossover, 4 deg);
 * 1.4 um left 47 deg at fast_hot, 1 mA
-XMZ X DMP Y VSS sg13_lv_nmos w=1.6u l=0.5u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
-* 9 pF to VIN: corner 1/(R_X CZ) under the crossover at slow_cold; 12 pF cost loop 2 5 deg there
-XCZ Y VIN cap_cmim w=77.5u l=77.5u
+XMZ X DMP Y VSS sg13_lv_nmos w=1.5u l=0.5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* 6 pF to VIN: corner 1/(R_X CZ) under the crossover. MZ turns on as X falls on a load step, so
+* CZ loads X then: 9 pF took the undershoot at fast_hot from 89 to 112 mV.
+XCZ Y VIN cap_cmim w=63u l=63u
 * 1 pF X to VIN: with MPA's 0.5 pF it sets the 10 mA crossover near 10 MHz, and X follows VIN.
 * 7.8 kohm in series puts a zero near 20 MHz: about 14 deg more margin at the 10 mA code, and at
 * 1 MHz X still follows VIN.
