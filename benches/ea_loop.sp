@@ -5,13 +5,12 @@
 * signal, and T = -v(vout)/v(inn) exactly (the input draws no current). pm_deg is the lowest phase
 * margin over every 0 dB crossing, at code (0,0) and at the settled code for this load (found by
 * benches/settle_code.inc); ugf_mhz is the highest crossing. No crossing prints no pm_deg.
+* With hold = N the second point holds N coarse units on instead (the state of a release).
 .include benches/emeld_core_frozen.inc
 .include benches/frozen_code.inc
 .include benches/core_op.inc
 .nodeset v(inn)={vref}
 .param iload = 0
-* coarse units held on at the second point instead of the settled code (the state while the code
-* walks down after a release); negative: the settled code
 .param hold = -1
 .csparam holdc = {hold}
 Vsup vin 0 {vdd}

@@ -6,12 +6,11 @@
 * margin over every 0 dB crossing at code (0,0) and at the settled code for this load
 * (benches/settle_code.inc); ugf_mhz is the highest crossing. loop1_gain_1mhz is |v(X)/v(VOUT)|
 * at 1 MHz at the settled code with an AC current into VOUT: loop 1's gain from VOUT to X.
+* With hold = N the second point holds N coarse units on instead (the state of a release).
 .include benches/emeld_core_frozen.inc
 .include benches/frozen_code.inc
 .include benches/core_op.inc
 .param iload = 0
-* coarse units held on at the second point instead of the settled code (the state while the code
-* walks down after a release); negative: the settled code
 .param hold = -1
 .csparam holdc = {hold}
 .param cbig = 1e-18
