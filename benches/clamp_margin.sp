@@ -26,7 +26,7 @@ Vforce innf 0 {vforce}
 * CH of the frozen core's window comparator, overridden through its flattened name
 Vch xc.ch 0 {vch}
 Xc vin 0 vout vref inn x vset xr en f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 emeld_core_frozen
-.save v(vout) v(inn) v(vset) v(xc.xea.lift) v(xc.xea.cmpw) v(xc.xea.kb)
+.save v(vout) v(vref) v(inn) v(vset) v(xc.xea.lift) v(xc.xea.cmpw) v(xc.xea.kb)
 .control
 set num_threads=1
 
