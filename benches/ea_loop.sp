@@ -26,6 +26,7 @@ Xc vin 0 vout vref inn x vset xr en f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f1
 .save v(vout) v(inn) v(xr) v(vset) v(xc.nb)
 .control
 set num_threads=1
+set holdv = $&holdc
 set pmmin = 360
 set ugf = 0
 set ncross = 0
@@ -35,13 +36,13 @@ foreach code 0 1
     alterparam nf = 0
     reset
   else
-    if holdc lt 0
+    if $holdv lt 0
 .include benches/settle_code.inc
     else
-      alterparam nc = $&holdc
+      alterparam nc = $holdv
       alterparam nf = 0
       reset
-      let ncode16 = 16*holdc
+      let ncode16 = 16*$holdv
       set ncode = "$&ncode16"
     end
     echo "settled_code_units = $ncode"

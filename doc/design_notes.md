@@ -1116,3 +1116,81 @@ guesses of benches/core_op.inc. Runs one at a time are `signoff sim signoff/emel
   load_step 232 to 311 s a run, psr 158 to 176 s, wake 91 to 109 s. `bash .ci/run` on a fresh
   clone of this revision printed 80.5 core-minutes and 12.0 minutes on 8 cores, with the same
   figures.
+
+## Loops, VSET clamp and fast path, fifth round (emeld_fvf, emeld_ea)
+Loop figures are from `signoff sim signoff/emeld.toml fvf_loop ea_loop --corner CORNER --samples
+0` (one run a point), the loop state from benches/loop_probe.sp (`signoff sim benches/design.toml
+loop_probe --corner CORNER --at iload=I`: the frozen core's operating point and both loop gains,
+loop 1 at X by the impedance ratio with loop 2 closed, loop 2 broken at INN). Whole-circuit
+figures are from `signoff sim signoff/emeld.toml load_step --corner CORNER --samples 0`,
+schematic. Baseline at slow_cold, zero load: fvf_loop 3.9 deg, ea_loop -8.6 deg, lco0 12 to
+16 mVpp with no switch moving.
+- **At slow_cold, zero load, the VREF-referred clamp held VSET.** loop_probe: LIFT 0.4 mV under
+  VREF, the clamp comparator's CMPW at 0.60 V (mid-rail) and 23 nA into VSET; the amplifier's gain
+  from INN to VSET was -16 dB at DC and the clamp's own loop peaked at 0.63 MHz in both loop gains.
+  At 1 mA LIFT sat 0.8 mV over VREF (CMPW 0.79 V), at typical 4.6 mV and at fast_hot 6.5 mV, so
+  the clamp's margin was a few mV at every corner. With the clamp's output device taken out (a
+  probe, not kept) loop 2 gave about 56 deg at 0.45 MHz and loop 1 about 35 deg at 0.8 MHz.
+- **Fix for the clamp: armed only while CH is high.** emeld_ea gets a port CH (the window
+  comparator's output, a net of emeld_top), and a minimum PMOS holds CMPW at VIN while CH is low.
+  During a release CH is high and the clamp works as before; at a settled point CH is low and the
+  clamp cannot act. The VOUT-referred clamp MK is kept (it trips about 60 to 75 mV under M2's
+  sourcing VSG; its margin is printed by benches/clamp_margin.sp below). Port change: the XEA
+  line of spice/emeld_top.spice and of benches/emeld_core_frozen.inc (CH of the frozen core's
+  window comparator, low at every settled point), and ea_clamp (CH high), ea_open (CH low) and
+  fvf_fast (CH low).
+- **Loop 1 at slow_cold, zero load: the damping zero sat above the crossover.** R_X was MZ alone:
+  the series RZ branch's switch MZS (0.13 um) had 0.3 to 0.85 uS of channel at every corner, so
+  RZ never took part. MZ's VGS is MPA's VSG, which tracks MPA's current, but against the NMOS
+  threshold: at zero load MZ gave 22 / 108 / 290 kohm at slow_cold / typical / fast_hot. At
+  slow_cold the zero 1/(2 pi R_X CZ) was 1.2 MHz, above the 0.8 MHz crossing. With an ideal
+  resistor for R_X (loop_probe, clamp off): zero load wants 60 to 150 kohm (30 kohm gave 31 deg at
+  typical), 1 mA at most about 15 kohm (40 kohm gave 39 to 45 deg). A fixed resistor in series
+  with MZ (10 kohm: 1 mA at fast_hot 44.7 deg) or in parallel cannot meet both ends, since MZ's
+  ratio between zero load and 1 mA is only 6.5 at slow_cold (17 at typical).
+- **First kept: MZ at 1.6 um (2 um before), CZ 9 pF (6 pF), RZ and MZS removed.** loop_probe at 0 /
+  1 mA (loop 1, loop 2): slow_cold 55.5 / 50.7 and 90.4 / 65.4 deg, typical 62.0 / 62.3 and 69.7 /
+  65.6, fast_hot 62.9 / 60.6 and 52.0 / 61.2. Tried: 1.4 um with 6 pF (fast_hot 1 mA 47.1 deg),
+  1.4 um with 9 pF (47.5), 1.7 um with 9 pF (slow_cold loop 2 50.4), 1.8 um with 12 pF (slow_cold
+  loop 2 46.1: loop 1's crossing moves down to loop 2's).
+- **Loop rows after the clamp and damping changes** (commit e376d7a): fvf_loop 62.0 / 70.3 / 68.0
+  deg at typical (0 / 1 / 10 mA), 50.1 / 91.5 / 82.0 at slow_cold, 62.9 / 52.0 / 49.7 at
+  fast_hot; ea_loop 62.3 / 66.8 / 56.8, 52.2 / 66.1 / 71.1, 60.6 / 61.2 / 59.4. Settled codes
+  80 / 188 / 43 at 10 mA.
+- **load_step at typical after the same commit:** err0 3.55, err10 1.31, err1 0.58 mV, lco0 3.29,
+  lco10 1.54, lco1 0.15 mVpp, toggles0 0, iq 72.7 uA, undershoot 93.3 mV, overshoot 145.9 mV.
+  At slow_cold the run stopped on 'timestep too small' at 9.25 us (the code climbing through
+  (11,4) with CH low, so the clamp's switch was not moving); its zero-load window held no limit
+  cycle any more but the wake's ringing decayed through it: 14.1 mVpp from 2 to 6 us, 5.0 from 4
+  to 6 us, at about 0.6 MHz.
+- **The wake rang because loop 1 had 35 deg in the boosted wake state.** Start-done sets at about
+  3.6 us at slow_cold (benches/wake_probe.sp), so the zero-load window starts with the amplifier's
+  boost on and the switched capacitor at VSET. fvf_loop's deck with PBW tied to PB and CW to VSET
+  (a copy, not kept): loop 1 35.0 deg at 0.52 MHz with the 3 pF, 43.4 with 6 pF, 46.9 with 9 pF;
+  loop 2 53.3 deg with 3 pF, 67.2 with 6 pF. wake_probe at slow_cold, 2 to 6 us: 32.3 mVpp with
+  3 pF, 16.3 with 6 pF (peak 20.2 -> 6.8 mV); typical with 6 pF 3.8 mVpp. Kept 6 pF.
+- **Armed on CH alone, the clamp let the 1 mA release hunt at slow_cold** (err1 23.0 mV, lco1
+  42.9 mVpp; err0 8.7, err10 2.3 mV, lco0 15.9, lco10 2.7 mVpp, undershoot 96.5 mV, iq 50.6 uA).
+  With the clamp holding VSET, VOUT stays above VREF + W while any excess is left, so CH takes the
+  coarse code down to 0 with fine 11 (13.4 us). The last coarse step leaves the arrays 0.6 mA short;
+  CH falls, the clamp lets go, VSET winds 15 mV under its sourcing level while VOUT comes back,
+  VOUT sags to 874 mV, CL puts a coarse unit back, and the cycle repeats to the end of the run.
+  Fix: the clamp stays armed about 1 us after CH falls (HB, cleared by CH and recharged through a
+  long PMOS into 0.5 pF), as the always-armed clamp did through the hand-over.
+- **The 9 pF CZ cost the undershoot at fast_hot** (load_step stopped on 'timestep too small' at
+  8.95 us but gave undershoot 111.7 mV against 87.9 before; lco0 4.55 mVpp). MZ's gate sits at
+  VIN, so as X falls on the load step MZ turns on and CZ loads X. fvf_fast at fast_hot
+  (`signoff sim benches/design.toml fvf_fast --corner fast_hot`): 112.2 mV with 9 pF, 89.0 with
+  6 pF. Kept: MZ 1.5 um with CZ 6 pF (fvf_fast fast_hot 88.9 mV). Loop rows on that tree (0 / 1 mA;
+  the 10 mA points run with the damping off and are those of e376d7a): fvf_loop typical 60.5 /
+  66.2 / 68.0, slow_cold 52.1 / 80.5 / 82.0, fast_hot 62.6 / 50.4 / 49.7 deg; ea_loop typical
+  61.4 / 67.6 / 56.8, slow_cold 59.5 / 66.8 / 71.1, fast_hot 60.7 / 61.9 / 59.4 deg. Every point
+  is at least 45 deg; the lowest are fast_hot at 10 mA (49.7, unchanged by this round) and at 1 mA.
+- **clamp_margin** (`signoff sim benches/design.toml clamp_margin --corner typical --samples 30`):
+  the frozen core's VSET at 0 and 1 mA, then each clamp's hold level in the same sample, with the
+  amplifier's input moved onto a source above VREF and, for the VREF-referred clamp, CH forced
+  high. Without mismatch the VREF-referred clamp holds 4.3 mV under the zero-load VSET and MK
+  needs 200 mV more VSG than M2's settled level. Over the samples the VREF-referred margin runs
+  from -0.7 mV (sample 1: that sample's zero-load VSET is under the threshold) to about 21 mV,
+  while MK's stays at 171 to 217 mV. So the VREF-referred clamp is kept only because it is armed
+  by CH and its hold; MK stays as it is.
