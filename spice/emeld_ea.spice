@@ -44,12 +44,10 @@ XMCB VCN VCN VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * COMPENSATION
 * 9 pF at VSET keeps loop 2's crossover far below the FVF's (ea_loop)
 XCC OUT VSS cap_cmim w=77u l=77u
-* 6 pF more until start-done: with the wake boost loop 2 crossed near 0.8 MHz at 25 deg and rang
-* for 3 us at zero load. With 3 pF loop 1 kept 35 deg in the boosted state at slow_cold, zero load
-* (50 deg settled), and the wake rang at 0.6 MHz into the zero-load window. After start-done 9 pF
-* lets VSET follow a release from 10 mA quickly.
+* 3 pF more until start-done: with the wake boost loop 2 crossed near 0.8 MHz at 25 deg and rang
+* for 3 us at zero load. After start-done 9 pF lets VSET follow a release from 10 mA quickly.
 XMCW OUT QB CW VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XCCW CW VSS cap_cmim w=63.5u l=63.5u
+XCCW CW VSS cap_cmim w=45u l=45u
 
 * ENABLE
 XMI1N ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

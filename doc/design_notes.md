@@ -1186,11 +1186,38 @@ schematic. Baseline at slow_cold, zero load: fvf_loop 3.9 deg, ea_loop -8.6 deg,
   66.2 / 68.0, slow_cold 52.1 / 80.5 / 82.0, fast_hot 62.6 / 50.4 / 49.7 deg; ea_loop typical
   61.4 / 67.6 / 56.8, slow_cold 59.5 / 66.8 / 71.1, fast_hot 60.7 / 61.9 / 59.4 deg. Every point
   is at least 45 deg; the lowest are fast_hot at 10 mA (49.7, unchanged by this round) and at 1 mA.
-- **clamp_margin** (`signoff sim benches/design.toml clamp_margin --corner typical --samples 30`):
-  the frozen core's VSET at 0 and 1 mA, then each clamp's hold level in the same sample, with the
-  amplifier's input moved onto a source above VREF and, for the VREF-referred clamp, CH forced
-  high. Without mismatch the VREF-referred clamp holds 4.3 mV under the zero-load VSET and MK
-  needs 200 mV more VSG than M2's settled level. Over the samples the VREF-referred margin runs
-  from -0.7 mV (sample 1: that sample's zero-load VSET is under the threshold) to about 21 mV,
-  while MK's stays at 171 to 217 mV. So the VREF-referred clamp is kept only because it is armed
-  by CH and its hold; MK stays as it is.
+- **clamp_margin** (`signoff sim benches/design.toml clamp_margin --corner typical --samples 30
+  -j 2`, stopped after 15 samples to free the machine): the frozen core's VSET at 0 and 1 mA,
+  then each clamp's hold level in the same sample, with the amplifier's input moved onto a source
+  above VREF and, for the VREF-referred clamp, CH forced high. Without mismatch the VREF-referred
+  clamp holds 4.3 mV under the zero-load VSET and MK needs 200 mV more VSG than M2's settled
+  level. Over samples 1 to 15 the VREF-referred margin runs from -24.6 mV (sample 8, the offset
+  sample that sat on the clamp) to 20.8 mV (mean 5.3 mV, standard deviation 12.2 mV), while MK's
+  runs from 171 to 232 mV (samples 1 to 13; mean 208 mV, standard deviation 16.6 mV, so about 12
+  sigma). A threshold 5 sigma under VSET would sit about 60 mV down, where the
+  clamp no longer helps the hand-over, so the VREF-referred clamp is kept only because CH and its
+  hold arm it; MK stays as it is.
+- **load_step on the kept tree (MZ 1.5 um, CZ 6 pF, 6 pF switched at VSET, the clamp armed by CH
+  with its hold).** Typical: err0 3.90, err10 1.31, err1 0.50 mV, lco0 3.72, lco10 1.52, lco1
+  0.05 mVpp, toggles0 0, iq 72.9 uA, undershoot 93.3 mV, overshoot 145.9 mV, wake peak 15.1 mV
+  (-2.9 with 3 pF). slow_cold with CZ 9 pF and the hold (the run before CZ went back to 6 pF):
+  err0 8.72, err10 2.19, err1 4.97 mV, lco0 15.9, lco10 2.80, lco1 6.09 mVpp, toggles0 0, iq
+  50.6 uA, undershoot 96.4 mV. Its 1 mA window still holds the fine code walking down one unit a
+  clock (5 to 0 from 15 to 16 us) after the coarse code came down one unit a clock from 11.2 to
+  13.4 us with CH high, so lco1 is the walk's (the release time, R29).
+- **Zero-load window at slow_cold (open).** No limit cycle is left at zero load: from 4 us on
+  VOUT moves by 3.6 mVpp or less, and the loops hold 52 and 60 deg. What lco0 reads is the wake's
+  tail: the soft start ends about 1.3 to 1.9 us after EN at slow_cold, and loop 2 then settles a
+  10 to 15 mV error with a time constant near 0.6 us (15 pF at VSET until start-done). With 3 pF
+  the tail rang (16 mVpp), with 6 pF it is a one-sided approach of about the same size. On the
+  kept tree the slow_cold run stopped on 'timestep too small' at 4.35 us, with VOUT at 885.2 mV at
+  1.9 us and 899.5 mV at 4.1 us. Meeting 4 mVpp there needs the wake settled by 2 us: a faster
+  soft start at slow_cold or start-done tied to the settling, not the loops' margins.
+- **Fast path (R26, open, not attempted past the measurement).** fvf_fast at fast_hot on the kept
+  tree: undershoot 88.9 mV, VOUT 15 to 50 ns after the 0 to 10 mA edge 107 mVpp. Stage A's DC
+  feedback (pseudo-resistors of several Mohm against C1) leaves A a proportional amplifier of
+  VOUT's error for hundreds of ns: A sits at 0.7 V against 0.23 V at rest and AG at 0.35 V, and
+  the C1, A, AG, MNX, X, MPA path hunts with a 7.5 to 8 ns period around a plateau 65 mV low.
+  The plateau itself is X slewing on the fold's few uA into CZ, which MZ (VGS = VSG of MPA at
+  10 mA) connects firmly to X until the first coarse unit switches the damping off. load_step at
+  typical: 15 to 50 ns after 6 us 91.5 mVpp (-81.4 to +10.1 mV), after 11 us 41.9 mVpp.
