@@ -1168,7 +1168,11 @@ schematic. Baseline at slow_cold, zero load: fvf_loop 3.9 deg, ea_loop -8.6 deg,
   boost on and the switched capacitor at VSET. fvf_loop's deck with PBW tied to PB and CW to VSET
   (a copy, not kept): loop 1 35.0 deg at 0.52 MHz with the 3 pF, 43.4 with 6 pF, 46.9 with 9 pF;
   loop 2 53.3 deg with 3 pF, 67.2 with 6 pF. wake_probe at slow_cold, 2 to 6 us: 32.3 mVpp with
-  3 pF, 16.3 with 6 pF (peak 20.2 -> 6.8 mV); typical with 6 pF 3.8 mVpp. Kept 6 pF.
+  3 pF, 16.3 with 6 pF (peak 20.2 -> 6.8 mV); typical with 6 pF 3.8 mVpp.
+- **6 pF was taken back.** In the whole circuit it did not shorten the slow_cold tail (lco0 15.9
+  against 14.1 mVpp with 3 pF), the typical wake overshot 15.1 mV (-2.9 with 3 pF), and psr at
+  typical stopped on 'timestep too small' at 0.11 us, 10 ns after EN (with the FVF of the last
+  sign-off as well; with 3 pF it ran on). The cause of the stop was not run down.
 - **Armed on CH alone, the clamp let the 1 mA release hunt at slow_cold** (err1 23.0 mV, lco1
   42.9 mVpp; err0 8.7, err10 2.3 mV, lco0 15.9, lco10 2.7 mVpp, undershoot 96.5 mV, iq 50.6 uA).
   With the clamp holding VSET, VOUT stays above VREF + W while any excess is left, so CH takes the
@@ -1197,22 +1201,34 @@ schematic. Baseline at slow_cold, zero load: fvf_loop 3.9 deg, ea_loop -8.6 deg,
   sigma). A threshold 5 sigma under VSET would sit about 60 mV down, where the
   clamp no longer helps the hand-over, so the VREF-referred clamp is kept only because CH and its
   hold arm it; MK stays as it is.
-- **load_step on the kept tree (MZ 1.5 um, CZ 6 pF, 6 pF switched at VSET, the clamp armed by CH
-  with its hold).** Typical: err0 3.90, err10 1.31, err1 0.50 mV, lco0 3.72, lco10 1.52, lco1
+- **load_step with MZ 1.5 um, CZ 6 pF, 6 pF switched at VSET and the clamp armed by CH with its
+  hold.** Typical: err0 3.90, err10 1.31, err1 0.50 mV, lco0 3.72, lco10 1.52, lco1
   0.05 mVpp, toggles0 0, iq 72.9 uA, undershoot 93.3 mV, overshoot 145.9 mV, wake peak 15.1 mV
   (-2.9 with 3 pF). slow_cold with CZ 9 pF and the hold (the run before CZ went back to 6 pF):
   err0 8.72, err10 2.19, err1 4.97 mV, lco0 15.9, lco10 2.80, lco1 6.09 mVpp, toggles0 0, iq
   50.6 uA, undershoot 96.4 mV. Its 1 mA window still holds the fine code walking down one unit a
   clock (5 to 0 from 15 to 16 us) after the coarse code came down one unit a clock from 11.2 to
   13.4 us with CH high, so lco1 is the walk's (the release time, R29).
-- **Zero-load window at slow_cold (open).** No limit cycle is left at zero load: from 4 us on
-  VOUT moves by 3.6 mVpp or less, and the loops hold 52 and 60 deg. What lco0 reads is the wake's
-  tail: the soft start ends about 1.3 to 1.9 us after EN at slow_cold, and loop 2 then settles a
-  10 to 15 mV error with a time constant near 0.6 us (15 pF at VSET until start-done). With 3 pF
-  the tail rang (16 mVpp), with 6 pF it is a one-sided approach of about the same size. On the
-  kept tree the slow_cold run stopped on 'timestep too small' at 4.35 us, with VOUT at 885.2 mV at
-  1.9 us and 899.5 mV at 4.1 us. Meeting 4 mVpp there needs the wake settled by 2 us: a faster
-  soft start at slow_cold or start-done tied to the settling, not the loops' margins.
+- **Kept tree (MZ 1.5 um, CZ 6 pF, 3 pF switched at VSET, the clamp armed by CH and its hold).**
+  load_step typical: err0 3.53, err10 1.30, err1 0.50 mV, lco0 3.35, lco10 1.52, lco1 0.06 mVpp,
+  toggles0 0, iq 72.6 uA, undershoot 93.2 mV, overshoot 145.9 mV, wake peak -2.6 mV; VOUT 15 to
+  50 ns after 6 us 91.3 mVpp, after 11 us 41.9 mVpp. psr typical 13.02 dB (14.06 at the last
+  sign-off); psr_ac at code 80 (`signoff sim benches/design.toml psr_ac --corner typical --at
+  ncode=80`) is unchanged at 19.04 dB with loop 1's 1 MHz gain 20.6, so the whole-circuit loss
+  is not the small-signal loop (the psr deck saves no code, R28). slow_cold stopped on 'timestep
+  too small' at 5.95 us, just before the load step; up to there: VOUT 905.3 mV at 1.3 us, 881.2
+  mV at 1.9 us, 883.2 mV at 2.0 us, then within 897.2 to 903.3 mV after 2.5 us (2 to 5.95 us:
+  20.1 mVpp, err0 about 16.8 mV; 4 to 5.95 us: 3.7 mVpp).
+- **Zero-load window at slow_cold (open, and err0 got worse).** No limit cycle is left at zero
+  load: from 4 us on VOUT moves by under 4 mVpp, and the loops hold 52 and 60 deg. lco0 reads the
+  wake's tail. At slow_cold the soft start hands over at 1.2 to 1.9 us; X comes back up through
+  MZ and CZ (about 0.6 us at zero load) while loop 2 still integrates VSET, so VOUT overshoots,
+  then dips while VSET catches up. On the kept tree the dip (881 mV) falls at 1.9 to 2.0 us, at
+  the start of the window, so err0 reads about 16.8 mV against 8.6 at the last sign-off: the
+  zero_load_accuracy and function rows at slow_cold would fail on this run. With MZ 1.6 um and
+  CZ 9 pF the same dip came at 2.4 us and was 9.3 mV (err0 8.7), but that tree gave 112 mV of
+  undershoot at fast_hot. Meeting 4 mVpp and keeping err0 needs the wake settled before 2 us at
+  slow_cold (the soft start's rate and the hand-over), not more loop margin.
 - **Fast path (R26, open, not attempted past the measurement).** fvf_fast at fast_hot on the kept
   tree: undershoot 88.9 mV, VOUT 15 to 50 ns after the 0 to 10 mA edge 107 mVpp. Stage A's DC
   feedback (pseudo-resistors of several Mohm against C1) leaves A a proportional amplifier of
@@ -1221,3 +1237,13 @@ schematic. Baseline at slow_cold, zero load: fvf_loop 3.9 deg, ea_loop -8.6 deg,
   The plateau itself is X slewing on the fold's few uA into CZ, which MZ (VGS = VSG of MPA at
   10 mA) connects firmly to X until the first coarse unit switches the damping off. load_step at
   typical: 15 to 50 ns after 6 us 91.5 mVpp (-81.4 to +10.1 mV), after 11 us 41.9 mVpp.
+- **Release state (R29).** fvf_loop and ea_loop take `--at hold=N`: the second point holds N
+  coarse units on at the given load instead of the settled code. With coarse units on at zero
+  load MPA is off and the fold sink carries the excess, so fvf_loop takes the return ratio at F.
+  `signoff sim signoff/emeld.toml fvf_loop ea_loop --corner typical,slow_cold,fast_hot --at
+  iload=0 --at hold=2`: the sink loop crosses at 26.3 / 24.0 / 30.2 MHz with at least 60.5 /
+  75.4 / 90.5 deg (typical / slow_cold / fast_hot; sink 1.9 / 1.1 / 4.5 mA). ea_loop holds at
+  least 61.4 and 60.7 deg at typical and fast_hot; at slow_cold the amplifier cannot hold VOUT at
+  VREF with 1.1 mA of excess (loop gain -47 dB at DC, no crossing): that is the state in which CH
+  is high and the VREF-referred clamp holds VSET, which the frozen bench, with CH low, does not
+  model.

@@ -28,7 +28,7 @@ Ports, polarities and bias conventions that every leaf in spice/ keeps. The plan
 | emeld_fvf | VIN VOUT X VSET CN EN VSS NB PB C0..C15 |
 | emeld_c1 | P N |
 | emeld_replica | VIN X VSET XR EN VSS NB PB C0..C15 F0..F15 |
-| emeld_ea | VIN INP INN OUT EN VSS NB PB READY DONE |
+| emeld_ea | VIN INP INN OUT EN VSS NB PB READY DONE CH |
 | emeld_cf | VIN XR CLK EN CF VSS |
 | emeld_cmp_win | VIN INP INN CLK EN OUTP OUTN VSS NB |
 | emeld_sw_fine, emeld_sw_coarse | VIN VOUT EN VSS PB D0..D15 (the drivers make their own NB copy, NBS) |
@@ -40,6 +40,8 @@ Ports, polarities and bias conventions that every leaf in spice/ keeps. The plan
   VREF for about 1.2 us (or after a time-out of about 4 us), and it stays high until EN or READY
   falls. DONE already contains READY, so the controller's READY pin takes DONE and its reset is
   EN AND READY AND start-done.
+  CH is the window comparator's CH (digital): the VREF-referred lower VSET clamp is armed
+  while CH is high and for about 1 us after it falls, never at a settled point.
 - emeld_replica: XR swings rail to rail, high when the MPA current (mirrored through MPr at X)
   exceeds IA_DC(C, F) = IA_DC(0) + alpha x (array current of code C, F). IA_DC(0) is 1.8 to 2.8 mA
   over the corners and alpha about 0.23 (benches/replica_dc.sp). CF reads XR as a logic level
@@ -121,5 +123,7 @@ DONE are routes between blocks, but they are new nets, so their loads sit in the
 | PRE, GOB, Q, QB, PBW | wake logic to its switches | 60 | 12 each |
 | D1 | pair drains to the mirror | 50 | 10 |
 | READY, DONE | bias to the amplifier, amplifier to the controller | 50 | 10 each |
+| CH | window comparator to the clamp's arming | 100 | 20 |
+| HB, HD | the clamp's hold inside the clamp group | 20 | 4 each |
 | INP, CS, KG, VCN, EN, FL, TS | short runs inside the core | 40 | 8 each |
 | NB | three NB devices | 30 | 6 |
