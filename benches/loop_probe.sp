@@ -36,7 +36,7 @@ foreach d xmpa xm2 xmpl xmux xmpm xmmp xmpxu xmud
   let o = @n.xc.xfvf.{$d}.nsg13_lv_pmos[gds]*1e6
   echo "pmos $d ids_ua $&i gm_us $&g gds_us $&o"
 end
-foreach d xmbld xm3 xmfs xmfd xmfu xmnx xmnb xman xmms
+foreach d xmbld xm3 xmfs xmfd xmfu xmnx xmz xmnb xman xmms
   let i = @n.xc.xfvf.{$d}.nsg13_lv_nmos[ids]*1e6
   let g = @n.xc.xfvf.{$d}.nsg13_lv_nmos[gm]*1e6
   let o = @n.xc.xfvf.{$d}.nsg13_lv_nmos[gds]*1e6
