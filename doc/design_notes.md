@@ -1229,6 +1229,12 @@ schematic. Baseline at slow_cold, zero load: fvf_loop 3.9 deg, ea_loop -8.6 deg,
   CZ 9 pF the same dip came at 2.4 us and was 9.3 mV (err0 8.7), but that tree gave 112 mV of
   undershoot at fast_hot. Meeting 4 mVpp and keeping err0 needs the wake settled before 2 us at
   slow_cold (the soft start's rate and the hand-over), not more loop margin.
+- **slow_cold run to its end at reltol 1e-4** (the kept tree's signoff deck with only the
+  tolerance changed, run by ngspice in a scratch folder as a diagnosis, not a sign-off figure):
+  err0 17.0, err10 2.24, err1 3.01 mV, lco0 20.4, lco10 2.86, lco1 4.23 mVpp, toggles0 0, iq
+  52.6 uA, undershoot 98.1 mV, overshoot 86.7 mV; VOUT 15 to 50 ns after 6 us 10.0 mVpp, after
+  11 us 30.5 mVpp. So on the kept tree err0 at slow_cold misses its row (8.6 mV at the last
+  sign-off), which the merge must weigh against the loop rows it closes.
 - **Fast path (R26, open, not attempted past the measurement).** fvf_fast at fast_hot on the kept
   tree: undershoot 88.9 mV, VOUT 15 to 50 ns after the 0 to 10 mA edge 107 mVpp. Stage A's DC
   feedback (pseudo-resistors of several Mohm against C1) leaves A a proportional amplifier of
@@ -1247,3 +1253,8 @@ schematic. Baseline at slow_cold, zero load: fvf_loop 3.9 deg, ea_loop -8.6 deg,
   VREF with 1.1 mA of excess (loop gain -47 dB at DC, no crossing): that is the state in which CH
   is high and the VREF-referred clamp holds VSET, which the frozen bench, with CH low, does not
   model.
+- **The kept tree's fast_hot load_step stopped on 'timestep too small' at 0.15 us**, 50 ns after
+  EN (the run with 6 pF at VSET ran to its end: err0 4.27, err10 2.00, err1 0.62 mV, lco0 4.56,
+  lco10 2.45, lco1 0.07 mVpp, toggles0 0, undershoot 87.5 mV, overshoot 161.2 mV). Like the
+  slow_cold stop at 5.95 us and psr's at 0.11 us with 6 pF, it moves with small circuit changes
+  and was not run down here (R25).
