@@ -1258,3 +1258,7 @@ schematic. Baseline at slow_cold, zero load: fvf_loop 3.9 deg, ea_loop -8.6 deg,
   lco10 2.45, lco1 0.07 mVpp, toggles0 0, undershoot 87.5 mV, overshoot 161.2 mV). Like the
   slow_cold stop at 5.95 us and psr's at 0.11 us with 6 pF, it moves with small circuit changes
   and was not run down here (R25).
+- **fast_hot run to its end at reltol 1e-4** (same diagnosis): err0 4.44, err10 2.00, err1
+  0.62 mV, lco0 4.65, lco10 2.51, lco1 0.07 mVpp, toggles0 0, undershoot 88.1 mV, overshoot
+  161.3 mV; VOUT 15 to 50 ns after 6 us 108.9 mVpp, after 11 us 27.1 mVpp. The zero-load
+  window is the wake's tail here too (4 to 6 us: 0.06 mVpp).
