@@ -45,12 +45,11 @@
 .nodeset v(xc.xea.cmpt)={0.557+0.45*(vdd-1.1)} v(xc.xea.cmpb)={0.733+1.59*(vdd-1.1)}
 .nodeset v(xc.xea.cmpn)={0.579-0.91*(vdd-1.1)} v(xc.xea.cmpe)={0.273-0.44*(vdd-1.1)}
 .nodeset v(xc.xea.cmpw)={vdd} v(xc.xea.cmpf)={0.281-0.39*(vdd-1.1)} v(xc.xea.cmps)={vdd}
-.nodeset v(xc.xea.hb)={vdd} v(xc.xea.hd)=0
 .nodeset v(xc.xea.u)={vdd-0.200-1.00*(vdd-1.1)} v(xc.xea.uw)={0.358-0.64*(vdd-1.1)}
 .nodeset v(xc.xea.up)={vdd-0.119-0.57*(vdd-1.1)} v(xc.xea.ub)=0 v(xc.xea.ud)=0 v(xc.done)={vdd}
 * FVF
 .nodeset v(x)={vdd-0.489+1.15*(vdd-1.1)-(28-50*(vdd-1.1))*(max(iload-80e-6*(1+5*(vdd-1.1))*(16*nc+nf),0)-1e-3)}
-.nodeset v(xc.xfvf.y)={0.611+2.15*(vdd-1.1)}
+.nodeset v(xc.xfvf.xz)={0.611+2.15*(vdd-1.1)} v(xc.xfvf.y)={0.611+2.15*(vdd-1.1)}
 .nodeset v(vout)={vref} v(xc.xfvf.enb)=0 v(xc.xfvf.f)={0.142+0.42*(vdd-1.1)}
 * M2 units: on below nc, gate at VSETU and sink on F; off, gate at VOUT and sink at VSS
 .nodeset v(xc.xfvf.vsetu)={0.430+0.48*(vdd-1.1)}

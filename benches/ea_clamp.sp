@@ -1,4 +1,4 @@
-* ea_clamp: the VREF-referred lower VSET clamp of emeld_ea, with emeld_bias as its bias, CH held high.
+* ea_clamp: the VREF-referred lower VSET clamp of emeld_ea, with emeld_bias as its bias.
 * INN (VOUT) sits at VREF through the soft start and start-done, then steps 20 mV above VREF
 * at 5 us, so the pair pulls OUT (VSET) down with its whole tail onto the clamp, and back at 8 us.
 * A copy of M2 (source at VREF, drain at 0.2 V, near F) reads the clamp as M2's current:
@@ -14,7 +14,7 @@ VREFS refs 0 {vref}
 RREF refs inp 1k
 CREF inp 0 1p
 VINN inn 0 PWL(0 {vref} 5u {vref} 5.2u {vref+0.02} 8u {vref+0.02} 8.2u {vref})
-XEA vin inp inn vset en 0 nb pb rdy done vin emeld_ea
+XEA vin inp inn vset en 0 nb pb rdy done emeld_ea
 CL vset 0 2p
 VS2 s2 0 {vref}
 XM2C d2 vset s2 s2 sg13_lv_pmos w=4u l=0.5u ng=1

@@ -5,14 +5,11 @@
 * signal, and T = -v(vout)/v(inn) exactly (the input draws no current). pm_deg is the lowest phase
 * margin over every 0 dB crossing, at code (0,0) and at the settled code for this load (found by
 * benches/settle_code.inc); ugf_mhz is the highest crossing. No crossing prints no pm_deg.
-* With hold = N the second point holds N coarse units on instead (the state of a release).
 .include benches/emeld_core_frozen.inc
 .include benches/frozen_code.inc
 .include benches/core_op.inc
 .nodeset v(inn)={vref}
 .param iload = 0
-.param hold = -1
-.csparam holdc = {hold}
 Vsup vin 0 {vdd}
 Ven en 0 {vdd}
 Vref vrefs 0 {vref}
@@ -26,7 +23,6 @@ Xc vin 0 vout vref inn x vset xr en f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f1
 .save v(vout) v(inn) v(xr) v(vset) v(xc.nb)
 .control
 set num_threads=1
-set holdv = $&holdc
 set pmmin = 360
 set ugf = 0
 set ncross = 0
@@ -36,15 +32,7 @@ foreach code 0 1
     alterparam nf = 0
     reset
   else
-    if $holdv lt 0
 .include benches/settle_code.inc
-    else
-      alterparam nc = $holdv
-      alterparam nf = 0
-      reset
-      let ncode16 = 16*$holdv
-      set ncode = "$&ncode16"
-    end
     echo "settled_code_units = $ncode"
   end
   ac dec 50 10 1g

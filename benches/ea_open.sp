@@ -20,7 +20,7 @@ VBA vba 0 {vdd}
 VEA vea 0 {vdd}
 RENA vba ena 1k
 XBA vba ena 0 rdya nba pba emeld_bias
-XEA vea inp inna outa ena 0 nba pba rdya donea 0 emeld_ea
+XEA vea inp inna outa ena 0 nba pba rdya donea emeld_ea
 CLA outa 0 2p
 EFA fa 0 outa 0 1
 VSH fa2 fa 0.5
@@ -36,7 +36,7 @@ RENB enbs enb 1k
 XBB vbb enb 0 rdyb nbb pbb emeld_bias
 VREFB refb 0 {vref}
 RREFB refb inpb 1k
-XEB veb inpb innb outb enb 0 nbb pbb rdyb doneb 0 emeld_ea
+XEB veb inpb innb outb enb 0 nbb pbb rdyb doneb emeld_ea
 CLB outb 0 2p
 EFB fb 0 outb 0 1
 VSHB innb fb 0.5

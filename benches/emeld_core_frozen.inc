@@ -5,7 +5,7 @@
 * benches; not a leaf cell (decks .include it).
 .subckt emeld_core_frozen VIN VSS VOUT VREF INN X VSET XR EN F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15
 XBIAS VIN EN VSS READY NB PB emeld_bias
-XEA VIN VREF INN VSET EN VSS NB PB READY DONE CH emeld_ea
+XEA VIN VREF INN VSET EN VSS NB PB READY DONE emeld_ea
 XFVF VIN VOUT X VSET CN EN VSS NB PB C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 emeld_fvf
 XC1 VOUT CN emeld_c1
 XREP VIN X VSET XR XRL EN VSS NB PB C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 emeld_replica

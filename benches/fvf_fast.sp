@@ -7,7 +7,7 @@
 * BLOCKS UNDER TEST
 .subckt fast_core VIN VSS VOUT VREF X VSET XR EN F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15
 XBIAS VIN EN VSS READY NB PB emeld_bias
-XEA VIN VREF VOUT VSET EN VSS NB PB READY DONE VSS emeld_ea
+XEA VIN VREF VOUT VSET EN VSS NB PB READY DONE emeld_ea
 XFVF VIN VOUT X VSET CN EN VSS NB PB C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 emeld_fvf
 XC1 VOUT CN emeld_c1
 XREP VIN X VSET XR XRL EN VSS NB PB C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 emeld_replica
@@ -60,14 +60,6 @@ if ring2 gt ring1
   let ring_mvpp = ring2
 end
 
-* RINGING OF THE FAST PATH, 15 TO 50 NS AFTER EACH EDGE
-meas tran f1max max v(vout) from=0.515u to=0.55u
-meas tran f1min min v(vout) from=0.515u to=0.55u
-meas tran f2max max v(vout) from=2.015u to=2.05u
-meas tran f2min min v(vout) from=2.015u to=2.05u
-let fring1 = (f1max - f1min)*1000
-let fring2 = (f2max - f2min)*1000
-
 * X FALL: FROM THE EDGE TO X 0.3 V LOWER
 let xth = x0 - 0.3
 meas tran tx when v(x)=xth fall=1 from=0.5u
@@ -82,8 +74,6 @@ echo "overshoot_mv = $&overshoot_mv"
 echo "ring1_mvpp = $&ring1"
 echo "ring2_mvpp = $&ring2"
 echo "ring_mvpp = $&ring_mvpp"
-echo "fast_ring1_mvpp = $&fring1"
-echo "fast_ring2_mvpp = $&fring2"
 echo "x_fall_ns = $&x_fall_ns"
 echo "sink_idle0_ua = $&sink_idle0_ua"
 echo "sink_idle10_ua = $&sink_idle10_ua"

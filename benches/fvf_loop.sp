@@ -6,16 +6,12 @@
 * margin over every 0 dB crossing at code (0,0) and at the settled code for this load
 * (benches/settle_code.inc); ugf_mhz is the highest crossing. loop1_gain_1mhz is |v(X)/v(VOUT)|
 * at 1 MHz at the settled code with an AC current into VOUT: loop 1's gain from VOUT to X.
-* With hold = N the second point holds N coarse units on instead (the state of a release): MPA
-* is then off, and the return ratio is taken at the fold node F.
 .include benches/emeld_core_frozen.inc
 .include benches/frozen_code.inc
 .include benches/core_op.inc
 .param iload = 0
-.param hold = -1
-.csparam holdc = {hold}
 .param cbig = 1e-18
-.param acx = 1 acv = 0 acf = 0
+.param acx = 1 acv = 0
 Vsup vin 0 {vdd}
 Ven en 0 {vdd}
 Vref vrefs 0 {vref}
@@ -26,12 +22,9 @@ Il vout 0 {iload}
 Xc vin 0 vout vref vout x vset xr en f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 emeld_core_frozen
 Ii 0 x dc 0 ac {acx}
 Iv 0 vout dc 0 ac {acv}
-* with coarse units held on MPA is off, and the fold sink closes the loop at F instead of X
-If 0 xc.xfvf.f dc 0 ac {acf}
 .save v(x) v(xr) v(vset) v(xc.nb) v(vout) v(xc.xfvf.f) @n.xc.xfvf.xmfs.nsg13_lv_nmos[ids]
 .control
 set num_threads=1
-set holdv = $&holdc
 set pmmin = 360
 set ugf = 0
 set ncross = 0
@@ -48,17 +41,7 @@ ac dec 50 1k 10g
 set po1 = $curplot
 * settled code: the search leaves the code there; closed and open AC runs (pc2, po2)
 alterparam cbig = 1e-18
-if $holdv lt 0
 .include benches/settle_code.inc
-else
-  alterparam nc = $holdv
-  alterparam nf = 0
-  alterparam acx = 0
-  alterparam acf = 1
-  reset
-  let ncode16 = 16*$holdv
-  set ncode = "$&ncode16"
-end
 echo "settled_code_units = $ncode"
 ac dec 50 1k 10g
 set pc2 = $curplot
@@ -68,7 +51,6 @@ ac dec 50 1k 10g
 set po2 = $curplot
 alterparam cbig = 1e-18
 alterparam acx = 0
-alterparam acf = 0
 alterparam acv = 1
 reset
 ac lin 1 1meg 1meg
@@ -82,18 +64,14 @@ let sink_ua = @n.xc.xfvf.xmfs.nsg13_lv_nmos[ids]*1e6
 echo "fold_f_v = $&fold_f"
 echo "sink_rest_ua = $&sink_ua"
 foreach k 1 2
-  set nd = x
   if $k eq 1
     set pcl = $pc1
     set pop = $po1
   else
     set pcl = $pc2
     set pop = $po2
-    if $holdv gt 0
-      set nd = xc.xfvf.f
-    end
   end
-  let t = {$pop}.v($nd)/{$pcl}.v($nd) - 1
+  let t = {$pop}.v(x)/{$pcl}.v(x) - 1
   let mag = abs(t)
   let ph = 57.29578*cph(t)
   let fr = real({$pcl}.frequency)

@@ -1,5 +1,5 @@
 * emeld_ea: error amplifier with soft start and start-done
-.subckt emeld_ea VIN INP INN OUT EN VSS NB PB READY DONE CH
+.subckt emeld_ea VIN INP INN OUT EN VSS NB PB READY DONE
 
 * LEVEL SHIFT
 * 4/20 um: VGS about 0.4 V at 1 uA, flat over corners; 80 um2 for 0.44 mV of VT mismatch
@@ -179,13 +179,10 @@ XMKSW OUT KB KS VIN sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68
 * four more units from PBW while the boosted pair sinks 4 uA
 XMKCB KS PBW VIN VIN sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
-* VSET LOWER CLAMP REFERRED TO VREF, ARMED BY CH
+* VSET LOWER CLAMP REFERRED TO VREF, AFTER START-DONE
 * Holds VSET just under its sourcing level VREF - VSG2(4 uA), so after a load release the fold sink
 * alone follows VOUT, CH takes coarse units off, and the hand-over back to MPA needs little VSET.
 * The comparator is slow on purpose: a fast one held VSET still and VOUT sagged 24 mV into CL.
-* Its threshold lies within a few mV of the settled VSET, so it is armed only from CH (VOUT above
-* VREF + W) until about 1 us after CH falls: left armed, it held VSET at zero load (slow_cold) and
-* in mismatch samples.
 * MRV 0.55 um: 0.5 um failed the 1 mA window at fast_hot, 0.6 um left VOUT 4.8 mV high.
 XMRV VSS OUT LIFT LIFT sg13_lv_pmos w=0.55u l=0.5u as=0.187p ad=0.187p ps=1.78u pd=1.78u
 XMRC LIFT PB VIN VIN sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -208,15 +205,6 @@ XMVDB CMPB CMPB VIN VIN sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16
 XMVMB CMPW CMPB VIN VIN sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * CMPW at VIN until start-done: the soft start begins with VSET at 0 V
 XMVR CMPW Q VIN VIN sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* and while disarmed: CH clears HB at once, and HB recharges through about 3 Mohm into 0.5 pF,
-* so the clamp stays armed about 1 us after CH falls. Disarmed with CH, VSET wound down while the
-* last coarse units left, and at slow_cold the hand-over sagged VOUT into CL (err1 23 mV).
-XMHN HB CH VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMHP HB VSS VIN VIN sg13_lv_pmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XCHB HB VSS cap_cmim w=18u l=18u
-XMHIN HD HB VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMHIP HD HB VIN VIN sg13_lv_pmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMVH CMPW HD VIN VIN sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * up to 4 uA into VSET, past the pair's 3 uA
 XMVC CMPS PB VIN VIN sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XMVG OUT CMPW CMPS VIN sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -264,9 +252,6 @@ CPARASITIC_TS TS VSS 8f
 CPARASITIC_PBW PBW VSS 12f
 CPARASITIC_READY READY VSS 10f
 CPARASITIC_DONE DONE VSS 10f
-CPARASITIC_CH CH VSS 20f
-CPARASITIC_HB HB VSS 4f
-CPARASITIC_HD HD VSS 4f
 CPARASITIC_LIFT LIFT VSS 6f
 CPARASITIC_CMPW CMPW VSS 4f
 .ends emeld_ea

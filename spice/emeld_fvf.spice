@@ -98,19 +98,16 @@ XMPSEN VSET EN VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.6
 * X DAMPING, FOLLOWS THE LOAD
 * On at light load (VOUT dominant), off from the first coarse unit up (X dominant, PSR). With the
 * damping on, X slews on the fold's few uA into CZ, too slowly to follow a coarse unit's edge.
-* MZ alone sets R_X: its VGS is MPA's VSG, so R_X falls as MPA's current rises. Loop 1 wants R_X
-* near 100 kohm at zero load and at most about 15 kohm at 1 mA. A series poly resistor with a
-* short switch was dropped: the switch had no channel at any corner (0.3 to 0.8 uS).
+* RZ sets R_X at zero load; MZ has VGS = VSG of MPA, so R_X falls as MPA's current rises.
 * DMP = NOR(C0, ENB)
 XMDP1 DP1 C0 VIN VIN sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMDP2 DMP ENB DP1 VIN sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMDN1 DMP C0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMDN2 DMP ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* 1.5 um: R_X 22 kohm at slow_cold zero load at 2 um (the zero above the crossover, 4 deg);
-* 1.4 um left 47 deg at fast_hot, 1 mA
-XMZ X DMP Y VSS sg13_lv_nmos w=1.5u l=0.5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-* 6 pF to VIN: corner 1/(R_X CZ) under the crossover. MZ turns on as X falls on a load step, so
-* CZ loads X then: 9 pF took the undershoot at fast_hot from 89 to 112 mV.
+XRZ XZ Y VSS rppd w=0.5u l=115u
+XMZS X DMP XZ VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMZ X DMP Y VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 6 pF to VIN: corner 1/(R_X CZ) under the crossover
 XCZ Y VIN cap_cmim w=63u l=63u
 * 1 pF X to VIN: with MPA's 0.5 pF it sets the 10 mA crossover near 10 MHz, and X follows VIN.
 * 7.8 kohm in series puts a zero near 20 MHz: about 14 deg more margin at the 10 mA code, and at

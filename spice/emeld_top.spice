@@ -18,7 +18,7 @@ CPARASITIC_XRL XRL VSS 10f
 * BIAS
 XBIAS VIN EN VSS READY NB PB emeld_bias
 * ERROR AMPLIFIER, SOFT START, START-DONE
-XEA VIN VREF VOUT VSET EN VSS NB PB READY DONE CH emeld_ea
+XEA VIN VREF VOUT VSET EN VSS NB PB READY DONE emeld_ea
 * FVF CORE AND C1
 XFVF VIN VOUT X VSET CN EN VSS NB PB C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15  emeld_fvf
 XC1 VOUT CN emeld_c1

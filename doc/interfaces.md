@@ -28,7 +28,7 @@ Ports, polarities and bias conventions that every leaf in spice/ keeps. The plan
 | emeld_fvf | VIN VOUT X VSET CN EN VSS NB PB C0..C15 |
 | emeld_c1 | P N |
 | emeld_replica | VIN X VSET XR XRL EN VSS NB PB C0..C15 F0..F15 |
-| emeld_ea | VIN INP INN OUT EN VSS NB PB READY DONE CH |
+| emeld_ea | VIN INP INN OUT EN VSS NB PB READY DONE |
 | emeld_cf | VIN XR CLK EN CF VSS |
 | emeld_cmp_win | VIN INP INN CLK EN OUTP OUTN VSS NB |
 | emeld_sw_fine, emeld_sw_coarse | VIN VOUT EN VSS PB D0..D15 (the drivers make their own NB copy, NBS) |
@@ -47,8 +47,6 @@ Ports, polarities and bias conventions that every leaf in spice/ keeps. The plan
   alpha about 0.23; the band is 1.8 to 2.05 IF wide (benches/replica_dc.sp). At code (0,0) the
   band's upper edge exists only once IA has passed the lower one. CF and CFL read XR and XRL as
   logic levels against VIN/2; benches/settle_code.inc reads XR (the upper edge).
-  CH is the window comparator's CH (digital): the VREF-referred lower VSET clamp of emeld_ea is
-  armed while CH is high and for about 1 us after it falls, never at a settled point.
 - emeld_cmp_win (CH: INP = VOUT, INN = VREF; CL: INP = VREF, INN = VOUT): OUTP goes high and
   OUTN low when INP > INN + W. It decides on the falling CLK edge and holds the decision until the
   next falling edge, so the controller samples it on the rising edge. W is 15 mV, built into the
@@ -128,7 +126,5 @@ DONE are routes between blocks, but they are new nets, so their loads sit in the
 | PRE, GOB, Q, QB, PBW | wake logic to its switches | 60 | 12 each |
 | D1 | pair drains to the mirror | 50 | 10 |
 | READY, DONE | bias to the amplifier, amplifier to the controller | 50 | 10 each |
-| CH | window comparator to the clamp's arming | 100 | 20 |
-| HB, HD | the clamp's hold inside the clamp group | 20 | 4 each |
 | INP, CS, KG, VCN, EN, FL, TS | short runs inside the core | 40 | 8 each |
 | NB | three NB devices | 30 | 6 |
