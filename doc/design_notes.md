@@ -1430,3 +1430,154 @@ acts everywhere. What misses or moves out of the range the three sign-off corner
   regenerative event; a rerun with a 20 ps step limit around 12.887 us would tell, and was not
   made. At fs_low CF moved 27.3 ns after the sampling edge instead of under 1 ns. The controller
   samples CF on the rising edge, so a CF that moves in the high phase can change at that edge.
+
+## Loops, VSET clamp and fast path, fifth round (emeld_fvf, emeld_ea)
+These changes are on branch h-loops and were not merged: on the merged tree (with the integral
+loop's hold band) load_step at slow_cold failed its first operating point at reltol 2e-4 (Sparse),
+and with reltol 1e-4 or pivrel 0.1 it ran but gave err0 18.5 and 18.1 mV (function and
+zero_load_accuracy at most 15), while fast_hot stopped on 'timestep too small' at 6.55 us
+(Sparse and KLU alike). The findings below stand as the analysis of R23, R24 and R26.
+Loop figures are from `signoff sim signoff/emeld.toml fvf_loop ea_loop --corner CORNER --samples
+0` (one run a point), the loop state from benches/loop_probe.sp (`signoff sim benches/design.toml
+loop_probe --corner CORNER --at iload=I`: the frozen core's operating point and both loop gains,
+loop 1 at X by the impedance ratio with loop 2 closed, loop 2 broken at INN). Whole-circuit
+figures are from `signoff sim signoff/emeld.toml load_step --corner CORNER --samples 0`,
+schematic. Baseline at slow_cold, zero load: fvf_loop 3.9 deg, ea_loop -8.6 deg, lco0 12 to
+16 mVpp with no switch moving.
+- **At slow_cold, zero load, the VREF-referred clamp held VSET.** loop_probe: LIFT 0.4 mV under
+  VREF, the clamp comparator's CMPW at 0.60 V (mid-rail) and 23 nA into VSET; the amplifier's gain
+  from INN to VSET was -16 dB at DC and the clamp's own loop peaked at 0.63 MHz in both loop gains.
+  At 1 mA LIFT sat 0.8 mV over VREF (CMPW 0.79 V), at typical 4.6 mV and at fast_hot 6.5 mV, so
+  the clamp's margin was a few mV at every corner. With the clamp's output device taken out (a
+  probe, not kept) loop 2 gave about 56 deg at 0.45 MHz and loop 1 about 35 deg at 0.8 MHz.
+- **Fix for the clamp: armed only while CH is high.** emeld_ea gets a port CH (the window
+  comparator's output, a net of emeld_top), and a minimum PMOS holds CMPW at VIN while CH is low.
+  During a release CH is high and the clamp works as before; at a settled point CH is low and the
+  clamp cannot act. The VOUT-referred clamp MK is kept (it trips about 60 to 75 mV under M2's
+  sourcing VSG; its margin is printed by benches/clamp_margin.sp below). Port change: the XEA
+  line of spice/emeld_top.spice and of benches/emeld_core_frozen.inc (CH of the frozen core's
+  window comparator, low at every settled point), and ea_clamp (CH high), ea_open (CH low) and
+  fvf_fast (CH low).
+- **Loop 1 at slow_cold, zero load: the damping zero sat above the crossover.** R_X was MZ alone:
+  the series RZ branch's switch MZS (0.13 um) had 0.3 to 0.85 uS of channel at every corner, so
+  RZ never took part. MZ's VGS is MPA's VSG, which tracks MPA's current, but against the NMOS
+  threshold: at zero load MZ gave 22 / 108 / 290 kohm at slow_cold / typical / fast_hot. At
+  slow_cold the zero 1/(2 pi R_X CZ) was 1.2 MHz, above the 0.8 MHz crossing. With an ideal
+  resistor for R_X (loop_probe, clamp off): zero load wants 60 to 150 kohm (30 kohm gave 31 deg at
+  typical), 1 mA at most about 15 kohm (40 kohm gave 39 to 45 deg). A fixed resistor in series
+  with MZ (10 kohm: 1 mA at fast_hot 44.7 deg) or in parallel cannot meet both ends, since MZ's
+  ratio between zero load and 1 mA is only 6.5 at slow_cold (17 at typical).
+- **First kept: MZ at 1.6 um (2 um before), CZ 9 pF (6 pF), RZ and MZS removed.** loop_probe at 0 /
+  1 mA (loop 1, loop 2): slow_cold 55.5 / 50.7 and 90.4 / 65.4 deg, typical 62.0 / 62.3 and 69.7 /
+  65.6, fast_hot 62.9 / 60.6 and 52.0 / 61.2. Tried: 1.4 um with 6 pF (fast_hot 1 mA 47.1 deg),
+  1.4 um with 9 pF (47.5), 1.7 um with 9 pF (slow_cold loop 2 50.4), 1.8 um with 12 pF (slow_cold
+  loop 2 46.1: loop 1's crossing moves down to loop 2's).
+- **Loop rows after the clamp and damping changes** (commit e376d7a): fvf_loop 62.0 / 70.3 / 68.0
+  deg at typical (0 / 1 / 10 mA), 50.1 / 91.5 / 82.0 at slow_cold, 62.9 / 52.0 / 49.7 at
+  fast_hot; ea_loop 62.3 / 66.8 / 56.8, 52.2 / 66.1 / 71.1, 60.6 / 61.2 / 59.4. Settled codes
+  80 / 188 / 43 at 10 mA.
+- **load_step at typical after the same commit:** err0 3.55, err10 1.31, err1 0.58 mV, lco0 3.29,
+  lco10 1.54, lco1 0.15 mVpp, toggles0 0, iq 72.7 uA, undershoot 93.3 mV, overshoot 145.9 mV.
+  At slow_cold the run stopped on 'timestep too small' at 9.25 us (the code climbing through
+  (11,4) with CH low, so the clamp's switch was not moving); its zero-load window held no limit
+  cycle any more but the wake's ringing decayed through it: 14.1 mVpp from 2 to 6 us, 5.0 from 4
+  to 6 us, at about 0.6 MHz.
+- **The wake rang because loop 1 had 35 deg in the boosted wake state.** Start-done sets at about
+  3.6 us at slow_cold (benches/wake_probe.sp), so the zero-load window starts with the amplifier's
+  boost on and the switched capacitor at VSET. fvf_loop's deck with PBW tied to PB and CW to VSET
+  (a copy, not kept): loop 1 35.0 deg at 0.52 MHz with the 3 pF, 43.4 with 6 pF, 46.9 with 9 pF;
+  loop 2 53.3 deg with 3 pF, 67.2 with 6 pF. wake_probe at slow_cold, 2 to 6 us: 32.3 mVpp with
+  3 pF, 16.3 with 6 pF (peak 20.2 -> 6.8 mV); typical with 6 pF 3.8 mVpp.
+- **6 pF was taken back.** In the whole circuit it did not shorten the slow_cold tail (lco0 15.9
+  against 14.1 mVpp with 3 pF), the typical wake overshot 15.1 mV (-2.9 with 3 pF), and psr at
+  typical stopped on 'timestep too small' at 0.11 us, 10 ns after EN (with the FVF of the last
+  sign-off as well; with 3 pF it ran on). The cause of the stop was not run down.
+- **Armed on CH alone, the clamp let the 1 mA release hunt at slow_cold** (err1 23.0 mV, lco1
+  42.9 mVpp; err0 8.7, err10 2.3 mV, lco0 15.9, lco10 2.7 mVpp, undershoot 96.5 mV, iq 50.6 uA).
+  With the clamp holding VSET, VOUT stays above VREF + W while any excess is left, so CH takes the
+  coarse code down to 0 with fine 11 (13.4 us). The last coarse step leaves the arrays 0.6 mA short;
+  CH falls, the clamp lets go, VSET winds 15 mV under its sourcing level while VOUT comes back,
+  VOUT sags to 874 mV, CL puts a coarse unit back, and the cycle repeats to the end of the run.
+  Fix: the clamp stays armed about 1 us after CH falls (HB, cleared by CH and recharged through a
+  long PMOS into 0.5 pF), as the always-armed clamp did through the hand-over.
+- **The 9 pF CZ cost the undershoot at fast_hot** (load_step stopped on 'timestep too small' at
+  8.95 us but gave undershoot 111.7 mV against 87.9 before; lco0 4.55 mVpp). MZ's gate sits at
+  VIN, so as X falls on the load step MZ turns on and CZ loads X. fvf_fast at fast_hot
+  (`signoff sim benches/design.toml fvf_fast --corner fast_hot`): 112.2 mV with 9 pF, 89.0 with
+  6 pF. Kept: MZ 1.5 um with CZ 6 pF (fvf_fast fast_hot 88.9 mV). Loop rows on that tree (0 / 1 mA;
+  the 10 mA points run with the damping off and are those of e376d7a): fvf_loop typical 60.5 /
+  66.2 / 68.0, slow_cold 52.1 / 80.5 / 82.0, fast_hot 62.6 / 50.4 / 49.7 deg; ea_loop typical
+  61.4 / 67.6 / 56.8, slow_cold 59.5 / 66.8 / 71.1, fast_hot 60.7 / 61.9 / 59.4 deg. Every point
+  is at least 45 deg; the lowest are fast_hot at 10 mA (49.7, unchanged by this round) and at 1 mA.
+- **clamp_margin** (`signoff sim benches/design.toml clamp_margin --corner typical --samples 30
+  -j 2`, stopped after 15 samples to free the machine): the frozen core's VSET at 0 and 1 mA,
+  then each clamp's hold level in the same sample, with the amplifier's input moved onto a source
+  above VREF and, for the VREF-referred clamp, CH forced high. Without mismatch the VREF-referred
+  clamp holds 4.3 mV under the zero-load VSET and MK needs 200 mV more VSG than M2's settled
+  level. Over samples 1 to 15 the VREF-referred margin runs from -24.6 mV (sample 8, the offset
+  sample that sat on the clamp) to 20.8 mV (mean 5.3 mV, standard deviation 12.2 mV), while MK's
+  runs from 171 to 232 mV (samples 1 to 13; mean 208 mV, standard deviation 16.6 mV, so about 12
+  sigma). A threshold 5 sigma under VSET would sit about 60 mV down, where the
+  clamp no longer helps the hand-over, so the VREF-referred clamp is kept only because CH and its
+  hold arm it; MK stays as it is.
+- **load_step with MZ 1.5 um, CZ 6 pF, 6 pF switched at VSET and the clamp armed by CH with its
+  hold.** Typical: err0 3.90, err10 1.31, err1 0.50 mV, lco0 3.72, lco10 1.52, lco1
+  0.05 mVpp, toggles0 0, iq 72.9 uA, undershoot 93.3 mV, overshoot 145.9 mV, wake peak 15.1 mV
+  (-2.9 with 3 pF). slow_cold with CZ 9 pF and the hold (the run before CZ went back to 6 pF):
+  err0 8.72, err10 2.19, err1 4.97 mV, lco0 15.9, lco10 2.80, lco1 6.09 mVpp, toggles0 0, iq
+  50.6 uA, undershoot 96.4 mV. Its 1 mA window still holds the fine code walking down one unit a
+  clock (5 to 0 from 15 to 16 us) after the coarse code came down one unit a clock from 11.2 to
+  13.4 us with CH high, so lco1 is the walk's (the release time, R29).
+- **Kept tree (MZ 1.5 um, CZ 6 pF, 3 pF switched at VSET, the clamp armed by CH and its hold).**
+  load_step typical: err0 3.53, err10 1.30, err1 0.50 mV, lco0 3.35, lco10 1.52, lco1 0.06 mVpp,
+  toggles0 0, iq 72.6 uA, undershoot 93.2 mV, overshoot 145.9 mV, wake peak -2.6 mV; VOUT 15 to
+  50 ns after 6 us 91.3 mVpp, after 11 us 41.9 mVpp. psr typical 13.02 dB (14.06 at the last
+  sign-off); psr_ac at code 80 (`signoff sim benches/design.toml psr_ac --corner typical --at
+  ncode=80`) is unchanged at 19.04 dB with loop 1's 1 MHz gain 20.6, so the whole-circuit loss
+  is not the small-signal loop (the psr deck saves no code, R28). slow_cold stopped on 'timestep
+  too small' at 5.95 us, just before the load step; up to there: VOUT 905.3 mV at 1.3 us, 881.2
+  mV at 1.9 us, 883.2 mV at 2.0 us, then within 897.2 to 903.3 mV after 2.5 us (2 to 5.95 us:
+  20.1 mVpp, err0 about 16.8 mV; 4 to 5.95 us: 3.7 mVpp).
+- **Zero-load window at slow_cold (open, and err0 got worse).** No limit cycle is left at zero
+  load: from 4 us on VOUT moves by under 4 mVpp, and the loops hold 52 and 60 deg. lco0 reads the
+  wake's tail. At slow_cold the soft start hands over at 1.2 to 1.9 us; X comes back up through
+  MZ and CZ (about 0.6 us at zero load) while loop 2 still integrates VSET, so VOUT overshoots,
+  then dips while VSET catches up. On the kept tree the dip (881 mV) falls at 1.9 to 2.0 us, at
+  the start of the window, so err0 reads about 16.8 mV against 8.6 at the last sign-off: the
+  zero_load_accuracy and function rows at slow_cold would fail on this run. With MZ 1.6 um and
+  CZ 9 pF the same dip came at 2.4 us and was 9.3 mV (err0 8.7), but that tree gave 112 mV of
+  undershoot at fast_hot. Meeting 4 mVpp and keeping err0 needs the wake settled before 2 us at
+  slow_cold (the soft start's rate and the hand-over), not more loop margin.
+- **slow_cold run to its end at reltol 1e-4** (the kept tree's signoff deck with only the
+  tolerance changed, run by ngspice in a scratch folder as a diagnosis, not a sign-off figure):
+  err0 17.0, err10 2.24, err1 3.01 mV, lco0 20.4, lco10 2.86, lco1 4.23 mVpp, toggles0 0, iq
+  52.6 uA, undershoot 98.1 mV, overshoot 86.7 mV; VOUT 15 to 50 ns after 6 us 10.0 mVpp, after
+  11 us 30.5 mVpp. So on the kept tree err0 at slow_cold misses its row (8.6 mV at the last
+  sign-off), which the merge must weigh against the loop rows it closes.
+- **Fast path (R26, open, not attempted past the measurement).** fvf_fast at fast_hot on the kept
+  tree: undershoot 88.9 mV, VOUT 15 to 50 ns after the 0 to 10 mA edge 107 mVpp. Stage A's DC
+  feedback (pseudo-resistors of several Mohm against C1) leaves A a proportional amplifier of
+  VOUT's error for hundreds of ns: A sits at 0.7 V against 0.23 V at rest and AG at 0.35 V, and
+  the C1, A, AG, MNX, X, MPA path hunts with a 7.5 to 8 ns period around a plateau 65 mV low.
+  The plateau itself is X slewing on the fold's few uA into CZ, which MZ (VGS = VSG of MPA at
+  10 mA) connects firmly to X until the first coarse unit switches the damping off. load_step at
+  typical: 15 to 50 ns after 6 us 91.5 mVpp (-81.4 to +10.1 mV), after 11 us 41.9 mVpp.
+- **Release state (R29).** fvf_loop and ea_loop take `--at hold=N`: the second point holds N
+  coarse units on at the given load instead of the settled code. With coarse units on at zero
+  load MPA is off and the fold sink carries the excess, so fvf_loop takes the return ratio at F.
+  `signoff sim signoff/emeld.toml fvf_loop ea_loop --corner typical,slow_cold,fast_hot --at
+  iload=0 --at hold=2`: the sink loop crosses at 26.3 / 24.0 / 30.2 MHz with at least 60.5 /
+  75.4 / 90.5 deg (typical / slow_cold / fast_hot; sink 1.9 / 1.1 / 4.5 mA). ea_loop holds at
+  least 61.4 and 60.7 deg at typical and fast_hot; at slow_cold the amplifier cannot hold VOUT at
+  VREF with 1.1 mA of excess (loop gain -47 dB at DC, no crossing): that is the state in which CH
+  is high and the VREF-referred clamp holds VSET, which the frozen bench, with CH low, does not
+  model.
+- **The kept tree's fast_hot load_step stopped on 'timestep too small' at 0.15 us**, 50 ns after
+  EN (the run with 6 pF at VSET ran to its end: err0 4.27, err10 2.00, err1 0.62 mV, lco0 4.56,
+  lco10 2.45, lco1 0.07 mVpp, toggles0 0, undershoot 87.5 mV, overshoot 161.2 mV). Like the
+  slow_cold stop at 5.95 us and psr's at 0.11 us with 6 pF, it moves with small circuit changes
+  and was not run down here (R25).
+- **fast_hot run to its end at reltol 1e-4** (same diagnosis): err0 4.44, err10 2.00, err1
+  0.62 mV, lco0 4.65, lco10 2.51, lco1 0.07 mVpp, toggles0 0, undershoot 88.1 mV, overshoot
+  161.3 mV; VOUT 15 to 50 ns after 6 us 108.9 mVpp, after 11 us 27.1 mVpp. The zero-load
+  window is the wake's tail here too (4 to 6 us: 0.06 mVpp).
