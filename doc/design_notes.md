@@ -1581,3 +1581,26 @@ schematic. Baseline at slow_cold, zero load: fvf_loop 3.9 deg, ea_loop -8.6 deg,
   0.62 mV, lco0 4.65, lco10 2.51, lco1 0.07 mVpp, toggles0 0, undershoot 88.1 mV, overshoot
   161.3 mV; VOUT 15 to 50 ns after 6 us 108.9 mVpp, after 11 us 27.1 mVpp. The zero-load
   window is the wake's tail here too (4 to 6 us: 0.06 mVpp).
+
+## Fifth round: benches, windows and the merge (whole circuit)
+Figures from `signoff sim signoff/emeld.toml BENCH --corner CORNER --samples 0` (schematic), one
+run a line.
+- **The 10 and 1 mA windows were too short to see a carry cycle.** load_step now holds each load
+  for 20 clocks after the 4 us that the rows allow (10 mA window 10 to 14 us, 1 mA window 18 to
+  22 us, 22.2 us a run) and prints toggles10, toggles1, code_drift_lsb (the code's change over the
+  first 1 us of each window), code10_lsb, code1_lsb, overshoot_mv and recover_us (back within
+  15 mV of VREF after the release). ring_mvpp now reads 15 to 50 ns after each edge. On the
+  fourth round's circuit at typical: err10 13.18 mV, lco10 20.11 mVpp, toggles10 65 and
+  code_drift_lsb 5 (the settled 10 mA code carries and borrows, R31), against 1.31 mV and
+  1.32 mVpp in the old 1 us window; ring 76.1 mVpp (the hunt after the edge, R26); overshoot
+  145.5 mV and recover 1.17 us. CPU 530 s on a shared machine.
+- **The code moves under the supply ripple (R28).** psr now saves the code. On the fourth round's
+  circuit at typical the code walked down one LSB a clock from 99 to 84 until 7 us and then
+  cycled 80 to 85 with a period of about 1 to 1.2 us, close to the ripple's 1 us: code_span_lsb 9,
+  code_toggles 20 and code_tone_lsb 1.41 over 6 to 10 us, psr 14.06 dB. At fast_hot the code
+  climbed from 30 to 42 and cycled 42 to 45 (span 5, 20 toggles, tone 0.61 LSB), psr 14.52 dB.
+  The integral loop's dither thus adds to the 1 MHz tone, which the hold band removes.
+- **The planted circuit fault.** tests/faults/x_pullup_gate.patch gives X's enable pull-up the
+  local ENB as gate: power_down at fast_hot reads 161.8 uA (limit 10), because X is no longer held
+  at VIN while the macro is disabled and MPA conducts into the grounded lane. Run on a copy of
+  the tree with the patch applied, 165 s.
