@@ -85,15 +85,13 @@ module tb_ctrl_loop;
                units(f), cf, cfl, ch, cl);
   end
 
-  // slow_cold's unit is 35 uA, so a 10 mA step is 190 units, 12 coarse ones: at one coarse
-  // unit every LAG + 1 clocks it is given 40 clocks (8 us), the other corners 20 (4 us).
   task automatic corner(input int index);
     if (index == 1) begin      unit_ua = 35.1;  alpha = 0.232; ia_dc0_ua = 1782; end
     else if (index == 2) begin unit_ua = 138.0; alpha = 0.226; ia_dc0_ua = 2786; end
     else begin                 unit_ua = 79.7;  alpha = 0.234; ia_dc0_ua = 2289; end
     band_ua = unit_ua;
     sink_ua = 300;
-    settle  = (index == 1) ? 40 : 20;
+    settle  = 20;
   endtask
 
   task automatic fail(input string what);
@@ -109,12 +107,13 @@ module tb_ctrl_loop;
     int last = codes.size() - 1;
     int fin = codes[last];
     int t_in = -1, moves = 0, crev = 0, cdir = 0, cprev, cmoves = 0;
+    int d, cc;  // assigned in the loops: Icarus runs an initialiser in a loop body only once
     real e;
     string s;
     for (int i = start; i <= last; i++)
       if (codes[i] < 0) begin fail({what, ": unknown code"}); return; end
     for (int i = last; i >= start; i--) begin
-      int d = codes[i] - fin;
+      d = codes[i] - fin;
       if (d > 2 || d < -2) break;
       t_in = i - start;
     end
@@ -122,9 +121,9 @@ module tb_ctrl_loop;
     for (int i = start + settle + 11; i <= last; i++) if (coarses[i] != coarses[i - 1]) cmoves++;
     cprev = coarses[start];
     for (int i = start + 1; i <= last; i++) begin
-      int cc = coarses[i];
+      cc = coarses[i];
       if (cc != cprev) begin
-        int d = (cc > cprev) ? 1 : -1;
+        d = (cc > cprev) ? 1 : -1;
         if (cdir != 0 && d != cdir) crev++;
         cdir = d;
         cprev = cc;
@@ -207,6 +206,8 @@ module tb_ctrl_loop;
         load_to(1000,  70, {tag, ", 10 to 1 mA"});
         load_to(0,     70, {tag, ", 1 to 0 mA"});
         load_to(10000, 70, {tag, ", 0 to 10 mA"});
+        load_to(0,     70, {tag, ", 10 to 0 mA"});
+        load_to(10000, 70, {tag, ", 0 to 10 mA again"});
         load_to(3000,  70, {tag, ", 10 to 3 mA"});
         load_to(6000,  70, {tag, ", 3 to 6 mA"});
         // carry boundaries: loads whose settled code is 32, 64 and 48
