@@ -5,7 +5,7 @@
 module emeld_ctrl #(
     parameter int ESC_RUN   = 4,  // equal fine decisions prior escalation
     parameter int LAG       = 2,  // longest decision lag in clocks
-    parameter int TRIP_WAIT = 1   // decisions ignored after a window trip
+    parameter int TRIP_WAIT = 0   // decisions ignored after a window trip
 ) (
     input  logic        clk,
     input  logic        rst_n,    // EN AND READY
@@ -139,7 +139,7 @@ module emeld_ctrl #(
   assign esc_due = armed_q && same && (run_q >= 3'(ESC_RUN));
 
   logic signed [5:0] k;
-  assign k = (stride_q != 4'd0) ? (up ? 6'(wstep) : -6'(wstep)) : (up ? 6'sd1 : -6'sd1);
+  assign k = (stride_q != 4'd0) ? (up ? 6'(wstep) : 6'sd0 - 6'(wstep)) : (up ? 6'sd1 : -6'sd1);
 
   // WALK BACK
   // A decision against the walk at clock n of the walk was taken on the code of lag l clocks
@@ -150,7 +150,7 @@ module emeld_ctrl #(
   logic [2:0] seen_at;
   logic [8:0] seen, prior, low, high;
   assign against  = walk_dn_q ? !down : !up;
-  assign lag_seen = 2'(walk_q >> 1);
+  assign lag_seen = 2'((walk_q - {2'd0, !hold}) >> 1);
   assign seen_at  = walk_q - 3'(lag_seen);
   assign seen     = path_q[seen_at];
   assign prior   = path_q[seen_at - 3'd1];
