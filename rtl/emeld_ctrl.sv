@@ -3,7 +3,7 @@
 `timescale 1ns / 1ps
 
 module emeld_ctrl #(
-    parameter int ESC_RUN   = 4,  // equal fine decisions prior escalation
+    parameter int ESC_RUN   = 4,  // equal fine decisions before escalation
     parameter int LAG       = 2,  // longest decision lag in clocks
     parameter int TRIP_WAIT = 0   // decisions ignored after a window trip
 ) (
@@ -142,9 +142,10 @@ module emeld_ctrl #(
   assign k = (stride_q != 4'd0) ? (up ? 6'(wstep) : 6'sd0 - 6'(wstep)) : (up ? 6'sd1 : -6'sd1);
 
   // WALK BACK
-  // A decision against the walk at clock n of the walk was taken on the code of lag l clocks
-  // prior, with n = 2 l + 1 while the walk retraces the climb: the band lies between the code
-  // it saw (path_q[n - l]) and the one before it on the walk.
+  // A decision at clock n of the walk was taken on the code of l clocks before. While the walk
+  // retraces the climb, the first decision against it comes at n = 2 l + 1, on path_q[l + 1],
+  // or after a hold at the turn a hold comes at n = 2 l, on path_q[l]. The band lies between
+  // the code seen and the one before it on the walk.
   logic       against;
   logic [1:0] lag_seen;
   logic [2:0] seen_at;
@@ -153,7 +154,7 @@ module emeld_ctrl #(
   assign lag_seen = 2'((walk_q - {2'd0, !hold}) >> 1);
   assign seen_at  = walk_q - 3'(lag_seen);
   assign seen     = path_q[seen_at];
-  assign prior   = path_q[seen_at - 3'd1];
+  assign prior    = path_q[seen_at - 3'd1];
 
   // Path of a walk back taken at a turn, and the codes it needs later.
   logic [LAG+2:0][8:0] path_turn;

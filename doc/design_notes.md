@@ -1124,18 +1124,26 @@ because the upper branch sinks 8.5 fine IREP units more (4.2 um on the ND mirror
 emeld_cf samples XRL (net CFL). The code steps up while CF is high, down while CFL is low, and
 holds in between.
 
-The controller (rtl/emeld_ctrl.sv) works in three modes:
-- single steps at once, with escalation armed by start-done or by a window trip; after four
-  equal decisions a coarse step, and after every coarse step two clocks of wait (LAG);
-- a search past an escalated step or a trip: 8, 4, 2, 1 fine units, each followed by the wait;
-- after a hold or a turn, steps that each wait: 1 unit after a hold, doubling while the decision
+The controller (rtl/emeld_ctrl.sv) works in four modes. The comparators decide on the code of
+l clocks before, where l is 0, 1 or 2 (LAG) and is not known to the controller.
+- Single steps at once, with escalation armed by start-done or by a window trip. After four equal
+  decisions the code climbs one coarse unit a clock, with no wait, while the decision keeps its
+  direction. Where the coarse code cannot move, the fine code goes to its end.
+- Walk back. At the first turn or hold of a climb the band lies within one of the last LAG + 1
+  steps, so the code retraces them, one a clock, to the middle of the oldest one. The first
+  decision against the walk comes at walk clock 2l + 1 (or a hold at 2l after a hold at the
+  turn). That clock gives l and the step that holds the band.
+- Bisection of that step, each move followed by l clocks of wait. A move against the walk that
+  would change the coarse code goes to the coarse boundary first, so after a climb the coarse
+  code turns at most twice.
+- After a hold, steps that each wait LAG clocks: 1 unit after a hold, doubling while the decision
   keeps its direction, halving at each turn, and no doubling after the first turn.
 
-A window trip moves one coarse unit and counts as an escalated step in its direction, so the
-first decision that sees it (one clock of wait) escalates again or starts the search. A trip
-against the last window step is ignored for two clocks. Where the coarse code cannot move, an
-escalation gives single fine steps. A reversal or a hold disarms escalation, and only a window
-trip or start-done arms it again. The reset is EN AND READY. Between READY and start-done
+A window trip moves one coarse unit (the fine code to its end where coarse cannot move) and
+counts as an escalated step, so the next decision climbs on or turns. A trip against the last
+window step is ignored for two clocks, and a trip in the direction of a walk is left to the walk.
+A reversal or a hold disarms escalation, and only a window trip or start-done arms it again. No
+move is larger than one coarse unit. The reset is EN AND READY. Between READY and start-done
 (synchronised over two clocks) the preset's coarse units load one a clock while CF is high and
 CH is low, and the fine code stays 0.
 
