@@ -39,6 +39,7 @@ module emeld_ctrl #(
   logic       walk_dn_q;          // the walk goes down (the climb went up)
   logic       turn_hold_q;        // the turn was a hold
   logic       bisect_q;           // bisecting between lo_q and hi_q
+  logic       seek_q;             // going back to the code lo_q
   logic [8:0] lo_q, hi_q;         // codes known below and above the band
   logic [1:0] lag_q;              // lag found by the walk back
 
@@ -50,7 +51,7 @@ module emeld_ctrl #(
   logic [1:0] wait_d;
   logic [LAG+2:0][8:0] path_d;
   logic [2:0] walk_d;
-  logic       walk_dn_d, turn_hold_d, bisect_d;
+  logic       walk_dn_d, turn_hold_d, bisect_d, seek_d;
   logic [8:0] lo_d, hi_d;
   logic [1:0] lag_d;
 
@@ -86,6 +87,13 @@ module emeld_ctrl #(
     if (d > 10'sd16)       toward = 6'sd16;
     else if (d < -10'sd16) toward = -6'sd16;
     else                   toward = 6'(d);
+  endfunction
+
+  // The target t lies within one coarse unit of the code x.
+  function automatic logic near(input logic [8:0] x, input logic [8:0] t);
+    logic signed [9:0] d;
+    d = $signed({1'b0, t}) - $signed({1'b0, x});
+    near = (d <= 10'sd16) && (d >= -10'sd16);
   endfunction
 
   // Bisecting target: the middle of the bounds. A step against the walk that would move the
@@ -144,14 +152,15 @@ module emeld_ctrl #(
   // WALK BACK
   // A decision at clock n of the walk was taken on the code of l clocks before. While the walk
   // retraces the climb, the first decision against it comes at n = 2 l + 1, on path_q[l + 1],
-  // or after a hold at the turn a hold comes at n = 2 l, on path_q[l]. The band lies between
-  // the code seen and the one before it on the walk.
+  // and the band lies between that code and the one before it on the walk (at the one before
+  // it if the turn was a hold). A hold on the walk does not count: just after a climb IA is
+  // still settling, and a hold there was seen to be false at slow_cold.
   logic       against;
   logic [1:0] lag_seen;
   logic [2:0] seen_at;
   logic [8:0] seen, prior, low, high;
-  assign against  = walk_dn_q ? !down : !up;
-  assign lag_seen = 2'((walk_q - {2'd0, !hold}) >> 1);
+  assign against  = walk_dn_q ? up : down;
+  assign lag_seen = 2'((walk_q - 3'd1) >> 1);
   assign seen_at  = walk_q - 3'(lag_seen);
   assign seen     = path_q[seen_at];
   assign prior    = path_q[seen_at - 3'd1];
@@ -188,6 +197,7 @@ module emeld_ctrl #(
     walk_dn_d   = walk_dn_q;
     turn_hold_d = turn_hold_q;
     bisect_d    = bisect_q;
+    seek_d      = seek_q;
     lo_d        = lo_q;
     hi_d        = hi_q;
     lag_d       = lag_q;
@@ -207,21 +217,33 @@ module emeld_ctrl #(
       esc_d    = 1'b1;
       walk_d   = 3'd0;
       bisect_d = 1'b0;
+      seek_d   = 1'b0;
       blank_d  = 2'd2;
       wait_d   = 2'(TRIP_WAIT);
       {c_d, f_d} = move(c_q, f_q, cl ? 6'sd16 : -6'sd16, 1'b1);
     end else if (trip || wait_q != 2'd0) begin
       // The decision still shows the code before the last step.
+    end else if (seek_q) begin
+      {c_d, f_d} = move(c_q, f_q, toward(x, lo_q), 1'b0);
+      if (near(x, lo_q)) begin
+        seek_d   = 1'b0;
+        stride_d = 4'd1;
+        grow_d   = 1'b1;
+        run_d    = 3'd0;
+        wait_d   = 2'(LAG);
+      end
     end else if (walk_q != 3'd0) begin
       if (against) begin
         walk_d = 3'd0;
-        if (hold || turn_hold_q) begin
-          // The code seen holds (or the one before it held at the turn): go there and settle.
-          {c_d, f_d} = move(c_q, f_q, toward(x, hold ? seen : prior), 1'b0);
+        if (turn_hold_q) begin
+          // The code before the one seen held at the turn: go back there, a coarse unit a clock.
+          {c_d, f_d} = move(c_q, f_q, toward(x, prior), 1'b0);
+          lo_d     = prior;
+          seek_d   = !near(x, prior);
           stride_d = 4'd1;
           grow_d   = 1'b1;
           run_d    = 3'd0;
-          wait_d   = 2'(LAG);
+          wait_d   = near(x, prior) ? 2'(LAG) : 2'd0;
         end else begin
           low      = walk_dn_q ? seen : prior;
           high     = walk_dn_q ? prior : seen;
@@ -343,6 +365,7 @@ module emeld_ctrl #(
       walk_dn_q   <= 1'b0;
       turn_hold_q <= 1'b0;
       bisect_q    <= 1'b0;
+      seek_q      <= 1'b0;
       lo_q        <= 9'd0;
       hi_q        <= 9'd0;
       lag_q       <= 2'd0;
@@ -372,6 +395,7 @@ module emeld_ctrl #(
         walk_dn_q   <= walk_dn_d;
         turn_hold_q <= turn_hold_d;
         bisect_q    <= bisect_d;
+        seek_q      <= seek_d;
         lo_q        <= lo_d;
         hi_q        <= hi_d;
         lag_q       <= lag_d;

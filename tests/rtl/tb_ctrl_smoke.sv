@@ -169,6 +169,25 @@ module tb_ctrl_smoke;
     hold(5, 9, "hold");
     hold(5, 9, "hold");
 
+    // A HOLD AT THE TURN, LAG 1
+    restart(4'd0);
+    release_done(0, 0);
+    up(0, 1, "up 1");
+    up(0, 2, "up 2");
+    up(0, 3, "up 3");
+    up(0, 4, "up 4");
+    up(1, 4, "climb");
+    up(2, 4, "climb");
+    up(3, 4, "climb");
+    hold(2, 4, "hold at the turn: walk back");
+    dn(1, 4, "walk");
+    hold(0, 12, "a hold on the walk is not against it: on to the middle of the oldest step");
+    up(1, 12, "against at the third clock: back to the code that held at the turn, 16 units");
+    up(2, 4, "and the rest");
+    hold(2, 4, "wait");
+    hold(2, 4, "wait");
+    hold(2, 4, "hold");
+
     // WHERE THE COARSE CODE CANNOT MOVE: THE FINE CODE TO ITS END
     restart(4'd2);
     up(1, 0, "soft start: first unit");
