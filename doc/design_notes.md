@@ -1249,3 +1249,26 @@ build/sim_TAG`. The code is read from fsum and csum, sampled 190 ns after each r
   Schmitt switchings. We expect a buffer between XR and the Schmitt trigger (a long-channel
   inverter pair), which keeps the trigger's snap off the high-impedance XR, to remove these
   stops, but it was not tried: the cause is being hunted elsewhere (R25).
+
+Climb, walk back and bisection (rtl/emeld_ctrl.sv as described above). The loop bench now allows
+20 clocks at slow_cold as at the other corners, and it has a 10 to 0 mA case and a second 0 to
+10 mA case.
+- **The loop bench's settling count was wrong.** In `judge` of tests/rtl/tb_ctrl_loop.sv,
+  `int d = codes[i] - fin;` in a loop body is initialised only once by Icarus, so the clocks to
+  come within 2 LSB and the coarse turns were taken from stale values. Fix: the variables are
+  declared once and assigned in the loops. With the fix the merged controller misses 20 clocks
+  in 21 of 144 cases, all at slow_cold and at every lag: 0 to 10 mA 38 clocks, 5 to 10 mA 26,
+  10 to 1 mA 23 to 25, 10 to 0 mA 23, 10 to 3 mA 21 to 25, wake into 5 mA with preset 0 21.
+- **Neither candidate fits in 20 clocks at two clocks of lag.** Waiting steps give one decision
+  every three clocks, about seven in 20 clocks. Doubling waiting coarse steps (1, 2, 4) and then
+  halving to 2 LSB needs about ten, so 0 to 10 mA at slow_cold takes about 24 clocks. Climbing
+  without the wait is fast, but at an unknown lag of 0 to 2 clocks the turn only says that the
+  band lies within the last three coarse steps, and halving 48 LSB with waits again ends near
+  24 clocks. We keep the climb and use the walk back to find the lag, so the bisection waits
+  only as long as the lag.
+- **Loop bench, kept.** All 144 cases pass at decision lags 0, 1 and 2 (the smoke bench has 156
+  checks). The longest settling is at slow_cold, lag 2: 0 to 10 mA in 19 clocks, 10 to 3 mA in
+  18 and 5 to 10 mA in 15. 10 to 1 mA and 10 to 0 mA take 11 clocks at slow_cold and 2 to 4
+  elsewhere. The coarse code turns at most twice, and nothing moves over the last 20 clocks.
+  The cost is area: yosys maps the controller to 3242 generic cells with 127 flops, against 429
+  and 29 before, mostly for the walk's path and the bounds (9 bits each).
