@@ -1272,3 +1272,33 @@ Climb, walk back and bisection (rtl/emeld_ctrl.sv as described above). The loop 
   elsewhere. The coarse code turns at most twice, and nothing moves over the last 20 clocks.
   The cost is area: yosys maps the controller to 3242 generic cells with 127 flops, against 429
   and 29 before, mostly for the walk's path and the bounds (9 bits each).
+
+Whole circuit, `signoff sim signoff/emeld.toml load_step --corner C --samples 0 --out
+build/sim_eN`, the code read from fsum and csum 190 ns after each rising edge.
+- **Attempt 1: one clock of wait after a window trip** (sim_e1 slow_cold, sim_e2 typical).
+  slow_cold stopped on 'timestep too small' at 10.72 us. Up to there: CL at 6.25 us, the climb
+  to 208 at 8.85 us, the turn at 9.05 us, the walk 192, 176, 168, the first decision against it
+  at its third clock (lag 1), then 184, 188 at 10.05 us and 190 at 10.45 us. VOUT stayed within
+  893.8 to 908.0 mV during the climb. Over 10 to 10.72 us: err10 0.77 mV, lco10 1.02 mVpp and 6
+  toggles. Typical ran to the end: err0 3.47, err10 0.53, err1 0.49 mV, lco0 3.45, lco10 0.017,
+  lco1 0.010 mVpp, toggles0, toggles10 and toggles1 0, code_drift_lsb 0, iq 74.2 uA, undershoot
+  93.3 mV, overshoot 145.3 mV, recover 2.04 us, ring 77.2 mVpp. The 10 mA code is 79 from
+  8.45 us, 2.45 us after the step. Cause of the slow_cold miss: 188 came one clock after 10 us,
+  so the code drifts 6 LSB over 10 to 11 us. Changed: no wait after a trip.
+- **Attempt 2: no wait after a trip** (sim_e3 slow_cold, sim_e4 fast_hot, sim_e5 typical).
+  slow_cold ran to the end: err0 9.44, err10 1.15, err1 12.03 mV, lco0 16.3 (R23), lco10 1.42,
+  lco1 12.57 mVpp, toggles0 0, toggles10 13, toggles1 0, code_drift_lsb 2, iq 54.1 uA,
+  undershoot 95.3 mV, overshoot 85.1 mV, recover 3.92 us, ring 35.9 mVpp. The climb reached 208
+  at 8.65 us, and a hold at the walk's second clock put the code at 192. That hold was false (IA
+  still settling after the climb): the waiting steps then went 191, 189, 185, 187, 189, 191 and
+  reached 190 only at 13.85 us. The 1 mA miss comes from the release. CH took the code down one
+  coarse unit a clock from 14.05 to 16.45 us with VOUT 925 to 945 mV, and the fine code then went
+  to 0. VOUT fell to 887.6 mV and swung up to 917.9 mV at 17.8 us while loop 2 recovered from
+  the wound-down VSET, so it was still 12 mV high at 18 us. fast_hot stopped on 'timestep too
+  small' at 14.55 us, in the release. Up to there the lag is 0 and the 10 mA code is 42 from
+  7.85 us, 1.85 us after the step: err0 3.22, err10 0.38 mV, lco0 3.73, lco10 0.028 mVpp,
+  toggles0 0, toggles10 0, code_drift 0 over 10 to 11 us, undershoot 88.2 mV. Typical: the same
+  figures as attempt 1 within 0.003 mV, and the 10 mA code is 79 from 8.65 us. The trip and the
+  first climb step in two clocks in a row lifted VOUT to 917.6 mV, 2.6 mV past the window (the
+  CH that follows a CL step is ignored for two clocks). Changed: a hold on the walk does not
+  count, and the way back to a code that held at the turn may take two clocks.
