@@ -1302,3 +1302,18 @@ build/sim_eN`, the code read from fsum and csum 190 ns after each rising edge.
   first climb step in two clocks in a row lifted VOUT to 917.6 mV, 2.6 mV past the window (the
   CH that follows a CL step is ignored for two clocks). Changed: a hold on the walk does not
   count, and the way back to a code that held at the turn may take two clocks.
+- **Attempt 3: a hold on the walk does not count** (sim_e6 slow_cold, sim_e7 typical, sim_e8
+  fast_hot; kept). slow_cold ran to the end: err0 9.44, err10 0.64, err1 11.73 mV, lco0 16.3,
+  lco10 0.76, lco1 12.27 mVpp, toggles0 0, toggles10 2, toggles1 0, code_drift_lsb 2, code10
+  190, iq 54.1 uA, undershoot 95.3 mV, overshoot 85.2 mV, recover 3.91 us, ring 36.0 mVpp. The
+  walk found lag 1 at its third clock (9.65 us), and the bisection went 184, 188 at 9.85 us and
+  190 at 10.25 us, so the last move (2 LSB) falls inside the 10 mA window. The 1 mA window
+  misses as in attempt 2, for the same cause. Typical: the figures of attempt 2, with the 10 mA
+  code 79 from 8.65 us (lag 0 found at the walk's second clock, then 72, 76, 78, 79).
+- **Open: slow_cold's 10 mA code moves at 10.25 us** (toggles10 2, code_drift_lsb 2, the
+  target's limit). At lag 1 the bisection of a 16 LSB coarse step takes three moves of two
+  clocks each after the walk, and CL only trips at 6.25 us. Two clocks must still be found.
+- **Open: slow_cold misses accuracy_1ma and ripple_1ma** (err1 11.7 mV, lco1 12.3 mVpp). The
+  release takes the code down one coarse unit a clock on CH for 2.4 us, and loop 2 is still
+  swinging back from the wound-down VSET at 18 us. A faster coarse descent on CH (R29) or a
+  guard on VSET during the release are the candidates.
