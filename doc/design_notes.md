@@ -1124,18 +1124,26 @@ because the upper branch sinks 8.5 fine IREP units more (4.2 um on the ND mirror
 emeld_cf samples XRL (net CFL). The code steps up while CF is high, down while CFL is low, and
 holds in between.
 
-The controller (rtl/emeld_ctrl.sv) works in three modes:
-- single steps at once, with escalation armed by start-done or by a window trip; after four
-  equal decisions a coarse step, and after every coarse step two clocks of wait (LAG);
-- a search past an escalated step or a trip: 8, 4, 2, 1 fine units, each followed by the wait;
-- after a hold or a turn, steps that each wait: 1 unit after a hold, doubling while the decision
+The controller (rtl/emeld_ctrl.sv) works in four modes. The comparators decide on the code of
+l clocks before, where l is 0, 1 or 2 (LAG) and is not known to the controller.
+- Single steps at once, with escalation armed by start-done or by a window trip. After four equal
+  decisions the code climbs one coarse unit a clock, with no wait, while the decision keeps its
+  direction. Where the coarse code cannot move, the fine code goes to its end.
+- Walk back. At the first turn or hold of a climb the band lies within one of the last LAG + 1
+  steps, so the code retraces them, one a clock, to the middle of the oldest one. The first
+  decision against the walk comes at walk clock 2l + 1 (or a hold at 2l after a hold at the
+  turn). That clock gives l and the step that holds the band.
+- Bisection of that step, each move followed by l clocks of wait. A move against the walk that
+  would change the coarse code goes to the coarse boundary first, so after a climb the coarse
+  code turns at most twice.
+- After a hold, steps that each wait LAG clocks: 1 unit after a hold, doubling while the decision
   keeps its direction, halving at each turn, and no doubling after the first turn.
 
-A window trip moves one coarse unit and counts as an escalated step in its direction, so the
-first decision that sees it (one clock of wait) escalates again or starts the search. A trip
-against the last window step is ignored for two clocks. Where the coarse code cannot move, an
-escalation gives single fine steps. A reversal or a hold disarms escalation, and only a window
-trip or start-done arms it again. The reset is EN AND READY. Between READY and start-done
+A window trip moves one coarse unit (the fine code to its end where coarse cannot move) and
+counts as an escalated step, so the next decision climbs on or turns. A trip against the last
+window step is ignored for two clocks, and a trip in the direction of a walk is left to the walk.
+A reversal or a hold disarms escalation, and only a window trip or start-done arms it again. No
+move is larger than one coarse unit. The reset is EN AND READY. Between READY and start-done
 (synchronised over two clocks) the preset's coarse units load one a clock while CF is high and
 CH is low, and the fine code stays 0.
 
@@ -1241,6 +1249,74 @@ build/sim_TAG`. The code is read from fsum and csum, sampled 190 ns after each r
   Schmitt switchings. We expect a buffer between XR and the Schmitt trigger (a long-channel
   inverter pair), which keeps the trigger's snap off the high-impedance XR, to remove these
   stops, but it was not tried: the cause is being hunted elsewhere (R25).
+
+Climb, walk back and bisection (rtl/emeld_ctrl.sv as described above). The loop bench now allows
+20 clocks at slow_cold as at the other corners, and it has a 10 to 0 mA case and a second 0 to
+10 mA case.
+- **The loop bench's settling count was wrong.** In `judge` of tests/rtl/tb_ctrl_loop.sv,
+  `int d = codes[i] - fin;` in a loop body is initialised only once by Icarus, so the clocks to
+  come within 2 LSB and the coarse turns were taken from stale values. Fix: the variables are
+  declared once and assigned in the loops. With the fix the merged controller misses 20 clocks
+  in 21 of 144 cases, all at slow_cold and at every lag: 0 to 10 mA 38 clocks, 5 to 10 mA 26,
+  10 to 1 mA 23 to 25, 10 to 0 mA 23, 10 to 3 mA 21 to 25, wake into 5 mA with preset 0 21.
+- **Neither candidate fits in 20 clocks at two clocks of lag.** Waiting steps give one decision
+  every three clocks, about seven in 20 clocks. Doubling waiting coarse steps (1, 2, 4) and then
+  halving to 2 LSB needs about ten, so 0 to 10 mA at slow_cold takes about 24 clocks. Climbing
+  without the wait is fast, but at an unknown lag of 0 to 2 clocks the turn only says that the
+  band lies within the last three coarse steps, and halving 48 LSB with waits again ends near
+  24 clocks. We keep the climb and use the walk back to find the lag, so the bisection waits
+  only as long as the lag.
+- **Loop bench, kept.** All 144 cases pass at decision lags 0, 1 and 2 (the smoke bench has 156
+  checks). The longest settling is at slow_cold, lag 2: 0 to 10 mA in 19 clocks, 10 to 3 mA in
+  18 and 5 to 10 mA in 15. 10 to 1 mA and 10 to 0 mA take 11 clocks at slow_cold and 2 to 4
+  elsewhere. The coarse code turns at most twice, and nothing moves over the last 20 clocks.
+  The cost is area: yosys maps the controller to 3242 generic cells with 127 flops, against 429
+  and 29 before, mostly for the walk's path and the bounds (9 bits each).
+
+Whole circuit, `signoff sim signoff/emeld.toml load_step --corner C --samples 0 --out
+build/sim_eN`, the code read from fsum and csum 190 ns after each rising edge.
+- **Attempt 1: one clock of wait after a window trip** (sim_e1 slow_cold, sim_e2 typical).
+  slow_cold stopped on 'timestep too small' at 10.72 us. Up to there: CL at 6.25 us, the climb
+  to 208 at 8.85 us, the turn at 9.05 us, the walk 192, 176, 168, the first decision against it
+  at its third clock (lag 1), then 184, 188 at 10.05 us and 190 at 10.45 us. VOUT stayed within
+  893.8 to 908.0 mV during the climb. Over 10 to 10.72 us: err10 0.77 mV, lco10 1.02 mVpp and 6
+  toggles. Typical ran to the end: err0 3.47, err10 0.53, err1 0.49 mV, lco0 3.45, lco10 0.017,
+  lco1 0.010 mVpp, toggles0, toggles10 and toggles1 0, code_drift_lsb 0, iq 74.2 uA, undershoot
+  93.3 mV, overshoot 145.3 mV, recover 2.04 us, ring 77.2 mVpp. The 10 mA code is 79 from
+  8.45 us, 2.45 us after the step. Cause of the slow_cold miss: 188 came one clock after 10 us,
+  so the code drifts 6 LSB over 10 to 11 us. Changed: no wait after a trip.
+- **Attempt 2: no wait after a trip** (sim_e3 slow_cold, sim_e4 fast_hot, sim_e5 typical).
+  slow_cold ran to the end: err0 9.44, err10 1.15, err1 12.03 mV, lco0 16.3 (R23), lco10 1.42,
+  lco1 12.57 mVpp, toggles0 0, toggles10 13, toggles1 0, code_drift_lsb 2, iq 54.1 uA,
+  undershoot 95.3 mV, overshoot 85.1 mV, recover 3.92 us, ring 35.9 mVpp. The climb reached 208
+  at 8.65 us, and a hold at the walk's second clock put the code at 192. That hold was false (IA
+  still settling after the climb): the waiting steps then went 191, 189, 185, 187, 189, 191 and
+  reached 190 only at 13.85 us. The 1 mA miss comes from the release. CH took the code down one
+  coarse unit a clock from 14.05 to 16.45 us with VOUT 925 to 945 mV, and the fine code then went
+  to 0. VOUT fell to 887.6 mV and swung up to 917.9 mV at 17.8 us while loop 2 recovered from
+  the wound-down VSET, so it was still 12 mV high at 18 us. fast_hot stopped on 'timestep too
+  small' at 14.55 us, in the release. Up to there the lag is 0 and the 10 mA code is 42 from
+  7.85 us, 1.85 us after the step: err0 3.22, err10 0.38 mV, lco0 3.73, lco10 0.028 mVpp,
+  toggles0 0, toggles10 0, code_drift 0 over 10 to 11 us, undershoot 88.2 mV. Typical: the same
+  figures as attempt 1 within 0.003 mV, and the 10 mA code is 79 from 8.65 us. The trip and the
+  first climb step in two clocks in a row lifted VOUT to 917.6 mV, 2.6 mV past the window (the
+  CH that follows a CL step is ignored for two clocks). Changed: a hold on the walk does not
+  count, and the way back to a code that held at the turn may take two clocks.
+- **Attempt 3: a hold on the walk does not count** (sim_e6 slow_cold, sim_e7 typical, sim_e8
+  fast_hot; kept). slow_cold ran to the end: err0 9.44, err10 0.64, err1 11.73 mV, lco0 16.3,
+  lco10 0.76, lco1 12.27 mVpp, toggles0 0, toggles10 2, toggles1 0, code_drift_lsb 2, code10
+  190, iq 54.1 uA, undershoot 95.3 mV, overshoot 85.2 mV, recover 3.91 us, ring 36.0 mVpp. The
+  walk found lag 1 at its third clock (9.65 us), and the bisection went 184, 188 at 9.85 us and
+  190 at 10.25 us, so the last move (2 LSB) falls inside the 10 mA window. The 1 mA window
+  misses as in attempt 2, for the same cause. Typical: the figures of attempt 2, with the 10 mA
+  code 79 from 8.65 us (lag 0 found at the walk's second clock, then 72, 76, 78, 79).
+- **Open: slow_cold's 10 mA code moves at 10.25 us** (toggles10 2, code_drift_lsb 2, the
+  target's limit). At lag 1 the bisection of a 16 LSB coarse step takes three moves of two
+  clocks each after the walk, and CL only trips at 6.25 us. Two clocks must still be found.
+- **Open: slow_cold misses accuracy_1ma and ripple_1ma** (err1 11.7 mV, lco1 12.3 mVpp). The
+  release takes the code down one coarse unit a clock on CH for 2.4 us, and loop 2 is still
+  swinging back from the wound-down VSET at 18 us. A faster coarse descent on CH (R29) or a
+  guard on VSET during the release are the candidates.
 
 ## Simulation robustness and crossed corners (h-robust)
 Stops below were reproduced outside signoff on the decks signoff wrote, with the kit's mismatch
