@@ -139,16 +139,21 @@ def code_drift(t, code, spans):
     return max(abs(code_at(t, code, t1) - code_at(t, code, t0)) for t0, t1 in spans)
 
 
-def recovery_time(t, v, vref, t_start, t_end, band):
-    """Time from t_start until v is back within vref +- band for good (up to t_end)."""
-    ts, vs = window(t, v, t_start, t_end)
-    outside = np.abs(vs - vref) > band
+def back_in_band(ts, vs, center, band, t_start):
+    """Time from t_start until vs is within center +- band for good (to the last sample)."""
+    outside = np.abs(vs - center) > band
     if outside[-1]:
-        raise MeasureError("the output is not back in the band by the end of the window")
+        raise MeasureError("the output is not back in its band by the end of the window")
     if not np.any(outside):
         return 0.0
     last = np.nonzero(outside)[0][-1]
     return float(ts[last + 1] - t_start)
+
+
+def recovery_time(t, v, vref, t_start, t_end, band):
+    """Time from t_start until v is back within vref +- band for good (up to t_end)."""
+    ts, vs = window(t, v, t_start, t_end)
+    return back_in_band(ts, vs, vref, band, t_start)
 
 
 def tone_amplitude(t, y, freq, t0, t1):
@@ -179,14 +184,7 @@ def settle_time(t, v, t_start, band, final_window=200e-9):
     sel = t >= t_start
     if np.count_nonzero(sel) < 3:
         raise MeasureError("no samples after the start")
-    ts, vs = t[sel], v[sel]
-    outside = np.abs(vs - final) > band
-    if outside[-1]:
-        raise MeasureError("the output has not settled by the end of the run")
-    if not np.any(outside):
-        return 0.0
-    last = np.nonzero(outside)[0][-1]
-    return float(ts[last + 1] - t_start)
+    return back_in_band(t[sel], v[sel], final, band, t_start)
 
 
 def crossing_time(t, y, level, rising=True):
@@ -283,6 +281,20 @@ def wake_figures(t, w, vdd, band=10e-3, final_window=200e-9):
             "excursion_after_done_mv": 1e3 * float(np.max(np.abs(after - final)))}
 
 
+def report(figs):
+    """Print the figures as signoff reads them; exit status 0."""
+    for name, value in figs.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+def report_error(tool, exc):
+    """Say why no figure was made, on both streams; exit status 1."""
+    sys.stderr.write(f"{tool}: {exc}\n")
+    print(f"{tool} error: {exc}")
+    return 1
+
+
 def env_float(name):
     val = os.environ.get(name)
     if val is None:
@@ -317,12 +329,8 @@ def main(argv):
             t, w = read_wrdata(path, WAKE_VECTORS)
             figs = wake_figures(t, w, env_float("SIGNOFF_VDD"))
     except MeasureError as exc:
-        sys.stderr.write(f"ldo_measure: {exc}\n")
-        print(f"ldo_measure error: {exc}")
-        return 1
-    for name, value in figs.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return report_error("ldo_measure", exc)
+    return report(figs)
 
 
 if __name__ == "__main__":

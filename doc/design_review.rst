@@ -229,31 +229,42 @@ Review of the fourth round and of its revision
      - fatal
      - slow_cold, zero load: fvf_loop 3.9 deg, ea_loop -8.6 deg, VOUT rings 12 to 16 mVpp with no
        switch moving
-     - FIXR23
+     - not mended on main. The cause was found (h-loops): at slow_cold the VREF-referred clamp sat
+       mid-rail and cut loop 2's gain, and the X damping's zero lay above loop 1's crossover. Arming
+       the clamp from CH and a 1.5 um MZ gave 52.1 and 59.5 deg, but the merged tree then missed
+       err0 at slow_cold (18.5 mV), so the change was not merged (pending)
      - rows ``fvf_stability`` and ``ea_stability`` (slow_cold, 0 mA); ``lco0_mvpp`` printed by
        load_step at every corner
    * - R24
      - fatal
      - the VREF-referred VSET lower clamp sits within a few sigma of VSET's settled level: two
        mismatch samples hunt at 1 mA
-     - FIXR24
-     - rows ``accuracy_1ma_mismatch`` and ``ripple_1ma_mismatch``; benches/clamp_margin.sp
-       (30 samples, design bench)
+     - not mended on main: arming the clamp from CH (h-loops) is the chosen fix, since its margin over
+       15 samples spans -24.6 to +20.8 mV and no fixed threshold keeps 5 sigma (pending)
+     - rows ``accuracy_1ma_mismatch`` and ``ripple_1ma_mismatch``; the clamp's margin bench
+       (benches/clamp_margin.sp on branch h-loops, not merged)
    * - R25
      - serious
      - whole-circuit runs stop on 'timestep too small' under ordinary stimuli
-     - FIXR25
+     - cause found: the Newton step diverges to kilovolts and PSP returns NaN where a noise node of
+       the kit's PSP model (conductance 1/mig, near zero in an off device) or a node that floats
+       while EN is low leaves a near-singular row that Sparse's stale pivots cannot resolve. KLU,
+       shunts, pivrel and reltol 1e-4 each moved the stops, none removed them; the circuit mend
+       (a defined level on every node that floats while EN is low) is not built (pending)
      - ``make robust``; every mismatch sample of load_step in CI
    * - R26
      - serious
      - VOUT rings at about 170 MHz for 40 ns after 0 to 10 mA; the ringing figure read 50 to
        200 ns and missed it; 4% undershoot margin at slow_cold
-     - FIXR26
+     - not mended: the C1, A, AG, MNX loop hunts with a 7.5 to 8 ns period (analysis on h-loops);
+       the ringing figure now reads 15 to 50 ns (pending)
      - row ``undershoot``; ``ring_mvpp`` (15 to 50 ns after each edge) printed by load_step
    * - R27
      - serious
      - the code was still walking at 11 us, so the 10 mA window measured a moving code
-     - FIXR27
+     - the controller climbs a coarse unit a clock while the decision stays up, walks back over
+       the lag at the turn, and bisects the residual; it waits out the lag after each coarse step
+       and never re-arms escalation from a run of decisions
      - ``code_drift_lsb`` printed by load_step; tests/rtl lag bench (lags 0, 1, 2)
    * - R28
      - serious
@@ -263,9 +274,10 @@ Review of the fourth round and of its revision
    * - R29
      - serious
      - release from 10 to 1 mA: 145 mV over VREF at typical, 1.2 us above 15 mV
-     - FIXR29
+     - reported by load_step (``overshoot_mv``, ``recover_us``); the slow_cold release still winds
+       VSET down and misses the 1 mA rows (pending)
      - ``overshoot_mv`` and ``recover_us`` printed by load_step; fvf_loop and ea_loop at zero load
-       with a held coarse code
+       with a held coarse code (on branch h-loops, not merged)
    * - R30
      - minor
      - ``make main`` failed on a fresh clone (no matplotlib)
@@ -281,17 +293,19 @@ Review of the fourth round and of its revision
    * - R32
      - serious
      - the preset's coarse units were on from EN through the whole soft start
-     - FIXR32
+     - the code is (0,0) in reset (EN AND READY); between READY and start-done the preset's coarse
+       units load one a clock while CF is high and CH is low
      - tests/rtl wake cases (presets 0, matched, 15)
    * - R33
      - fatal
      - a binary fine decision dithers at every settled load (12 mVpp at 3 mA, fast_hot)
-     - FIXR33
-     - ripple rows; ``toggles10``, ``toggles1``; benches/load_mid.sp (design bench)
+     - a second replica branch gives the band's lower edge (XRL, sampled into CFL): the code steps up
+       while IA exceeds IA_DC + IF, down while it is under IA_DC - IF, and holds in between
+     - ripple rows; ``toggles10``, ``toggles1``; benches/load_step_mid.sp (design bench)
    * - R34
      - fatal
      - escalation re-armed after four equal decisions cycles the coarse code with two clocks of lag
-     - FIXR34
+     - a reversal or a hold disarms escalation; only a window trip or start-done arms it
      - tests/rtl lag bench at lags 0, 1, 2
    * - R35
      - serious
@@ -302,15 +316,18 @@ Review of the fourth round and of its revision
    * - R36
      - serious
      - the preset loaded in one edge at start-done kicks VOUT at the end of the wake window
-     - FIXR36
+     - as R32: at zero load no preset unit loads, and a matched preset is in place before
+       start-done
      - row ``wake``; ``excursion_after_done_mv`` printed by the wake bench
    * - R37
      - serious
      - the robustness set ran at one tolerance and two corners
-     - FIXR37
+     - ``make robust`` runs four variants at three corners and three tolerances
      - ``make robust`` (three corners, reltol 1e-4, 2e-4, 1e-3)
    * - R38
      - minor
      - a wake from a charged lane pulls VSET to VSS and empties the lane
-     - FIXR38
+     - not mended: the charged-lane wake of ``make robust`` pulls the lane to 566 mV at typical and
+       to 6.6 mV at slow_cold (KLU runs of h-robust); the soft start must start from the
+       level-shifted VOUT (pending)
      - the charged-lane wake in ``make robust``

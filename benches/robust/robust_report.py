@@ -113,12 +113,8 @@ def main(argv):
         t, w = lm.read_wrdata(os.path.join(folder, "robust.dat"), DECKS[kind][1])
         figs = figures(kind, t, w)
     except lm.MeasureError as exc:
-        sys.stderr.write(f"robust_report: {exc}\n")
-        print(f"robust_report error: {exc}")
-        return 1
-    for name, value in figs.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return lm.report_error("robust_report", exc)
+    return lm.report(figs)
 
 
 if __name__ == "__main__":
