@@ -1310,6 +1310,8 @@ build/sim_eN`, the code read from fsum and csum 190 ns after each rising edge.
   190 at 10.25 us, so the last move (2 LSB) falls inside the 10 mA window. The 1 mA window
   misses as in attempt 2, for the same cause. Typical: the figures of attempt 2, with the 10 mA
   code 79 from 8.65 us (lag 0 found at the walk's second clock, then 72, 76, 78, 79).
+  fast_hot stopped on 'timestep too small' at 14.55 us again, in the release, with the figures
+  of attempt 2 up to there (the 10 mA code 42 from 7.85 us, toggles10 0, lco10 0.028 mVpp).
 - **Open: slow_cold's 10 mA code moves at 10.25 us** (toggles10 2, code_drift_lsb 2, the
   target's limit). At lag 1 the bisection of a 16 LSB coarse step takes three moves of two
   clocks each after the walk, and CL only trips at 6.25 us. Two clocks must still be found.
