@@ -151,9 +151,13 @@ def back_in_band(ts, vs, center, band, t_start):
 
 
 def recovery_time(t, v, vref, t_start, t_end, band):
-    """Time from t_start until v is back within vref +- band for good (up to t_end)."""
+    """Time from t_start until v is back within vref +- band for good (up to t_end), and whether
+    it got back at all; if not, the time is the whole span, a lower bound."""
     ts, vs = window(t, v, t_start, t_end)
-    return back_in_band(ts, vs, vref, band, t_start)
+    try:
+        return back_in_band(ts, vs, vref, band, t_start), True
+    except MeasureError:
+        return float(ts[-1] - t_start), False
 
 
 def tone_amplitude(t, y, freq, t0, t1):
@@ -231,8 +235,10 @@ def load_step_figures(t, w, vref, vdd):
     f["iq_ua"] = 1e6 * time_mean(ti, ii)
     f["undershoot_mv"] = 1e3 * undershoot(t, w["vout"], ls["step10"], ls["w10"][0])
     f["overshoot_mv"] = 1e3 * overshoot(t, w["vout"], ls["step1"], ls["w1"][0])
-    f["recover_us"] = 1e6 * recovery_time(t, w["vout"], vref, ls["step1"], ls["w1"][0],
-                                          RECOVERY_BAND)
+    back, recovered = recovery_time(t, w["vout"], vref, ls["step1"], ls["w1"][0],
+                                     RECOVERY_BAND)
+    f["recovered"] = int(recovered)
+    f["recover_us"] = 1e6 * back
     f["ring_mvpp"] = 1e3 * ringing(t, w["vout"], (ls["step10"], ls["step1"]))
     _, wake = window(t, w["vout"], *ls["wake"])
     f["wake_peak_mv"] = 1e3 * (float(np.max(wake)) - vref)

@@ -164,10 +164,13 @@ def test_recovery_time_known_answer():
     w["vout"][rel] += 0.06 * np.exp(-(t[rel] - 14e-6) / tau)
     f = lm.load_step_figures(t, w, 0.9, 1.1)
     assert f["recover_us"] == pytest.approx(0.4 * math.log(4), rel=0.01)
+    assert f["recovered"] == 1
     assert f["overshoot_mv"] == pytest.approx(60.0, abs=0.5)
-    w["vout"][t > 17.9e-6] += 0.02   # still out at the window: an error
-    with pytest.raises(lm.MeasureError):
-        lm.load_step_figures(t, w, 0.9, 1.1)
+    # Still out at the window: the whole 4 us as a lower bound, flagged, and the rows still read.
+    w["vout"][t > 17.9e-6] += 0.02
+    f = lm.load_step_figures(t, w, 0.9, 1.1)
+    assert (f["recovered"], f["recover_us"]) == (0, pytest.approx(4.0, abs=0.01))
+    assert f["err1_mv"] == pytest.approx(20.0, abs=0.1)
 
 
 def test_psr_code_figures():
