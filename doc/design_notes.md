@@ -1682,3 +1682,24 @@ run a line.
   local ENB as gate: power_down at fast_hot reads 161.8 uA (limit 10), because X is no longer held
   at VIN while the macro is disabled and MPA conducts into the grounded lane. Run on a copy of
   the tree with the patch applied, 165 s.
+- **Merged tree: stops at fast_hot (open, R25).** `signoff run signoff/emeld.toml` on the merged
+  tree (integral loop with the climb, walk back and bisection; loops round not merged): load_step
+  at fast_hot stopped on 'timestep too small' at 14.55 us, psr at fast_hot at 5.14 us, and
+  mismatch samples 4 and 7 at 7.89 and 0.11 us. On the same tree, load_step at fast_hot stopped at
+  14.25 us (hold band alone) and at the same time with KLU, and at 6.25 us with reltol 1e-4.
+  Attempt: a buffer of two plain inverters between XR and CF's Schmitt trigger (the integral-loop
+  section saw stops while XR crossed the trigger's thresholds), so the trigger's snap cannot close
+  a loop through the high-impedance XR. fast_hot load_step then stopped at 6.25 us, at a rising
+  clock edge, so the buffer was taken back. With the solver settings of the robustness section
+  this makes the third attempt on the stops here; the circuit mend (a defined level on every node
+  that floats while EN is low) is the next step.
+- **Merged tree, figures** (that run; schematic). typical: err0 3.47, err10 0.53, err1 0.49 mV,
+  lco0 3.45, lco10 0.015, lco1 0.010 mVpp, toggles0, toggles10 and toggles1 0, code_drift_lsb 0,
+  iq 74.2 uA, undershoot 93.3 mV, overshoot 145.3 mV, recover 2.04 us, ring 77.2 mVpp, psr
+  17.12 dB (met; 14.06 before the hold band), wake 4.12 us. slow_cold: err0 9.44, err10 0.64,
+  err1 11.73 mV, lco0 16.3, lco10 0.76, lco1 12.27 mVpp, toggles10 2, code_drift_lsb 2, undershoot
+  95.3 mV, psr 4.19 dB, wake 1.69 us. fast_hot: wake 5.53 us, power-down 3.13 uA. Loops unchanged
+  (fvf_loop 3.9 deg and ea_loop -8.2 deg at slow_cold, 0 mA). Mismatch: samples 6 and 8 did not
+  recover by the 1 mA window (err1 32.4 and 30.4 mV), and in sample 8 the code stays at 0 for the
+  whole run (err0 54.2 mV, not run down). The release figures of samples that do not get back
+  within 15 mV by the 1 mA window are now flagged (recovered = 0) instead of voiding the run.
