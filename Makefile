@@ -10,7 +10,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check test pytest main tables signoff design venv robust crossed
+.PHONY: all check test pytest main tables signoff design venv robust crossed crossed-load
 
 venv: $(VENV)/.installed
 
@@ -98,3 +98,18 @@ crossed: rtl venv
 	  signoff sim benches/crossed.toml $$b --corner $(CROSSED_CORNERS) --samples 0 -j 2 \
 	    --out build/crossed/$$b || true; \
 	done
+
+# ---- the whole circuit's load step at the ten crossings that the sign-off corners leave out (not
+#      in CI; about 10 core-minutes a run). Each corner runs with its own temperature given, so the
+#      rows set at -20 C do not add a second run. CROSSED_LOAD_AT adds settings (tmax=2e-9).
+CROSSED_LOAD_CORNERS ?= tt_low_cold:-20 tt_low_hot:85 tt_high_cold:-20 tt_high_hot:85 ss_hot:85 \
+  ss_high_cold:-20 ss_high_hot:85 ff_low_cold:-20 ff_hot_low:85 ff_cold:-20
+CROSSED_LOAD_JOBS ?= 5
+CROSSED_LOAD_AT ?=
+crossed-load: rtl venv
+	@mkdir -p build/crossed
+	@printf '%s\n' $(CROSSED_LOAD_CORNERS) | xargs -P $(CROSSED_LOAD_JOBS) -I{} sh -c \
+	  'c=$${1%%:*}; t=$${1##*:}; signoff sim benches/crossed.toml load_step --corner $$c \
+	  --at temp=$$t $(foreach a,$(CROSSED_LOAD_AT),--at $(a)) --samples 0 \
+	  --out build/crossed/load_step/$$c > build/crossed/load_step_$$c.log 2>&1; \
+	  grep -h "^load_step" build/crossed/load_step_$$c.log || echo "$$c: no figures"' sh {}

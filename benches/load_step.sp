@@ -34,12 +34,15 @@ Xtop vin 0 vout vref clk en 0 0 0 0 emeld_top
 * 'timestep too small', and at 1e-3 a rejected step fell behind the controller's Icarus time
 * (doc/design_notes.md).
 .option reltol=2e-4
+* step limit; design runs may set a finer one (--at tmax=1e-9)
+.param tmax=10n
+.csparam tmax={tmax}
 .control
 set num_threads=1
 * ngspice cuts trtol from 7 to 1 for the whole circuit when any XSPICE device is in it; the
 * controller's bridges integrate nothing, so the analog parts keep the usual 7
 set xtrtol=7
-tran 10n 22.2u 0 10n
+tran 10n 22.2u 0 $&tmax
 let iin = -i(vsup)
 * Units on, as summed drive voltages (thermometer codes: sum / VIN = units on).
 let fsum = v(xtop.f0)+v(xtop.f1)+v(xtop.f2)+v(xtop.f3)+v(xtop.f4)+v(xtop.f5)+v(xtop.f6)+v(xtop.f7)+v(xtop.f8)+v(xtop.f9)+v(xtop.f10)+v(xtop.f11)+v(xtop.f12)+v(xtop.f13)+v(xtop.f14)+v(xtop.f15)

@@ -331,3 +331,9 @@ Review of the fourth round and of its revision
        to 6.6 mV at slow_cold (KLU runs of h-robust); the soft start must start from the
        level-shifted VOUT (pending)
      - the charged-lane wake in ``make robust``
+   * - R39
+     - serious
+     - ff, 1.2 V, -20 C: a transit hold at a climb's turn read as settled; slow waiting steps
+       left 6.1 mVpp at 10 mA
+     - the hold only bounds the bisection, which ends on two holds
+     - rows ``*_ff_cold``; tb_ctrl_loop transit cases

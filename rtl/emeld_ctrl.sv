@@ -31,7 +31,8 @@ module emeld_ctrl #(
   logic       grow_q;             // waiting steps may still double (no turn since the hold)
   logic       esc_q;              // the last step was an escalated step or a trip
   logic [1:0] wait_q;             // clocks left in which fine decisions are ignored
-  logic [1:0] blank_q;            // clocks left to ignore a trip against the last window step
+  logic [1:0] blank_q;            // clocks left to ignore a trip against the last coarse step
+  logic       bdir_q;             // direction of that step (1: up)
 
   logic [LAG+1:1][8:0] hist_q;    // code 1 to LAG + 1 clocks back
   logic [LAG+2:0][8:0] path_q;    // walk back: the code at the turn, hist_q, probe, bottom
@@ -39,21 +40,23 @@ module emeld_ctrl #(
   logic       walk_dn_q;          // the walk goes down (the climb went up)
   logic       turn_hold_q;        // the turn was a hold
   logic       bisect_q;           // bisecting between lo_q and hi_q
-  logic       seek_q;             // going back to the code lo_q
   logic [8:0] lo_q, hi_q;         // codes known below and above the band
   logic [1:0] lag_q;              // lag found by the walk back
+  logic       held_q;             // the last bisecting decision was a hold
 
   logic [4:0] c_d, f_d;
   logic       armed_d, dir_d, esc_d, grow_d;
   logic [1:0] blank_d;
+  logic       bdir_d;
   logic [2:0] run_d;
   logic [3:0] stride_d;
   logic [1:0] wait_d;
   logic [LAG+2:0][8:0] path_d;
   logic [2:0] walk_d;
-  logic       walk_dn_d, turn_hold_d, bisect_d, seek_d;
+  logic       walk_dn_d, turn_hold_d, bisect_d;
   logic [8:0] lo_d, hi_d;
   logic [1:0] lag_d;
+  logic       held_d;
 
   // Thermometer code of n units: bit i on when i < n.
   function automatic logic [15:0] therm(input logic [4:0] n);
@@ -87,13 +90,6 @@ module emeld_ctrl #(
     if (d > 10'sd16)       toward = 6'sd16;
     else if (d < -10'sd16) toward = -6'sd16;
     else                   toward = 6'(d);
-  endfunction
-
-  // The target t lies within one coarse unit of the code x.
-  function automatic logic near(input logic [8:0] x, input logic [8:0] t);
-    logic signed [9:0] d;
-    d = $signed({1'b0, t}) - $signed({1'b0, x});
-    near = (d <= 10'sd16) && (d >= -10'sd16);
   endfunction
 
   // Bisecting target: the middle of the bounds. A step against the walk that would move the
@@ -154,16 +150,19 @@ module emeld_ctrl #(
   // retraces the climb, the first decision against it comes at n = 2 l + 1, on path_q[l + 1],
   // and the band lies between that code and the one before it on the walk (at the one before
   // it if the turn was a hold). A hold on the walk does not count: just after a climb IA is
-  // still settling, and a hold there was seen to be false at slow_cold.
-  logic       against;
+  // still settling, and a hold there was seen to be false at slow_cold. Against at an even clock
+  // 2 l + 2 (IA seen part settled, as at 1.0 V and 85 C) fits lag l or l + 1: the bounds take
+  // both, and the wait the longer.
+  logic       against, even;
   logic [1:0] lag_seen;
   logic [2:0] seen_at;
   logic [8:0] seen, prior, low, high;
   assign against  = walk_dn_q ? up : down;
-  assign lag_seen = 2'((walk_q - 3'd1) >> 1);
-  assign seen_at  = walk_q - 3'(lag_seen);
+  assign even     = ~walk_q[0];
+  assign lag_seen = 2'((walk_q - 3'd1) >> 1) + 2'(even);
+  assign seen_at  = walk_q - 3'((walk_q - 3'd1) >> 1);
   assign seen     = path_q[seen_at];
-  assign prior    = path_q[seen_at - 3'd1];
+  assign prior    = path_q[seen_at - 3'd1 - 3'(even)];
 
   // Path of a walk back taken at a turn, and the codes it needs later.
   logic [LAG+2:0][8:0] path_turn;
@@ -192,22 +191,23 @@ module emeld_ctrl #(
     esc_d       = esc_q;
     wait_d      = (wait_q != 2'd0) ? wait_q - 2'd1 : 2'd0;
     blank_d     = (blank_q != 2'd0) ? blank_q - 2'd1 : 2'd0;
+    bdir_d      = bdir_q;
     path_d      = path_q;
     walk_d      = walk_q;
     walk_dn_d   = walk_dn_q;
     turn_hold_d = turn_hold_q;
     bisect_d    = bisect_q;
-    seek_d      = seek_q;
     lo_d        = lo_q;
     hi_d        = hi_q;
     lag_d       = lag_q;
+    held_d      = 1'b0;
     low         = 9'd0;
     high        = 9'd0;
 
-    // VOUT's answer to a window step can cross the other side of the window for a clock or two
-    // (a coarse unit at fast_hot lifts VOUT by about 20 mV): a trip against the last window step
-    // is ignored for two clocks, and acts if it is still there.
-    if (trip && !((blank_q != 2'd0) && (cl != dir_q))) begin
+    // VOUT's answer to a coarse step can cross the other side of the window for a clock or two
+    // (a coarse unit at the fast corners moves VOUT by about the window): a trip against the last
+    // coarse step, or window step, is ignored for two clocks, and acts if it is still there.
+    if (trip && !((blank_q != 2'd0) && (cl != bdir_q))) begin
       // Window trip: one coarse unit, or the fine code to its end where coarse cannot move. It
       // counts as an escalated step in its direction, so the next decision climbs on or turns.
       armed_d  = 1'b1;
@@ -217,36 +217,21 @@ module emeld_ctrl #(
       esc_d    = 1'b1;
       walk_d   = 3'd0;
       bisect_d = 1'b0;
-      seek_d   = 1'b0;
       blank_d  = 2'd2;
+      bdir_d   = cl;
       wait_d   = 2'(TRIP_WAIT);
       {c_d, f_d} = move(c_q, f_q, cl ? 6'sd16 : -6'sd16, 1'b1);
     end else if (trip || wait_q != 2'd0) begin
       // The decision still shows the code before the last step.
-    end else if (seek_q) begin
-      {c_d, f_d} = move(c_q, f_q, toward(x, lo_q), 1'b0);
-      if (near(x, lo_q)) begin
-        seek_d   = 1'b0;
-        stride_d = 4'd1;
-        grow_d   = 1'b1;
-        run_d    = 3'd0;
-        wait_d   = 2'(LAG);
-      end
     end else if (walk_q != 3'd0) begin
       if (against) begin
         walk_d = 3'd0;
-        if (turn_hold_q) begin
-          // The code before the one seen held at the turn: go back there, a coarse unit a clock.
-          {c_d, f_d} = move(c_q, f_q, toward(x, prior), 1'b0);
-          lo_d     = prior;
-          seek_d   = !near(x, prior);
-          stride_d = 4'd1;
-          grow_d   = 1'b1;
-          run_d    = 3'd0;
-          wait_d   = near(x, prior) ? 2'(LAG) : 2'd0;
-        end else begin
-          low      = walk_dn_q ? seen : prior;
-          high     = walk_dn_q ? prior : seen;
+        begin
+          // The band lies between the code seen and the one before it on the walk. If that one
+          // held at the turn (perhaps only while IA passed through the band), it is inside the
+          // bounds.
+          low      = walk_dn_q ? seen : prior - 9'(turn_hold_q && prior != 9'd0);
+          high     = walk_dn_q ? prior + 9'(turn_hold_q) : seen;
           lo_d     = low;
           hi_d     = high;
           lag_d    = lag_seen;
@@ -272,11 +257,14 @@ module emeld_ctrl #(
         walk_d = walk_q + 3'd1;
       end
     end else if (bisect_q) begin
-      if (hold) begin
+      if (hold && held_q) begin
         bisect_d = 1'b0;
         stride_d = 4'd1;
         grow_d   = 1'b1;
         run_d    = 3'd0;
+      end else if (hold) begin
+        // A first hold keeps the code and the bounds: IA may only be passing through the band.
+        held_d = 1'b1;
       end else begin
         low  = up ? x : lo_q;
         high = up ? hi_q : x;
@@ -287,7 +275,7 @@ module emeld_ctrl #(
           // No code left between the bounds (the load moved): waiting single steps.
           bisect_d = 1'b0;
           stride_d = 4'd1;
-          grow_d   = 1'b0;
+          grow_d   = 1'b1;
           run_d    = 3'd1;
           {c_d, f_d} = move(c_q, f_q, up ? 6'sd1 : -6'sd1, 1'b0);
           wait_d   = 2'(LAG);
@@ -342,6 +330,11 @@ module emeld_ctrl #(
         grow_d   = grow_q && (run_q == 3'd0 || up == dir_q);
       end
     end
+
+    if (c_d != c_q) begin
+      blank_d = 2'd2;
+      bdir_d  = c_d > c_q;
+    end
   end
 
   // STATE
@@ -357,6 +350,7 @@ module emeld_ctrl #(
       stride_q    <= 4'd0;
       grow_q      <= 1'b0;
       blank_q     <= 2'd0;
+      bdir_q      <= 1'b0;
       esc_q       <= 1'b0;
       wait_q      <= 2'd0;
       hist_q      <= '0;
@@ -365,10 +359,10 @@ module emeld_ctrl #(
       walk_dn_q   <= 1'b0;
       turn_hold_q <= 1'b0;
       bisect_q    <= 1'b0;
-      seek_q      <= 1'b0;
       lo_q        <= 9'd0;
       hi_q        <= 9'd0;
       lag_q       <= 2'd0;
+      held_q      <= 1'b0;
     end else begin
       first_q <= 1'b0;
       done_q  <= {done_q[0], done};
@@ -388,6 +382,7 @@ module emeld_ctrl #(
         stride_q    <= stride_d;
         grow_q      <= grow_d;
         blank_q     <= blank_d;
+        bdir_q      <= bdir_d;
         esc_q       <= esc_d;
         wait_q      <= wait_d;
         path_q      <= path_d;
@@ -395,10 +390,10 @@ module emeld_ctrl #(
         walk_dn_q   <= walk_dn_d;
         turn_hold_q <= turn_hold_d;
         bisect_q    <= bisect_d;
-        seek_q      <= seek_d;
         lo_q        <= lo_d;
         hi_q        <= hi_d;
         lag_q       <= lag_d;
+        held_q      <= held_d;
       end
     end
   end

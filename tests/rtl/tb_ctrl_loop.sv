@@ -20,6 +20,8 @@ module tb_ctrl_loop;
   real unit_ua, alpha, ia_dc0_ua, band_ua, sink_ua;  // corner figures
   real load_ua, charge_ua;                           // load; soft-start charging current
   int  lag;                                          // decision lag in clocks
+  bit  transit;                                      // a hold seen as IA crosses the band
+  bit  crossed;                                      // that hold was shown since the last change
   int  settle;                                       // clocks allowed to come within 2 units
   int  droop_clocks;                                 // clocks left with CL high
   int  rise_clocks;                                  // clocks left with CH high
@@ -62,10 +64,21 @@ module tb_ctrl_loop;
   always @(negedge clk) begin
     int seen;
     real e;
+    int prev_code;
     if (hist.size() == 0) seen = 0;
     else if (hist.size() > lag) seen = hist[hist.size() - 1 - lag];
     else seen = hist[0];
+    prev_code = (hist.size() > lag + 1) ? hist[hist.size() - 2 - lag] : seen;
     e   = excess_ua(seen);
+    // With transit set, the decision on the first coarse step across the band after a load
+    // change shows a hold: IA on its way through the band at the turn of a climb, as at ff,
+    // 1.2 V, -20 C.
+    if (transit && !crossed && (seen - prev_code == 16 || prev_code - seen == 16) &&
+        ((excess_ua(prev_code) > band_ua && e < -band_ua) ||
+         (excess_ua(prev_code) < -band_ua && e > band_ua))) begin
+      e = 0;
+      crossed = 1'b1;
+    end
     cf  <= e > band_ua;
     cfl <= e > -band_ua;
     ch  <= rst_n && ((seen * unit_ua > load_ua + charge_ua + sink_ua) || rise_clocks > 0);
@@ -151,6 +164,7 @@ module tb_ctrl_loop;
     if (ua > load_ua + 1000) droop_clocks = 1;
     if (ua < load_ua - 1000) rise_clocks = 1;
     load_ua = ua;
+    crossed = 1'b0;
     start = codes.size();
     repeat (n) @(posedge clk);
     #2 judge(start, what);
@@ -160,7 +174,7 @@ module tb_ctrl_loop;
   task automatic wake(input real ua, input logic [3:0] p, input string what);
     int start, cmax = 0;
     rst_n = 1'b0; done = 1'b0; preset = p; load_ua = ua; charge_ua = 150;
-    droop_clocks = 0; rise_clocks = 0;
+    droop_clocks = 0; rise_clocks = 0; crossed = 1'b0;
     hist.delete();
     codes.delete();
     coarses.delete();
@@ -192,8 +206,10 @@ module tb_ctrl_loop;
     for (int i = 0; i < 3; i++) begin
       cn = (i == 0) ? "typical" : (i == 1) ? "slow_cold" : "fast_hot";
       corner(i);
-      for (lag = 0; lag <= 2; lag++) begin
-        tag = $sformatf("%s lag %0d", cn, lag);
+      for (int run = 0; run < 6; run++) begin
+        lag = run % 3;
+        transit = run >= 3;
+        tag = $sformatf("%s lag %0d%s", cn, lag, transit ? " transit" : "");
         // wake
         matched = int'((5000 - ia_dc0_ua) / (1 + alpha) / (16 * unit_ua));
         wake(0, 4'd0,  {tag, ", wake 0 mA preset 0"});

@@ -137,37 +137,39 @@ module tb_ctrl_smoke;
     step(0, 1'b1, 1'b0, 3, 15, "and ignored a second clock");
     step(0, 1'b1, 1'b0, 2, 15, "CH still there: coarse down");
     hold(3, 15, "hold after a trip: walk back to the code of one clock before");
-    dn(2, 15, "against the walk at once: lag 0, back to the code that held");
-    hold(2, 15, "wait");
-    hold(2, 15, "wait");
-    hold(2, 15, "hold");
-    step(0, 1'b1, 1'b1, 3, 15, "CL and CH: CL wins");
-    up(4, 15, "a trip counts as an escalated step: the next up climbs");
-    up(5, 15, "climb on");
-    up(6, 15, "climb on");
-    dn(5, 15, "turn: walk back");
-    dn(4, 15, "walk");
-    dn(4, 7, "walk: the middle of the oldest step");
-    dn(4, 7, "walk ends, waiting for the longest lag");
-    dn(4, 7, "wait");
-    dn(4, 3, "still with the walk at its fifth clock: lag 2, band 63 to 71, middle");
-    up(4, 3, "wait: the lag found");
-    up(4, 3, "wait");
-    up(4, 5, "bisect: up");
-    hold(4, 5, "wait");
-    hold(4, 5, "wait");
-    hold(4, 5, "hold");
+    dn(3, 6, "against the walk at once: lag 0, band 46 to 63 with 47 held at the turn, middle");
+    hold(3, 6, "a first hold keeps the code and the bounds");
+    hold(3, 6, "hold");
+    hold(3, 6, "hold");
+    step(0, 1'b1, 1'b1, 4, 6, "CL and CH: CL wins");
+    up(5, 6, "a trip counts as an escalated step: the next up climbs");
+    up(6, 6, "climb on");
+    up(7, 6, "climb on");
+    dn(6, 6, "turn: walk back");
+    dn(5, 6, "walk");
+    dn(4, 14, "walk: the middle of the oldest step");
+    dn(4, 14, "walk ends, waiting for the longest lag");
+    dn(4, 14, "wait");
+    dn(4, 10, "still with the walk at its fifth clock: lag 2, band 70 to 78, middle");
+    up(4, 10, "wait: the lag found");
+    up(4, 10, "wait");
+    up(4, 12, "bisect: up");
+    hold(4, 12, "wait");
+    hold(4, 12, "wait");
+    hold(4, 12, "a first hold keeps the code");
+    hold(4, 12, "hold");
 
     // A TRIP ALONG THE WALK, LAG 0
-    step(0, 1'b0, 1'b1, 5, 5, "CL: coarse up");
-    up(6, 5, "climb");
-    up(7, 5, "climb");
-    dn(6, 5, "turn: walk back");
-    step(-1, 1'b1, 1'b0, 5, 5, "CH during a walk down is left to the walk");
-    up(5, 13, "against the walk at its second clock: lag 0, band 85 to 101");
-    dn(5, 9, "bisect at lag 0: no wait");
-    hold(5, 9, "hold");
-    hold(5, 9, "hold");
+    step(0, 1'b0, 1'b1, 5, 12, "CL: coarse up");
+    up(6, 12, "climb");
+    up(7, 12, "climb");
+    dn(6, 12, "turn: walk back");
+    step(-1, 1'b1, 1'b0, 5, 12, "CH during a walk down is left to the walk");
+    up(5, 16, "against the walk at its second clock: lag 0 or 1, band 92 to 124, the coarse boundary first");
+    dn(5, 16, "wait: the longer lag");
+    dn(5, 14, "bisect: down");
+    hold(5, 14, "a first hold keeps the code");
+    hold(5, 14, "hold");
 
     // A HOLD AT THE TURN, LAG 1
     restart(4'd0);
@@ -182,11 +184,11 @@ module tb_ctrl_smoke;
     hold(2, 4, "hold at the turn: walk back");
     dn(1, 4, "walk");
     hold(0, 12, "a hold on the walk is not against it: on to the middle of the oldest step");
-    up(1, 12, "against at the third clock: back to the code that held at the turn, 16 units");
-    up(2, 4, "and the rest");
-    hold(2, 4, "wait");
-    hold(2, 4, "wait");
-    hold(2, 4, "hold");
+    up(1, 12, "against at the third clock: lag 1, band 20 to 36 with 36 held at the turn, middle, with carry");
+    up(1, 12, "wait: the lag found");
+    hold(1, 12, "a first hold keeps the code");
+    hold(1, 12, "hold");
+    hold(1, 12, "hold");
 
     // WHERE THE COARSE CODE CANNOT MOVE: THE FINE CODE TO ITS END
     restart(4'd2);
@@ -205,6 +207,18 @@ module tb_ctrl_smoke;
     up(0, 1, "up 1");
     up(0, 2, "up 2");
     step(0, 1'b1, 1'b0, 0, 0, "CH at coarse 0: the fine code to its end");
+
+    // A TRIP AGAINST A CLIMB STEP
+    restart(4'd0);
+    release_done(0, 0);
+    up(0, 1, "up 1");
+    up(0, 2, "up 2");
+    up(0, 3, "up 3");
+    up(0, 4, "up 4");
+    up(1, 4, "climb");
+    step(0, 1'b1, 1'b0, 1, 4, "CH just after a coarse step up is ignored");
+    step(0, 1'b1, 1'b0, 1, 4, "and ignored a second clock");
+    step(0, 1'b1, 1'b0, 0, 4, "CH still there: coarse down");
 
     // SATURATION AT (0, 0)
     restart(4'd0);

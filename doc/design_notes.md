@@ -1132,10 +1132,13 @@ l clocks before, where l is 0, 1 or 2 (LAG) and is not known to the controller.
 - Walk back. At the first turn or hold of a climb the band lies within one of the last LAG + 1
   steps, so the code retraces them, one a clock, to the middle of the oldest one. The first
   decision against the walk comes at walk clock 2l + 1 (or a hold at 2l after a hold at the
-  turn). That clock gives l and the step that holds the band.
+  turn). That clock gives l and the step that holds the band. A hold on the walk is not against
+  it. A hold at the turn may be IA passing through the band (R39), so the code that held only
+  joins the bounds.
 - Bisection of that step, each move followed by l clocks of wait. A move against the walk that
   would change the coarse code goes to the coarse boundary first, so after a climb the coarse
-  code turns at most twice.
+  code turns at most twice. A first hold keeps the code and the bounds; a second in a row ends
+  the bisection. A decision past the bounds (the load moved) starts waiting steps.
 - After a hold, steps that each wait LAG clocks: 1 unit after a hold, doubling while the decision
   keeps its direction, halving at each turn, and no doubling after the first turn.
 
