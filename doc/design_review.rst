@@ -333,7 +333,6 @@ Review of the fourth round and of its revision
      - the charged-lane wake in ``make robust``
    * - R39
      - serious
-     - ff, 1.2 V, -20 C: a transit hold at a climb's turn read as settled; slow waiting steps
-       left 6.1 mVpp at 10 mA
-     - the hold only bounds the bisection, which ends on two holds
-     - rows ``*_ff_cold``; tb_ctrl_loop transit cases
+     - ff, 1.2 V, -20 C: a transit hold at a climb's turn read as settled left 6.1 mVpp
+     - that hold only bounds a bisection, ended by two holds; trips against coarse steps wait
+     - rows ``*_ff_cold``; loop-bench transit cases

@@ -150,19 +150,16 @@ module emeld_ctrl #(
   // retraces the climb, the first decision against it comes at n = 2 l + 1, on path_q[l + 1],
   // and the band lies between that code and the one before it on the walk (at the one before
   // it if the turn was a hold). A hold on the walk does not count: just after a climb IA is
-  // still settling, and a hold there was seen to be false at slow_cold. Against at an even clock
-  // 2 l + 2 (IA seen part settled, as at 1.0 V and 85 C) fits lag l or l + 1: the bounds take
-  // both, and the wait the longer.
-  logic       against, even;
+  // still settling, and a hold there was seen to be false at slow_cold.
+  logic       against;
   logic [1:0] lag_seen;
   logic [2:0] seen_at;
   logic [8:0] seen, prior, low, high;
   assign against  = walk_dn_q ? up : down;
-  assign even     = ~walk_q[0];
-  assign lag_seen = 2'((walk_q - 3'd1) >> 1) + 2'(even);
-  assign seen_at  = walk_q - 3'((walk_q - 3'd1) >> 1);
+  assign lag_seen = 2'((walk_q - 3'd1) >> 1);
+  assign seen_at  = walk_q - 3'(lag_seen);
   assign seen     = path_q[seen_at];
-  assign prior    = path_q[seen_at - 3'd1 - 3'(even)];
+  assign prior    = path_q[seen_at - 3'd1];
 
   // Path of a walk back taken at a turn, and the codes it needs later.
   logic [LAG+2:0][8:0] path_turn;

@@ -165,11 +165,10 @@ module tb_ctrl_smoke;
     up(7, 12, "climb");
     dn(6, 12, "turn: walk back");
     step(-1, 1'b1, 1'b0, 5, 12, "CH during a walk down is left to the walk");
-    up(5, 16, "against the walk at its second clock: lag 0 or 1, band 92 to 124, the coarse boundary first");
-    dn(5, 16, "wait: the longer lag");
-    dn(5, 14, "bisect: down");
-    hold(5, 14, "a first hold keeps the code");
-    hold(5, 14, "hold");
+    up(5, 16, "against the walk at its second clock: lag 0, band 92 to 108, the coarse boundary first");
+    up(6, 6, "bisect at lag 0: no wait, up to the middle of 96 and 108");
+    hold(6, 6, "a first hold keeps the code");
+    hold(6, 6, "hold");
 
     // A HOLD AT THE TURN, LAG 1
     restart(4'd0);

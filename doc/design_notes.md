@@ -1706,3 +1706,79 @@ run a line.
   recover by the 1 mA window (err1 32.4 and 30.4 mV), and in sample 8 the code stays at 0 for the
   whole run (err0 54.2 mV, not run down). The release figures of samples that do not get back
   within 15 mV by the 1 mA window are now flagged (recovered = 0) instead of voiding the run.
+
+## Integral loop at the crossings of supply and temperature (R39)
+Whole circuit, `signoff sim signoff/emeld.toml load_step --corner fast_hot --at temp=-20 --samples
+0` (ff, 1.2 V, -20 C, bcs passives; the rows `*_ff_cold` of signoff/emeld.toml) and `make
+crossed-load` (benches/crossed.toml, the ten crossings of 1.0 to 1.2 V and -20 to 85 C that the
+sign-off corners leave out, passives paired as they pair them), schematic, the code read 190 ns
+after each rising clock edge.
+- **ff, 1.2 V, -20 C missed ripple_10ma: 6.10 mVpp** (before the repair: err10 3.58 mV, toggles10
+  10, code_drift_lsb 8). After 0 to 10 mA the code climbed 16, 32, 48 (3,0), and the decision on
+  48 was a hold, although 48 is nine units above the code that holds (IA was passing through the
+  band 200 ns after the step). The walk back took 32, whose decision was up, so the controller
+  went back to 48, now (2,16), as the code that held, and from there went on in waiting steps of
+  1, 2, 4 and 8 units, three clocks each: 47, 45, 41, 33, then 37, 41, 39, held from 11.64 us,
+  5.6 us after the step. At this corner a coarse unit is about 2.5 mA and the window 12.2 mV wide,
+  so each coarse move in the window also kicked VOUT by several mV.
+- **Attempt 1: a hold at the turn only bounds the bisection** (the code that held joins the bounds,
+  and the bisection starts at once); **a bisection ends only on two holds in a row** (a first hold
+  keeps the code and the bounds); a decision past the bounds starts waiting steps that may double.
+  The walk back's seek mode went away with it (2774 generic cells and 127 flops in yosys, against
+  3242 and 127). ff, 1.2 V, -20 C: 48 (hold), 32, then 40, 44, 42, 41, 40, held from 8.24 us:
+  err10 0.65 mV, lco10 0.010 mVpp, toggles10 0, code_drift_lsb 0, err1 0.62 mV, lco1 0.003 mVpp
+  (met). typical and slow_cold gave the figures of the sign-off run to the last digit; fast_hot
+  stopped at 14.55 us as before. The loop bench (tests/rtl/tb_ctrl_loop.sv) gained transit cases
+  at every corner and lag: the first coarse step across the band after each load change shows a
+  hold. The old controller failed 24 of them (one a limit cycle at fast_hot, 10 to 3 mA); all 288
+  cases pass now.
+- **The other crossings with attempt 1** (`make crossed-load`): at 1.2 V (tt and ss at 85 C, ff
+  at -20 C) every row of load_step was met. At 1.0 V, 85 C the 10 mA window missed: tt lco10 4.06
+  mVpp (toggles10 8; the walk bounded the band in 144 to 160 while it lay at 165, because the
+  decision on the walk's first code still showed the climb's last one, and against came at the
+  walk's second clock), ss lco1 6.01 mVpp (the release, as R29 at slow_cold), ff err10 6.93 mV and
+  lco10 8.70 mVpp (51 toggles: a coarse step down of the walk dropped VOUT under the window, CL
+  added the unit back, and the code cycled 68 and 84 three times before waiting steps took over).
+  tt at 1.0 V, -20 C stopped on 'timestep too small' at 2.75 us, tt at 1.2 V, -20 C at its first
+  timepoint, and ss at 1.2 V, -20 C at 10.95 us (with a 1 ns step limit it ran: lco10 12.3 mVpp,
+  toggles10 31, undershoot 101.0 mV; the same 68/84 cycle on CL trips after the walk's coarse
+  steps down).
+- **Attempt 2: against at an even walk clock takes both lags, and a trip against any coarse step is
+  ignored for two clocks** (before, only a trip against a window step). The even-clock rule: the
+  first decision against the walk at clock 2 l + 2 fits lag l or l + 1, so the bounds took both
+  and the wait the longer lag. tt, 1.0 V, 85 C: lco10 1.22 mVpp (met), toggles10 6, code 166. ff,
+  1.0 V, 85 C: over 10 to 14 us 0.94 mV and 1.18 mVpp (met), the code 130 to 131 at 11.04 us; the
+  run stopped at 16.55 us. ss, 1.2 V, -20 C (2 ns step limit): err10 0.81 mV, lco10 1.01 mVpp
+  (met), toggles10 1. ss, 1.0 V, 85 C unchanged (lco1 6.01 mVpp). ff, 1.2 V, -20 C and slow_cold
+  gave attempt 1's figures to the last digit. typical: against came at the walk's second clock,
+  and with the longer lag's wait the bisection (80, 72, 76, 78) reached 79 only at 9.65 us, 1 us
+  later than attempt 1; the run then stopped on 'timestep too small' at 9.67 us.
+- **Attempt 3: the even-clock bounds with the shorter lag's wait.** typical stopped at 8.28 us, 30
+  ns after the bisection's first move (the same stop with itl4 100 and with method trap; with KLU
+  and rshunt 1e9 the same run went to its end, lco10 0.13 mVpp). ff, 1.0 V, -20 C got worse: lco10
+  3.23 mVpp with 19 toggles (attempt 1: 1.25 and 2). tt, 1.0 V, 85 C stopped at 16.24 us (2.14 mVpp
+  over 10 to 14 us); ff, 1.0 V, 85 C lco10 2.17 mVpp (met), 7 toggles.
+- **Kept: attempt 1 with attempt 2's trip rule; the even-clock rule is not kept.** The even-clock
+  rule slowed the typical search by up to 1 us and made ff, 1.0 V, -20 C dither. The trip rule
+  leaves typical, slow_cold and ff, 1.2 V, -20 C as they were (no trip falls against a coarse step
+  there; same figures to the last digit) and removes the CL cycles at ss, 1.2 V, -20 C.
+- **The kept controller at the crossings** (`make crossed-load`; tt, 1.0 V, -20 C rerun with
+  `--at tmax=2e-9`). Met, every load_step row: tt at 1.2 V, 85 C (lco10 0.023 mVpp), ss at 1.2 V,
+  85 C (0.017), ff at 1.0 V, -20 C (1.25, toggles10 2), ff at 1.2 V, -20 C (0.010), tt at 1.0 V,
+  -20 C with the 2 ns step limit (1.15, toggles10 3; with 10 ns the run stops at 2.75 us). ss at
+  1.2 V, -20 C: the 10 and 1 mA rows met (lco10 1.01 mVpp, toggles10 1; 12.3 mVpp before the trip
+  rule), undershoot 101.2 mV. Missed: tt at 1.0 V, 85 C lco10 4.06 mVpp (toggles10 8, as attempt
+  1: the walk's wrong bounds), undershoot 103.0 mV; ss at 1.0 V, 85 C lco1 6.01 mVpp (the release,
+  R29), undershoot 100.3 mV; ff at 1.0 V, 85 C err0 22.0 mV (the zero-load oscillation, lco0 23.5
+  mVpp, R23) and err10 10.3 mV, lco10 13.0 mVpp: the walk bounded the band in 112 to 128, the
+  bisection ran up to 128 (7,16), and the carry to (8,2) at 10.44 us kicked VOUT by 10 mV (the trip
+  rule made this path; attempt 1 read 6.93 mV and 8.70 mVpp there). tt at 1.2 V, -20 C: its
+  operating point fails (also with KLU and rshunt 1 nS), no figures. The zero-load windows at
+  1.0 V and 85 C ring at 17.7 to 23.5 mVpp (R23).
+- **Sign-off run of this revision** (`signoff run signoff/emeld.toml`, schematic): typical,
+  slow_cold and the fast_hot stop as before to the last digit, the four `*_ff_cold` rows met;
+  mismatch samples 4 and 7 stop as before, and samples 6, 8 and 9 miss the 1 mA rows as before
+  (err1 33.1, 30.4 and 9.65 mV; sample 6 read 32.4 before).
+  psr moved with the code's path: typical stopped on 'timestep too small' at 6.54 us, fast_hot ran
+  (15.91 dB, the code 40 to 43 under the ripple), slow_cold 6.20 dB (the code still climbs 148 to
+  170 through the window).
