@@ -85,21 +85,18 @@ after 10 to 1 mA CH takes it down to 0 while VOUT overshoots by 145 mV.
 
 ![load step at typical](doc/load_step_typical.png)
 
-CPU of the runs in the sign-off inside `bash .ci/run` on a fresh clone of 3e3091c (this circuit;
-the same figures as above; one ngspice thread a run; each run's time from its netlist to the end
-of its log):
+CPU of the runs in the sign-off inside `bash .ci/run` on a fresh clone of 6c06a4d (this circuit;
+the same figures as above; one ngspice thread a run; each run's cpu_s from its log):
 
 | bench | runs | sum (core-minutes) | note |
 |---|---|---|---|
-| load_step (22.2 us, reltol 2e-4, 10 ns step limit, xtrtol 7) | 13 (3 corners + 10 samples) | 121.5 | the fast_hot run and samples 4 and 7 stopped on 'timestep too small' |
-| psr (10.2 us) | 3 | 14.9 | fast_hot stopped at 5.14 us |
-| wake (6 us) | 3 | 8.8 | |
-| power_down, and the fault's rerun of it | 2 | 4.9 | |
-| fvf_loop, ea_loop, offset, bias_startup | 51 | about 66 | from the run folders' times: 23.5, 18.0, 24.4, 0.4 minutes |
+| load_step (22.2 us, reltol 2e-4, 10 ns step limit, xtrtol 7) | 14 (3 corners, ff at -20 C, 10 samples) | 116.5 | the fast_hot run and samples 4 and 7 stopped on 'timestep too small' |
+| psr (10.2 us) | 3 | 15.3 | typical stopped at 6.54 us |
+| wake (6 us) | 3 | 8.3 | |
+| fvf_loop, ea_loop, offset, bias_startup, power_down, the fault, the tests | | about 54 | the rest of the printed total |
 
-`.ci/run` printed 217.2 core-minutes of runs and 31.2 minutes of wall time on 8 cores (LOCK PASS,
+`.ci/run` printed 194.4 core-minutes of runs and 32.8 minutes of wall time on 8 cores (LOCK PASS,
 SIGNOFF OPEN, exit 0), over the 150 core-minute bound (pending, ci_cpu).
-
 
 ## What changed from the 65 nm original, and why
 
