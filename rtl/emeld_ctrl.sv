@@ -148,8 +148,8 @@ module emeld_ctrl #(
   // WALK BACK
   // A decision at clock n of the walk was taken on the code of l clocks before. While the walk
   // retraces the climb, the first decision against it comes at n = 2 l + 1, on path_q[l + 1],
-  // and the band lies between that code and the one before it on the walk (at the one before
-  // it if the turn was a hold). A hold on the walk does not count: just after a climb IA is
+  // and the band lies between that code and the one before it on the walk (that one included
+  // if the turn was a hold). A hold on the walk does not count: just after a climb IA is
   // still settling, and a hold there was seen to be false at slow_cold.
   logic       against;
   logic [1:0] lag_seen;
@@ -222,20 +222,17 @@ module emeld_ctrl #(
       // The decision still shows the code before the last step.
     end else if (walk_q != 3'd0) begin
       if (against) begin
-        walk_d = 3'd0;
-        begin
-          // The band lies between the code seen and the one before it on the walk. If that one
-          // held at the turn (perhaps only while IA passed through the band), it is inside the
-          // bounds.
-          low      = walk_dn_q ? seen : prior - 9'(turn_hold_q && prior != 9'd0);
-          high     = walk_dn_q ? prior + 9'(turn_hold_q) : seen;
-          lo_d     = low;
-          hi_d     = high;
-          lag_d    = lag_seen;
-          bisect_d = 1'b1;
-          {c_d, f_d} = move(c_q, f_q, toward(x, probe(x, c_q, low, high, walk_dn_q)), 1'b0);
-          wait_d   = lag_seen;
-        end
+        // A code that held at the turn (perhaps only while IA passed through the band) stays
+        // inside the bounds.
+        walk_d   = 3'd0;
+        low      = walk_dn_q ? seen : prior - 9'(turn_hold_q && prior != 9'd0);
+        high     = walk_dn_q ? prior + 9'(turn_hold_q) : seen;
+        lo_d     = low;
+        hi_d     = high;
+        lag_d    = lag_seen;
+        bisect_d = 1'b1;
+        {c_d, f_d} = move(c_q, f_q, toward(x, probe(x, c_q, low, high, walk_dn_q)), 1'b0);
+        wait_d   = lag_seen;
       end else if (walk_q <= 3'(LAG)) begin
         {c_d, f_d} = move(c_q, f_q, toward(x, path_q[walk_q + 3'd1]), 1'b1);
         walk_d = walk_q + 3'd1;
@@ -269,7 +266,7 @@ module emeld_ctrl #(
         hi_d = high;
         dir_d = up;
         if (10'(high) <= 10'(low) + 10'd1) begin
-          // No code left between the bounds (the load moved): waiting single steps.
+          // No code left between the bounds (the load moved): waiting steps from one unit.
           bisect_d = 1'b0;
           stride_d = 4'd1;
           grow_d   = 1'b1;
