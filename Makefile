@@ -100,16 +100,18 @@ crossed: rtl venv
 	done
 
 # ---- the whole circuit's load step at the ten crossings that the sign-off corners leave out (not
-#      in CI; about 10 core-minutes a run). Each corner runs with its own temperature given, so the
-#      rows set at -20 C do not add a second run. CROSSED_LOAD_AT adds settings (tmax=2e-9).
-CROSSED_LOAD_CORNERS ?= tt_low_cold:-20 tt_low_hot:85 tt_high_cold:-20 tt_high_hot:85 ss_hot:85 \
-  ss_high_cold:-20 ss_high_hot:85 ff_low_cold:-20 ff_hot_low:85 ff_cold:-20
+#      in CI; about 10 core-minutes a run). Each corner runs with its temperature and supply given
+#      and CROSSED_LOAD_AT gives the deck's other settings, so that no row's settings add a second
+#      run. Undershoot alone: CROSSED_LOAD_AT="tmax=2e-9 tstop=8e-6 zstart=0".
+CROSSED_LOAD_CORNERS ?= tt_low_cold:-20:1.0 tt_low_hot:85:1.0 tt_high_cold:-20:1.2 tt_high_hot:85:1.2 \
+  ss_hot:85:1.0 ss_high_cold:-20:1.2 ss_high_hot:85:1.2 ff_low_cold:-20:1.0 ff_hot_low:85:1.0 \
+  ff_cold:-20:1.2
 CROSSED_LOAD_JOBS ?= 5
-CROSSED_LOAD_AT ?=
+CROSSED_LOAD_AT ?= tmax=1e-8 tstop=22.2e-6 zstart=0
 crossed-load: rtl venv
 	@mkdir -p build/crossed
 	@printf '%s\n' $(CROSSED_LOAD_CORNERS) | xargs -P $(CROSSED_LOAD_JOBS) -I{} sh -c \
-	  'c=$${1%%:*}; t=$${1##*:}; signoff sim benches/crossed.toml load_step --corner $$c \
-	  --at temp=$$t $(foreach a,$(CROSSED_LOAD_AT),--at $(a)) --samples 0 \
+	  'c=$${1%%:*}; r=$${1#*:}; t=$${r%%:*}; v=$${r#*:}; signoff sim benches/crossed.toml load_step --corner $$c \
+	  --at temp=$$t --at vdd=$$v $(foreach a,$(CROSSED_LOAD_AT),--at $(a)) --samples 0 \
 	  --out build/crossed/load_step/$$c > build/crossed/load_step_$$c.log 2>&1; \
 	  grep -h "^load_step" build/crossed/load_step_$$c.log || echo "$$c: no figures"' sh {}

@@ -5,7 +5,8 @@ Each bench deck writes its waveforms with ngspice's `wrdata` into the run folder
 runs this script as the bench's `post` command (in the project root, with SIGNOFF_DIR set to the
 run folder and SIGNOFF_VREF to the corner's VREF). It prints `name = number` lines.
 
-    python3 benches/ldo_measure.py load_step   # reads $SIGNOFF_DIR/load_step.dat
+    python3 benches/ldo_measure.py load_step   # reads $SIGNOFF_DIR/load_step.dat (SIGNOFF_TSTOP
+                                               # under 22.2 us: an undershoot-only run)
     python3 benches/ldo_measure.py psr         # reads $SIGNOFF_DIR/psr.dat
     python3 benches/ldo_measure.py psr_frozen  # reads $SIGNOFF_DIR/psr_frozen.dat
     python3 benches/ldo_measure.py wake        # reads $SIGNOFF_DIR/wake.dat
@@ -213,6 +214,29 @@ LOAD_STEP_VECTORS = ["vout", "iin", "fsum", "csum"]
 RECOVERY_BAND = 15e-3
 
 
+LOAD_STEP_END = 22.2e-6
+# an undershoot-only run ends 2 us after the 10 mA step
+SHORT_RUN_MIN = LOAD_STEP["step10"] + 1e-6
+
+
+def load_step_short_figures(t, w, vref, t_end):
+    """The figures of a run that ends at t_end, between 1 us after the 10 mA step and the 10 mA
+    window: the wake, the zero-load window and the undershoot (lowest point up to t_end)."""
+    ls = LOAD_STEP
+    if not SHORT_RUN_MIN <= t_end < ls["w10"][0]:
+        raise MeasureError(f"a run ending at {t_end:g} s has no undershoot-only figures")
+    if t[-1] < t_end * (1 - 1e-6):
+        raise MeasureError(f"the run stopped at {t[-1]:g} s, before its end {t_end:g} s")
+    f = {"err0_mv": 1e3 * max_error(t, w["vout"], vref, *ls["w0"]),
+         "lco0_mvpp": 1e3 * peak_to_peak(t, w["vout"], *ls["w0"])}
+    ti, ii = window(t, w["iin"], *ls["w0"])
+    f["iq_ua"] = 1e6 * time_mean(ti, ii)
+    f["undershoot_mv"] = 1e3 * undershoot(t, w["vout"], ls["step10"], t_end)
+    _, wake = window(t, w["vout"], *ls["wake"])
+    f["wake_peak_mv"] = 1e3 * (float(np.max(wake)) - vref)
+    return f
+
+
 def load_step_figures(t, w, vref, vdd):
     ls = LOAD_STEP
     f = {}
@@ -323,7 +347,11 @@ def main(argv):
         path = os.path.join(folder, f"{bench}.dat")
         if bench == "load_step":
             t, w = read_wrdata(path, LOAD_STEP_VECTORS)
-            figs = load_step_figures(t, w, env_float("SIGNOFF_VREF"), env_float("SIGNOFF_VDD"))
+            t_end = env_float("SIGNOFF_TSTOP") if "SIGNOFF_TSTOP" in os.environ else LOAD_STEP_END
+            if t_end < LOAD_STEP_END:
+                figs = load_step_short_figures(t, w, env_float("SIGNOFF_VREF"), t_end)
+            else:
+                figs = load_step_figures(t, w, env_float("SIGNOFF_VREF"), env_float("SIGNOFF_VDD"))
         elif bench == "psr":
             t, w = read_wrdata(path, PSR_CODE_VECTORS)
             figs = psr_figures(t, w)

@@ -37,12 +37,23 @@ Xtop vin 0 vout vref clk en 0 0 0 0 emeld_top
 * step limit; design runs may set a finer one (--at tmax=1e-9)
 .param tmax=10n
 .csparam tmax={tmax}
+* end; an undershoot-only run stops 2 us after the 10 mA step (--at tstop=8e-6)
+.param tstop=22.2u
+.csparam tstop={tstop}
+* zstart=1: start from every node at 0 V, the rail switched on at 0 with EN low, where the DC
+* operating point fails (tt, 1.2 V, -20 C)
+.param zstart=0
+.csparam zstart={zstart}
 .control
 set num_threads=1
 * ngspice cuts trtol from 7 to 1 for the whole circuit when any XSPICE device is in it; the
 * controller's bridges integrate nothing, so the analog parts keep the usual 7
 set xtrtol=7
-tran 10n 22.2u 0 $&tmax
+if zstart
+  tran 10n $&tstop 0 $&tmax uic
+else
+  tran 10n $&tstop 0 $&tmax
+end
 let iin = -i(vsup)
 * Units on, as summed drive voltages (thermometer codes: sum / VIN = units on).
 let fsum = v(xtop.f0)+v(xtop.f1)+v(xtop.f2)+v(xtop.f3)+v(xtop.f4)+v(xtop.f5)+v(xtop.f6)+v(xtop.f7)+v(xtop.f8)+v(xtop.f9)+v(xtop.f10)+v(xtop.f11)+v(xtop.f12)+v(xtop.f13)+v(xtop.f14)+v(xtop.f15)

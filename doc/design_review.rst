@@ -336,3 +336,8 @@ Review of the fourth round and of its revision
      - ff, 1.2 V, -20 C: a transit hold at a climb's turn read as settled left 6.1 mVpp
      - that hold only bounds a bisection, ended by two holds; trips against coarse steps wait
      - rows ``*_ff_cold``; loop-bench transit cases
+   * - R40
+     - serious
+     - 1.2 V, -20 C: the fast path hunts after 0 to 10 mA and its second dip passes 100 mV at ss
+     - not mended: three attempts (notes) lost the zero-load loop or stopped the runs (pending)
+     - rows ``undershoot_ss_cold_high``, ``undershoot_tt_cold_high``

@@ -233,3 +233,39 @@ def test_command_fails_without_its_file(tmp_path):
                         "load_step"], env=env, capture_output=True, text=True)
     assert r.returncode == 1
     assert "load_step.dat" in r.stderr
+
+
+def _short_run(t_end, stop=None):
+    t = grid(stop or t_end, 40001)
+    vout = np.full_like(t, 0.9)
+    vout[(t > 6.002e-6) & (t < 6.004e-6)] = 0.83   # a 70 mV dip after the 10 mA step
+    return t, {"vout": vout, "iin": np.full_like(t, 60e-6), "fsum": 0 * t, "csum": 0 * t}
+
+
+def test_short_run_gives_the_undershoot_alone():
+    t, w = _short_run(8e-6)
+    f = lm.load_step_short_figures(t, w, 0.9, 8e-6)
+    assert f["undershoot_mv"] == pytest.approx(70.0, abs=0.1)
+    assert f["iq_ua"] == pytest.approx(60.0, rel=1e-6)
+    assert "err10_mv" not in f and "reg_err_mv" not in f
+
+
+@pytest.mark.parametrize("t_end,stop", [(8e-6, 7.5e-6), (6.5e-6, None), (12e-6, None)])
+def test_short_run_stopped_early_or_out_of_range_fails(t_end, stop):
+    t, w = _short_run(t_end, stop)
+    with pytest.raises(lm.MeasureError):
+        lm.load_step_short_figures(t, w, 0.9, t_end)
+
+
+def test_short_run_end_must_be_a_number(tmp_path):
+    t, w = _short_run(8e-6)
+    cols = np.column_stack([c for n in lm.LOAD_STEP_VECTORS for c in (t, w[n])])
+    np.savetxt(tmp_path / "load_step.dat", cols)
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VREF="0.9", SIGNOFF_VDD="1.1")
+    cmd = [sys.executable, os.path.join(ROOT, "benches", "ldo_measure.py"), "load_step"]
+    ok = subprocess.run(cmd, env=dict(env, SIGNOFF_TSTOP="8e-06"), capture_output=True, text=True)
+    assert ok.returncode == 0 and "undershoot_mv = 70" in ok.stdout
+    bad = subprocess.run(cmd, env=dict(env, SIGNOFF_TSTOP="8us"), capture_output=True, text=True)
+    assert bad.returncode == 1
+    full = subprocess.run(cmd, env=env, capture_output=True, text=True)   # read as a whole run
+    assert full.returncode == 1

@@ -31,10 +31,15 @@ and at ff, 1.2 V, -20 C, where a hold seen while IA crosses the band no longer s
 (R39; four rows of signoff/emeld.toml hold that crossing). At typical every load_step row is met
 with the code still over the 20-clock windows (toggles10 and toggles1 0, lco10 0.015 and lco1
 0.010 mVpp). At slow_cold the 10 mA window is met but the 1 mA rows are not (the release winds
-VSET down). Supply rejection is missed (slow_cold 6.2 dB, fast_hot 15.9 dB; the typical run stops).
+VSET down). Supply rejection is missed (slow_cold 6.2 dB, fast_hot 15.9 dB; the typical run stops), and at
+typical it fails once the code has settled: 14.4 dB with the 10 mA code settled before the ripple
+(a review run of the previous controller, not rerun here); the 17.12 dB read on that controller
+came from 6 to 10 us, while the code still walked down.
 The rows bind at every crossing of 1.0 to 1.2 V and -20 to 85 C: at 1.0 V and 85 C the whole
 circuit misses the 10 mA, 1 mA or zero-load rows and the undershoot, and ss at 1.2 V, -20 C the
-undershoot (`make crossed-load`; signoff/pending, crossed_load). The open fault of this revision
+undershoot (`make crossed-load`; signoff/pending, crossed_load). At 1.2 V and -20 C the fast
+path hunts after the 0 to 10 mA step and its second dip is the deeper one: 100.82 mV at ss, 99.82
+mV at tt (two project rows of signoff/emeld.toml; R40, not mended). The open fault of this revision
 is numerical: whole-circuit runs stop on 'timestep too small' at fast_hot (load_step at 14.55 us),
 in psr at typical and in two mismatch samples, so those rows have no value there. The cause is
 found and not mended (signoff/pending, timestep_stops). Every block is schematic (nothing is
@@ -51,16 +56,17 @@ holds every value). load_step holds each load for 20 clocks after the 4 us that 
 |---|---|---|---|---|
 | function_typical: worst VOUT error, 0/10/1 mA windows (<= 15 mV) | 3.47 | | | met |
 | function, every corner (<= 15 mV) | 3.47 | 11.73 | stopped | no value at fast_hot |
-| undershoot, 0 to 10 mA in 5 ns (<= 100 mV) | 93.3 | 95.3 | stopped | no value at fast_hot |
+| undershoot, 0 to 10 mA in 5 ns (<= 100 mV) | 93.3 | 95.3 | stopped | no value at fast_hot; the row binds at every crossing of 1.0 to 1.2 V and -20 to 85 C, and the whole circuit fails it at ss, 1.0 V, 85 C (core bench 101.3 mV) and ss, 1.2 V, -20 C (below) |
 | accuracy at 10 mA (<= 8 mV) | 0.53 | 0.64 | stopped | no value at fast_hot |
 | ripple at 10 mA (<= 4 mVpp) | 0.015 | 0.76 | stopped | no value at fast_hot |
 | accuracy at 1 mA (<= 8 mV) | 0.49 | 11.73 | stopped | unmet |
 | ripple at 1 mA (<= 4 mVpp) | 0.010 | 12.27 | stopped | unmet |
 | accuracy / ripple with mismatch, 10 samples (<= 8 mV, <= 4 mVpp) | 10 mA: seven samples 0.29 to 3.10 mV and up to 1.40 mVpp, sample 8 22.2 mV (its code stays at 0); 1 mA: samples 6, 8, 9 at 33.1, 30.4, 9.65 mV; samples 4 and 7 stopped | | | unmet |
 | accuracy / ripple at 10 mA and at 1 mA, ff, 1.2 V, -20 C (project rows, <= 8 mV, <= 4 mVpp) | | | 0.65, 0.010; 0.62, 0.003 | met |
+| undershoot at 1.2 V, -20 C (project rows, undershoot-only runs to 8 us, 2 ns step limit, <= 100 mV) | tt: 99.82 | ss: 100.82 | | unmet at ss |
 | zero-load accuracy (<= 15 mV) | 3.47 | 9.44 | stopped | no value at fast_hot |
 | zero-load toggles, last 20 clocks (0) | 0 | 0 | stopped | no value at fast_hot |
-| PSR, 40 mVpp at 1 MHz, 10 mA (>= 16 dB) | stopped (6.54 us) | 6.20 | 15.91 | unmet |
+| PSR, 40 mVpp at 1 MHz, 10 mA (>= 16 dB) | stopped (6.54 us) | 6.20 | 15.91 | unmet; typical fails once the code has settled (14.4 dB), the earlier 17.12 dB was read over 6 to 10 us while the code walked down |
 | wake with 5 mA (<= 3 us) | 4.12 | 1.69 | 5.53 | unmet |
 | power-down current (<= 10 uA, fast_hot) | | | 3.13 | met |
 | quiescent current at zero load (<= 80 uA, typical) | 74.2 | | | met |
@@ -128,7 +134,10 @@ CI, `make robust` runs the robustness set (whole-circuit variants at three corne
 tolerances, benches/robust.toml), `make crossed` the block benches at seven crossed corners
 (benches/crossed.toml) and `make crossed-load` the whole-circuit load step at the ten crossings
 of 1.0 to 1.2 V and -20 to 85 C that the sign-off corners leave out (results in
-doc/design_notes.md).
+doc/design_notes.md; `make crossed-load CROSSED_LOAD_AT="tmax=2e-9 tstop=8e-6 zstart=0"` runs
+the undershoot alone, to 8 us with a 2 ns step limit). load_step takes `tmax` (step limit),
+`tstop` (an undershoot-only run ends at 8 us) and `zstart=1` (the run starts from every node at
+0 V where the DC operating point fails) as `--at` settings.
 
 ## Layout of the repository
 

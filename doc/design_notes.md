@@ -1488,10 +1488,13 @@ acts everywhere. What misses or moves out of the range the three sign-off corner
 - **The array's full scale is 8.48 mA at ss_hot, short of the 10 mA load.** The units were sized
   for slow_cold (9.5 mA); heat costs more mobility than cold does, so at ss and 85 C with 1.0 V the
   code saturates at full scale and MPA must carry at least 1.5 mA more than IA_DC asks. A load
-  step at ss_hot is the check (not run here).
+  step at ss_hot is the check: `make crossed-load` (R39 section) regulates 10 mA there, at code 204
+  with MPA carrying the rest.
 - **fvf_fast's undershoot passes 100 mV at ss_hot (101.3) and fs_low (103.1).** The frozen-code
   core bench reads 93.8 at typical, so these two crossings take most of the margin the R26 target
-  of 85 mV was meant to keep; the whole-circuit load_step at those corners is the binding check.
+  of 85 mV was meant to keep. The rows bind at every crossing of 1.0 to 1.2 V and -20 to 85 C, and
+  the whole-circuit load step at ss_hot fails the undershoot row (100.3 mV with the deck's 10 ns
+  step limit, `make crossed-load`, R39 section; the core bench's 101.3 mV stays the figure).
 - **The fast path rings after the release at fast and cold or fast with wcs passives:** ring
   68.2 mVpp at ff_cold and 49.5 at ff_wcs (target 10), overshoot 186 mV at both, against 23.1 at
   ff_hot_low. Both corners run at 1.2 V, where stage A and MNX are strongest.
@@ -1699,7 +1702,8 @@ run a line.
 - **Merged tree, figures** (that run; schematic). typical: err0 3.47, err10 0.53, err1 0.49 mV,
   lco0 3.45, lco10 0.015, lco1 0.010 mVpp, toggles0, toggles10 and toggles1 0, code_drift_lsb 0,
   iq 74.2 uA, undershoot 93.3 mV, overshoot 145.3 mV, recover 2.04 us, ring 77.2 mVpp, psr
-  17.12 dB (met; 14.06 before the hold band), wake 4.12 us. slow_cold: err0 9.44, err10 0.64,
+  17.12 dB (read over 6 to 10 us while the code still walked down, so not met once it has
+  settled; 14.06 before the hold band), wake 4.12 us. slow_cold: err0 9.44, err10 0.64,
   err1 11.73 mV, lco0 16.3, lco10 0.76, lco1 12.27 mVpp, toggles10 2, code_drift_lsb 2, undershoot
   95.3 mV, psr 4.19 dB, wake 1.69 us. fast_hot: wake 5.53 us, power-down 3.13 uA. Loops unchanged
   (fvf_loop 3.9 deg and ea_loop -8.2 deg at slow_cold, 0 mA). Mismatch: samples 6 and 8 did not
@@ -1782,3 +1786,68 @@ after each rising clock edge.
   psr moved with the code's path: typical stopped on 'timestep too small' at 6.54 us, fast_hot ran
   (15.91 dB, the code 40 to 43 under the ripple), slow_cold 6.20 dB (the code still climbs 148 to
   170 through the window).
+
+## Undershoot at the cold, high-supply crossings (R40, emeld_fvf)
+Whole-circuit runs are `signoff sim signoff/emeld.toml load_step --corner CORNER --at vdd=V --at
+temp=T --at tmax=2e-9 --at tstop=8e-6 [--at zstart=1] --samples 0` (schematic, the controller
+cosimulated; undershoot-only runs to 8 us with a 2 ns step limit, as the rows
+`undershoot_ss_cold_high` and `undershoot_tt_cold_high` read them); block runs are `signoff sim
+benches/crossed.toml fvf_fast --corner CORNER --samples 0` (frozen code (0,0)).
+- **The fault, in the project's bench.** ss, 1.2 V, -20 C (wcs passives): undershoot 100.82 mV
+  (err0 3.17 mV, lco0 5.49 mVpp). tt, 1.2 V, -20 C: the DC operating point fails with EN low (all
+  of gmin stepping, source stepping and the transient operating point; also with KLU, gmin 1e-11
+  or 200 gmin and source steps), so that row's run starts from every node at 0 V with the rail on
+  at 0 (`zstart=1`, a `tran ... uic`): 99.82 mV. Started the same way, ss, 1.2 V, -20 C reads
+  101.27 mV.
+- **Cause at the cold, high-supply crossings: the fast path hunts, and its second dip is the
+  deeper one.** tt, 1.2 V, -20 C (whole circuit): VOUT reaches 0.8215 V at 4 ns, MNX then pulls X
+  from 0.83 to 0.25 V, 0.25 V under its 10 mA level, VOUT overshoots to 0.936 V at 7 ns, A swings
+  low, X rises back to 0.65 V through MPXU and CX behind RX, MPA's current falls under the load
+  and VOUT dips to 0.7998 V at 11.5 ns; the hunt goes on with a 7 ns period for about 30 ns (ss,
+  1.2 V, -20 C: 0.8055 V at 11.35 ns). With MPA in saturation at 1.2 V and cold, its current is
+  steepest in X, so the bang-bang fast path overshoots most there. At 1.0 V and 85 C the first
+  dip binds instead: X must fall about 0.5 V (MPA in triode) and the pull-down starts late
+  (fvf_fast ss_hot: the lowest point at 5.0 ns, no hunt).
+- **Sizing runs** (fvf_fast undershoot in mV at typical / slow_cold / tt 1.2 V -20 C / ss 1.0 V
+  85 C / fast_hot / tt 1.0 V 85 C; 'op' where the block's operating point failed). Before: 94.2 /
+  96.5 / 98.8 / 101.7 / 89.9 / 101.7 (fs, 1.0 V, 27 C: 103.5). MNX 6 um: 88.2 / op / 95.0 / 94.4 /
+  83.1 / 94.6. CAG 9 um: 87.1 / 90.7 / 96.4 / 94.2 / 81.8 / 93.1. MNX 8 um: 86.1 / 84.5 / 94.0 /
+  92.0 / 80.2 / 92.1. MPXU and MGD at 2 um: 92.9 / 89.3 / 97.4 / 100.3 / 88.9 / 100.4. RX at 15.6
+  kohm: 92.8 / 95.3 / op / 99.9 / 88.2 / 99.9; at 23 kohm tt, 1.2 V, -20 C read 102.1. MAN 7/0.25
+  um: 90.1 / 91.0 / op / 103.3 / 86.7 / 102.3. MAL 6.2/0.13 um: slow_cold 134.5. At tt, 1.2 V,
+  -20 C the lowest point stays the hunt's second dip (near 11 ns) in each, so a stronger pull-down
+  alone gains 2 to 5 mV there. In the whole circuit a smaller RX damps the hunt (RX 7.8 / 5.2 /
+  3.9 / 2.6 kohm with CAG 9 um, MNX 6 um, MXD 3 um: tt, 1.2 V, -20 C 97.1 / 93.3 / 89.8 / 85.3 mV),
+  and costs the first dip at 1.0 V, 85 C (fvf_fast ss_hot 92.2 at 5.2 kohm, 94.7 at 2.6 kohm).
+  fvf_loop at slow_cold, 0 mA (the listed 3.86 deg, rerun the same): CAG 9 um -1.2 deg, RX 15.6
+  kohm 4.3 deg, MNX 8 um on MXD 4 um with RX 3.9 or 2.6 kohm 21.6 and 21.5 deg; with RX 5.2 kohm,
+  MNX 8 um on MXD 3 um -9.1 deg, on MXD 2 um -92.6 deg, MNX 10 um on MXD 4 um 1.9 deg: the margin
+  near the 1 MHz crossing, where the loop gain is about 1 over a wide band, moves by tens of
+  degrees with small changes.
+- **Attempt 1: a stronger pull-down at a higher idle** (MNX 6 um, CAG 9 um; MNX idles at 1.5
+  times). fvf_fast 81.3 / 79.3 / op / 87.5 / 76.4 / 86.6 mV; tt, 1.2 V, -20 C whole circuit 94.6
+  mV, ss, 1.2 V, -20 C 96.2 mV. But the zero-load limit cycle grew: tt, 1.2 V, -20 C err0 11.5 mV
+  and lco0 15.4 mVpp (2.3 and 2.2 before), and the full load_step at slow_cold read err0 53.1 mV,
+  lco0 77.5 mVpp and toggles10 54 (9.44 mV and 16.3 mVpp before). Not kept.
+- **Attempt 2: RX at 3.9 kohm to damp the hunt, with the pull-down made stronger at the same
+  idle** (CAG 9 um, MNX 6 um on MXD 3 um). tt, 1.2 V, -20 C 89.8 mV, ss, 1.2 V, -20 C 93.2 mV.
+  The full load_step at slow_cold: err0 37.7 mV, lco0 50.6 mVpp (undershoot 90.7 mV), fvf_loop at
+  slow_cold, 0 mA -0.7 deg and ea_loop -6.2 deg. Not kept: the zero-load limit cycle and the FVF
+  margin got worse.
+- **Attempt 3: RX 3.9 kohm, MNX 8 um on MXD 4 um (the same idle), CAG 9 um with the AG
+  pseudo-resistors at half length, so AG's high pass stays near 2 MHz.** Undershoot-only runs: tt,
+  1.2 V, -20 C 93.1 mV (err0 2.6 mV, lco0 2.5 mVpp), ss, 1.2 V, -20 C 96.4 mV (3.2, 3.6); at the
+  other crossings tt 1.0 V 85 C 92.2, tt 1.0 V -20 C 90.8, tt 1.2 V 85 C 84.0, ss 1.0 V 85 C 91.2
+  mV (ff, 1.0 V, -20 C stopped at 0.14 us). fvf_fast: 86.4 / 90.0 / - / 92.8 / - / 92.2 mV and
+  94.0 at fs, 1.0 V, 27 C; fvf_loop at slow_cold, 0 mA 19.1 deg. But `signoff run
+  signoff/emeld.toml` on it stopped on 'timestep too small' in load_step at slow_cold (0.15 us),
+  at typical (7.67 us; undershoot 85.5 mV read up to there) and in mismatch samples 1, 3 and 5
+  (0.13, 0.11 and 0.14 us), and in psr at slow_cold (0.22 us): most of them just after EN rises,
+  where the run before this change passes. Samples 2, 4, 6 and 7 ran (undershoot 84.7, 87.4,
+  92.1, 84.6 mV; ring 75 to 85 mVpp). The rows held at typical and slow_cold would lose their
+  values, so it is not kept; the run was stopped there and the circuit is as before.
+- **Left open** (signoff/pending, `undershoot_ss_cold_high`): three attempts are used. The lead
+  for the next round: RX at 3.9 kohm with MNX 8 um on MXD 4 um alone (no CAG change) gave 93.7
+  and 96.3 mV at the cold crossings with err0 2.3 and 3.1 mV and fvf_loop 21.6 deg at slow_cold,
+  0 mA, but the block's first dip at 1.0 V, 85 C stayed at 101.9 / 102.4 mV, so it needs the
+  stronger coupling into AG without the wake-time stops of attempt 3.
