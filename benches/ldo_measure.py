@@ -215,7 +215,7 @@ RECOVERY_BAND = 15e-3
 
 
 LOAD_STEP_END = 22.2e-6
-# an undershoot-only run ends 2 us after the 10 mA step
+# the earliest end of an undershoot-only run (the deck's is 8 us)
 SHORT_RUN_MIN = LOAD_STEP["step10"] + 1e-6
 
 
