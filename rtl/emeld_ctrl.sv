@@ -43,6 +43,7 @@ module emeld_ctrl #(
   logic [8:0] lo_q, hi_q;         // codes known below and above the band
   logic [1:0] lag_q;              // lag found by the walk back
   logic       held_q;             // the last bisecting decision was a hold
+  logic       reopen_q;           // the bisection has gone past the walk's bound once
 
   logic [4:0] c_d, f_d;
   logic       armed_d, dir_d, esc_d, grow_d;
@@ -56,7 +57,7 @@ module emeld_ctrl #(
   logic       walk_dn_d, turn_hold_d, bisect_d;
   logic [8:0] lo_d, hi_d;
   logic [1:0] lag_d;
-  logic       held_d;
+  logic       held_d, reopen_d;
 
   // Thermometer code of n units: bit i on when i < n.
   function automatic logic [15:0] therm(input logic [4:0] n);
@@ -163,12 +164,13 @@ module emeld_ctrl #(
 
   // Path of a walk back taken at a turn, and the codes it needs later.
   logic [LAG+2:0][8:0] path_turn;
-  logic [8:0]          recent, walk_probe, walk_bottom;
+  logic [8:0]          recent, walk_probe, walk_bottom, walk_turn;
   assign path_turn   = {hist_q[LAG+1], 9'((10'(hist_q[LAG]) + 10'(hist_q[LAG+1])) >> 1),
                         hist_q[LAG:1], x};
   assign recent      = hist_q[1];
   assign walk_probe  = path_q[LAG+1];
   assign walk_bottom = path_q[LAG+2];
+  assign walk_turn   = path_q[0];
 
   // WINDOW
   // A trip in the direction of a walk back is left to the walk, which already moves a coarse
@@ -198,6 +200,7 @@ module emeld_ctrl #(
     hi_d        = hi_q;
     lag_d       = lag_q;
     held_d      = 1'b0;
+    reopen_d    = reopen_q;
     low         = 9'd0;
     high        = 9'd0;
 
@@ -265,7 +268,20 @@ module emeld_ctrl #(
         lo_d = low;
         hi_d = high;
         dir_d = up;
-        if (10'(high) <= 10'(low) + 10'd1) begin
+        if (10'(high) <= 10'(low) + 10'd1 && !reopen_q && against &&
+            (walk_dn_q ? walk_turn > x + 9'd1 : walk_turn + 9'd1 < x)) begin
+          // Past the bound that the walk took from its first decision against it: a decision
+          // toward the band can lag the other way's by a clock (XR rises slower than it falls
+          // near the band), so that one may have shown the code before. The band lies between
+          // the code and the turn's, and the bisection goes on there at once.
+          if (walk_dn_q) high = walk_turn;
+          else           low  = walk_turn;
+          lo_d     = low;
+          hi_d     = high;
+          reopen_d = 1'b1;
+          {c_d, f_d} = move(c_q, f_q, toward(x, 9'((10'(low) + 10'(high)) >> 1)), 1'b0);
+          wait_d   = lag_q;
+        end else if (10'(high) <= 10'(low) + 10'd1) begin
           // No code left between the bounds (the load moved): waiting steps from one unit.
           bisect_d = 1'b0;
           stride_d = 4'd1;
@@ -288,6 +304,7 @@ module emeld_ctrl #(
       walk_dn_d   = dir_q;
       turn_hold_d = hold;
       path_d      = path_turn;
+      reopen_d    = 1'b0;
       {c_d, f_d} = move(c_q, f_q, toward(x, recent), 1'b1);
     end else if (hold) begin
       // Settled: the band holds the code. Escalation ends and later steps wait.
@@ -357,6 +374,7 @@ module emeld_ctrl #(
       hi_q        <= 9'd0;
       lag_q       <= 2'd0;
       held_q      <= 1'b0;
+      reopen_q    <= 1'b0;
     end else begin
       first_q <= 1'b0;
       done_q  <= {done_q[0], done};
@@ -388,6 +406,7 @@ module emeld_ctrl #(
         hi_q        <= hi_d;
         lag_q       <= lag_d;
         held_q      <= held_d;
+        reopen_q    <= reopen_d;
       end
     end
   end

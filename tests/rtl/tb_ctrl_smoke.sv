@@ -189,6 +189,48 @@ module tb_ctrl_smoke;
     hold(1, 12, "hold");
     hold(1, 12, "hold");
 
+    // PAST THE WALK'S BOUND, LAG 0: THE BAND BETWEEN THE CODE AND THE TURN'S
+    restart(4'd0);
+    release_done(0, 0);
+    step(0, 1'b0, 1'b1, 1, 0, "CL: coarse up");
+    up(2, 0, "climb");
+    up(3, 0, "climb");
+    up(4, 0, "climb");
+    dn(3, 0, "turn: walk back");
+    dn(2, 0, "walk");
+    up(2, 8, "against the walk at its second clock: lag 0, band 32 to 48, middle");
+    up(2, 12, "bisect: up");
+    up(2, 14, "bisect: up");
+    up(2, 15, "bisect: up");
+    up(3, 7, "up at the bound: band 47 to 64, middle, with carry");
+    dn(3, 3, "bisect: down");
+    up(3, 5, "bisect: up");
+    hold(3, 5, "a first hold keeps the code");
+    hold(3, 5, "hold");
+    restart(4'd0);
+    release_done(0, 0);
+    up(0, 1, "up 1");
+    up(0, 2, "up 2");
+    up(0, 3, "up 3");
+    up(0, 4, "up 4");
+    up(1, 4, "climb");
+    up(2, 4, "climb");
+    up(3, 4, "climb");
+    up(4, 4, "climb");
+    dn(3, 4, "turn: walk back");
+    dn(2, 4, "walk");
+    up(2, 12, "against the walk at its second clock: lag 0, band 36 to 52, middle");
+    up(2, 16, "bisect: up, the coarse boundary first");
+    up(3, 2, "bisect: up, with carry");
+    up(3, 3, "bisect: up");
+    up(3, 11, "up at the bound: band 51 to 68, middle");
+    up(3, 15, "bisect: up");
+    up(3, 16, "bisect: up, the coarse boundary first");
+    up(4, 2, "bisect: up, with carry");
+    up(4, 3, "bisect: up, to the turn's code less one");
+    up(4, 4, "up at the turn's code less one: a waiting step, no second reopening");
+    up(4, 4, "wait");
+
     // WHERE THE COARSE CODE CANNOT MOVE: THE FINE CODE TO ITS END
     restart(4'd2);
     up(1, 0, "soft start: first unit");
