@@ -2,12 +2,17 @@
 * The whole analog core (error amplifier closing loop 2) at 10 mA, 200 pF lane, the code driven as
 * the controller drives it (100 ps edges through 1 kohm). Code (kc, 16) until 3 us, then the
 * carry to (kc + 1, kf2) at once; at 6 us the borrow back to (kc, 16). kick_mv / dip_mv: VOUT's
-* largest excursion above / below its level before each move, over 1 us after it.
+* largest excursion above / below its level before each move, over 1 us after it. kc puts the
+* code next to the 10 mA settled code (--at kc=N): 4 at typical, 11 at slow_cold, 7 (the default)
+* at ff, 1.0 V, 85 C.
 .include benches/emeld_core_frozen.inc
-.include benches/first_guess.inc
 .param iload = 0.01
 .param kc = 7
 .param kf2 = 0
+* the operating-point guesses at the code before the carry
+.param nf = 16
+.param nc = {kc}
+.include benches/core_op.inc
 Vsup vsup 0 dc {vdd}
 Rsup vsup vin 0.1
 Ven en 0 {vdd}

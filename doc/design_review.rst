@@ -341,3 +341,8 @@ Review of the fourth round and of its revision
      - 1.2 V, -20 C: the fast path hunts after 0 to 10 mA and its second dip passes 100 mV at ss
      - not mended: three attempts (notes) lost the zero-load loop or stopped the runs (pending)
      - rows ``undershoot_ss_cold_high``, ``undershoot_tt_cold_high``
+   * - R41
+     - serious
+     - ff, 1.0 V, 85 C: a walk bound read a clock early; a late carry kicked VOUT 10 mV
+     - past the walk's bound the bisection reopens to the turn's code, once
+     - rows ``*_ff_low``; loop-bench slow-rise cases

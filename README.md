@@ -28,16 +28,19 @@ listed below; the datasheet comes with the model).
 
 State: the integral loop has a hold band and settles without dither at the three sign-off corners
 and at ff, 1.2 V, -20 C, where a hold seen while IA crosses the band no longer stops the search
-(R39; four rows of signoff/emeld.toml hold that crossing). At typical every load_step row is met
+(R39; four rows of signoff/emeld.toml hold that crossing), and at ff, 1.0 V, 85 C, where XR's slow
+rise once bounded the search a clock early and a late carry kicked VOUT 10 mV: past the walk's bound
+the search now reopens to the turn's code (R41; four more rows hold that crossing). At typical every load_step row is met
 with the code still over the 20-clock windows (toggles10 and toggles1 0, lco10 0.015 and lco1
 0.010 mVpp). At slow_cold the 10 mA window is met but the 1 mA rows are not (the release winds
-VSET down). Supply rejection is missed (slow_cold 6.2 dB, fast_hot 15.9 dB; the typical run stops), and at
-typical it fails once the code has settled: 14.4 dB with the 10 mA code settled before the ripple
+VSET down). Supply rejection is missed (slow_cold 6.5 dB; fast_hot 16.0 dB, met; the typical
+run stops), and at typical it fails once the code has settled: 14.4 dB with the 10 mA code settled before the ripple
 (a review run of the previous controller, not rerun here); the 17.12 dB read on that controller
 came from 6 to 10 us, while the code still walked down.
 The rows bind at every crossing of 1.0 to 1.2 V and -20 to 85 C: at 1.0 V and 85 C the whole
-circuit misses the 10 mA, 1 mA or zero-load rows and the undershoot, and ss at 1.2 V, -20 C the
-undershoot (`make crossed-load`; signoff/pending, crossed_load). At 1.2 V and -20 C the fast
+circuit misses the zero-load accuracy at ff (R23), the 1 mA ripple at ss (R29) and the undershoot
+at tt and ss, and ss at 1.2 V, -20 C the undershoot (`make crossed-load`; signoff/pending,
+crossed_load). At 1.2 V and -20 C the fast
 path hunts after the 0 to 10 mA step and its second dip is the deeper one: 100.82 mV at ss, 99.82
 mV at tt (two project rows of signoff/emeld.toml; R40, not mended). The open fault of this revision
 is numerical: whole-circuit runs stop on 'timestep too small' at fast_hot (load_step at 14.55 us),
@@ -61,12 +64,13 @@ holds every value). load_step holds each load for 20 clocks after the 4 us that 
 | ripple at 10 mA (<= 4 mVpp) | 0.015 | 0.76 | stopped | no value at fast_hot |
 | accuracy at 1 mA (<= 8 mV) | 0.49 | 11.73 | stopped | unmet |
 | ripple at 1 mA (<= 4 mVpp) | 0.010 | 12.27 | stopped | unmet |
-| accuracy / ripple with mismatch, 10 samples (<= 8 mV, <= 4 mVpp) | 10 mA: seven samples 0.29 to 3.10 mV and up to 1.40 mVpp, sample 8 22.2 mV (its code stays at 0); 1 mA: samples 6, 8, 9 at 33.1, 30.4, 9.65 mV; samples 4 and 7 stopped | | | unmet |
+| accuracy / ripple with mismatch, 10 samples (<= 8 mV, <= 4 mVpp) | 10 mA: seven samples 0.29 to 3.10 mV and up to 1.40 mVpp, sample 8 22.2 mV (its code stays at 0); 1 mA: samples 6, 8, 9 at 59.0, 30.4, 9.65 mV; samples 4 and 7 stopped | | | unmet |
 | accuracy / ripple at 10 mA and at 1 mA, ff, 1.2 V, -20 C (project rows, <= 8 mV, <= 4 mVpp) | | | 0.65, 0.010; 0.62, 0.003 | met |
+| accuracy / ripple at 10 mA and at 1 mA, ff, 1.0 V, 85 C (project rows, <= 8 mV, <= 4 mVpp) | | | 1.80, 2.55; 4.37, 0.73 | met |
 | undershoot at 1.2 V, -20 C (project rows, undershoot-only runs to 8 us, 2 ns step limit, <= 100 mV) | tt: 99.82 | ss: 100.82 | | unmet at ss |
 | zero-load accuracy (<= 15 mV) | 3.47 | 9.44 | stopped | no value at fast_hot |
 | zero-load toggles, last 20 clocks (0) | 0 | 0 | stopped | no value at fast_hot |
-| PSR, 40 mVpp at 1 MHz, 10 mA (>= 16 dB) | stopped (6.54 us) | 6.20 | 15.91 | unmet; typical fails once the code has settled (14.4 dB), the earlier 17.12 dB was read over 6 to 10 us while the code walked down |
+| PSR, 40 mVpp at 1 MHz, 10 mA (>= 16 dB) | stopped (7.12 us) | 6.55 | 16.00 | unmet; typical fails once the code has settled (14.4 dB), the earlier 17.12 dB was read over 6 to 10 us while the code walked down |
 | wake with 5 mA (<= 3 us) | 4.12 | 1.69 | 5.53 | unmet |
 | power-down current (<= 10 uA, fast_hot) | | | 3.13 | met |
 | quiescent current at zero load (<= 80 uA, typical) | 74.2 | | | met |
@@ -79,8 +83,8 @@ Design figures that no row holds, from the same run (typical / slow_cold): code_
 settled 10 mA code 79 / 190 LSB, overshoot on 10 to 1 mA 145.3 / 85.2 mV and back within 15 mV
 after 2.04 / 3.91 us, ringing 15 to 50 ns after the load edges 77.2 / 36.0 mVpp (target 10), VOUT
 at zero load 3.45 / 16.3 mVpp (target 4; the slow_cold zero-load limit cycle). Under the 1 MHz
-ripple the code moves 40 to 43 at fast_hot, and at slow_cold it is still climbing (148 to 170
-against the settled 190) over the 6 to 10 us window. The offset stretch row: 3 sigma of 30 samples 16.7 mV (+-5 mV before trim). The
+ripple the code moves 41 to 43 at fast_hot, and at slow_cold it is still searching (148 to 178
+against 190 settled in load_step) over the 6 to 10 us window. The offset stretch row: 3 sigma of 30 samples 16.7 mV (+-5 mV before trim). The
 planted circuit fault (X's enable pull-up on ENB) reads 161.8 uA of power-down current and is
 caught.
 
@@ -152,4 +156,4 @@ the undershoot alone, to 8 us with a 2 ns step limit). load_step takes `tmax` (s
 | signoff/ | emeld.toml (cells, benches), emeld.limits.toml (the specification's locked rows), pending |
 | tools/ | gm/ID and delay tables generator, plotting |
 | doc/ | interfaces, design notes, design review, gm/ID tables |
-| tests/ | pytest tests of the measurement code, the controller's Icarus benches (tests/rtl: rules and the loop on a behavioural plant at lags 0 to 2, with and without a hold seen as IA crosses the band), planted faults (tests/faults), test cases |
+| tests/ | pytest tests of the measurement code, the controller's Icarus benches (tests/rtl: rules and the loop on a behavioural plant at four corners and lags 0 to 2, with and without a hold seen as IA crosses the band, and with slow rises, where the failing cases are listed misses), planted faults (tests/faults), test cases |

@@ -1851,3 +1851,84 @@ benches/crossed.toml fvf_fast --corner CORNER --samples 0` (frozen code (0,0)).
   and 96.3 mV at the cold crossings with err0 2.3 and 3.1 mV and fvf_loop 21.6 deg at slow_cold,
   0 mA, but the block's first dip at 1.0 V, 85 C stayed at 101.9 / 102.4 mV, so it needs the
   stronger coupling into AG without the wake-time stops of attempt 3.
+
+## Integral loop at ff, 1.0 V, 85 C: the walk's bound and the carry (R41, rtl/emeld_ctrl.sv)
+Whole circuit, `signoff sim signoff/emeld.toml load_step --corner fast_hot --at vdd=1.0 --at
+temp=85 --at tmax=1e-8 --at tstop=22.2e-6 --at zstart=0 --samples 0` (ff, 1.0 V, 85 C, bcs
+passives; the rows `*_ff_low` of signoff/emeld.toml), schematic, the code read 190 ns after each
+rising edge; times below are those of the edges.
+- **The fault, in the project's bench.** err10 10.27 mV, lco10 13.00 mVpp, toggles10 16 (err1
+  4.38 mV and lco1 0.75 mVpp met; err0 21.97 mV and lco0 23.5 mVpp are the zero-load ring of
+  R23, not this fault). After 0 to 10 mA at 6 us the code climbed a coarse unit a clock to 144
+  (8.25 us) and walked back to 128 and 112; the decision at the walk's second clock was up, read
+  as lag 0, so the band was bounded at 112 to 128. The bisection went 120, 124, 126, 127 and 128 =
+  (7,16) (9.65 us), ran out of codes with the decision still up and took waiting steps: the carry
+  to (8,2) at 10.25 us lifted VOUT 10.3 mV within 50 ns (X fell 36 mV), and 131 held from 11.25
+  us. The controller before R39's trip rule read 6.93 mV and 8.70 mVpp here.
+- **Why the bound was wrong: XR rises slower than it falls near the band.** After the step up to
+  144 XR fell from 0.75 to 0.07 V within the clock; after the step down to 128, two fine units
+  under the band, it rose 0.07, 0.50, 0.95 V over two clocks. The decision at the walk's first
+  clock still showed 144 (down) and the one at its second clock showed 128 (up), not 112: a
+  decision toward the band lags the other way's by a clock.
+- **Why a carry kicks VOUT there** (benches/carry_kick.sp, `signoff sim benches/design.toml
+  carry_kick --corner fast_hot --at vdd=1.0 --samples 0`: the frozen-code core at 10 mA, (7,16) to
+  (8,0) at 3 us, back at 6 us): +11.5 and -3.5 mV after the carry, +1.4 and -1.4 mV after the
+  borrow (next to the 10 mA code of the other corners, `--at kc=4` at typical: +14.9 / -7.0 and
+  +6.7 / -3.8 mV; `--at kc=11` at slow_cold: +5.4 / -1.2 and +1.4 / -1.8 mV). Copies of that run's netlist edited so that only some blocks see the carry: the switch
+  arrays alone +8.4 / -4.0 mV (the sixteen fine gates rise in about 30 ns, the coarse gate falls
+  in about 65 ns, so the array current dips first, X falls 33 mV and VOUT overshoots), the FVF's
+  M2 unit alone +3.6 mV (its gate going from VOUT to VSETU lifts VSETU 7 mV, and its sink's node
+  B, at VSS while off, pulls F down 15 mV; both pull X down 11 mV), the replica alone 0.03 mV.
+  Tried on the bench only: the coarse pull-down at twice the current (its NB unit at L 0.9 um)
+  took the dip to 0.8 mV and left +11.8 mV; CU at 1 pF with RU at 30 kohm gave +10.1 mV. The
+  circuit is unchanged: a carry there still kicks VOUT about 10 mV, and the controller keeps it
+  before the window.
+- **Attempt 1 (kept): past the walk's bound, the band lies between the code and the turn's.**
+  Once after each walk, a bisection that runs out of codes past the bound that the walk took
+  from its first decision against it opens that bound to the turn's code and goes on at the
+  middle (before: waiting steps from one unit). ff, 1.0 V, 85 C: up on 127, then 135 = (8,7) at 9.65 us
+  (the carry 3.65 us after the step, +8.7 mV), then 131, 129, 130, and 132 held from 11.25 us:
+  err10 1.80 mV, lco10 2.55 mVpp, toggles10 5, err1 4.37 mV, lco1 0.73 mVpp (met). typical,
+  slow_cold and ff, 1.2 V, -20 C gave the figures of the sign-off run to the last digit (no
+  bisection there runs past its bound).
+- **Attempt 2: the middle taken from a unit past the code, and a clock more of wait after the
+  bounds open.** The decision puts the band at least a unit past the code, so a coarse boundary
+  there is crossed at once and one further away is probed first; the added wait lets the
+  decision after the move show the new code. ff, 1.0 V, 85 C: 136 at 9.65 us, 131 at 10.05 us,
+  held from there, VOUT within -1.9 to +1.4 mV from 10 us; but the run stopped on 'timestep too
+  small' at 16.55 us (code (0,0), at a falling clock edge in the release, where attempt 1's run,
+  one fine unit apart, went on), so the four rows had no value. Not kept.
+- **Attempt 3: attempt 2 without the added wait** (`make crossed-load`). ff, 1.0 V, 85 C: 136 at
+  9.65 us, then the decision taken 100 ns after the move still showed 127, the code went up to
+  140 and in waiting steps down to 134, and the run stopped on 'timestep too small' at 11.74 us.
+  Not kept: a large move's decision lags both ways.
+- **Loop bench** (tests/rtl/tb_ctrl_loop.sv): a fourth corner, ff, 1.0 V, 85 C (IF 42.5 uA, alpha
+  0.355, IA_DC(0) 2.38 mA, a band of +-1.5 IF; benches/replica_dc.sp at that crossing), and runs
+  with slow rises at lag 0 (a decision that IA rose above the band shows a clock late), which
+  give the whole circuit's path at ff, 1.0 V, 85 C up to 128 = (7,16) clock for clock. The
+  controller before this change failed 12 of the 64 slow-rise cases; attempt 1 fails 5, listed
+  in the bench as misses: where the middle lies past a coarse boundary and the band short of it,
+  the coarse code turns three or four times (typical and slow_cold 5 to 10 mA, slow_cold and ff,
+  1.0 V, 85 C 3 to 6 mA), and slow_cold 10 to 3 mA comes within 2 units after 24 clocks (bench:
+  20). Attempts 2 and 3 failed 2. Smoke cases (tests/rtl/tb_ctrl_smoke.sv) hold the rule: the
+  middle with a carry, the coarse boundary first afterwards, and no second reopening.
+- **The crossings with attempt 1** (`make crossed-load`, 10 ns step limit): tt, 1.0 V, 85 C lco10
+  3.46 mVpp, err10 2.59 mV (met; 4.06 mVpp before: the walk bounded the band at 144 to 161, the
+  bisection reached 160 and the bounds opened to 176; the carry to 168 came 3.85 us after the step
+  and the code moved 18 times over the window), undershoot 102.97 mV, lco0 18.4 mVpp; ss, 1.0 V,
+  85 C lco1 6.01 mVpp (the release, R29), undershoot 100.26 mV, lco0 17.7 mVpp; ss, 1.2 V, -20 C
+  lco10 1.01 mVpp, undershoot 101.18 mV; ff, 1.0 V, -20 C lco10 1.25 mVpp; tt and ss at 1.2 V,
+  85 C lco10 0.037 and 0.017 mVpp; ff, 1.2 V, -20 C as its rows. tt, 1.0 V, -20 C stopped at 2.75
+  us and tt, 1.2 V, -20 C failed its operating point, as before.
+- **Sign-off run with attempt 1** (`signoff run signoff/emeld.toml`, schematic): typical,
+  slow_cold and ff, 1.2 V, -20 C as before to the last digit, the fast_hot load_step and mismatch
+  samples 4 and 7 stop as before, and the four `*_ff_low` rows read 1.80 mV, 2.55 mVpp, 4.37 mV
+  and 0.73 mVpp (met). The runs whose search now reopens moved: mismatch sample 6 holds 84 = (5,4)
+  at 10 mA, and after the release its code cycles (0,0) and (1,0) until 19.4 us (R24's clamp),
+  so err1 59.0 mV and lco1 100.5 mVpp against 33.1 and 52.5 before (the 1 mA mismatch rows were
+  unmet before too); psr at slow_cold 6.55 dB (6.20), at fast_hot 16.00 dB (15.91), and at
+  typical the run stops at 7.12 us (6.54).
+- **Left open.** A carry at ff, 1.0 V, 85 C still kicks VOUT about 10 mV, so a carry later than
+  about 3.6 us after a step would miss the 10 mA rows; the kept controller's carries there come at
+  3.65 us (ff) and 3.85 us (tt). The kick's two parts (the arrays' turn-off
+  against turn-on, the M2 unit's charge) are in the circuit, not mended here.
