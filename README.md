@@ -28,9 +28,9 @@ listed below; the datasheet comes with the model).
 
 State: the integral loop has a hold band and settles without dither at the three sign-off corners
 and at ff, 1.2 V, -20 C, where a hold seen while IA crosses the band no longer stops the search
-(R39; four rows of signoff/emeld.toml hold that crossing), and at ff, 1.0 V, 85 C, where XR's slow
-rise once bounded the search a clock early and a late carry kicked VOUT 10 mV: past the walk's bound
-the search now reopens to the turn's code (R41; four more rows hold that crossing). At typical every load_step row is met
+(R39; four rows of signoff/emeld.toml hold that crossing), and at ff, 1.0 V, 85 C, where XR rises a
+clock slower than it falls near the band and a carry kicks VOUT about 10 mV: a search that runs
+past the walk's bound reopens to the turn's code (R41; four more rows hold that crossing). At typical every load_step row is met
 with the code still over the 20-clock windows (toggles10 and toggles1 0, lco10 0.015 and lco1
 0.010 mVpp). At slow_cold the 10 mA window is met but the 1 mA rows are not (the release winds
 VSET down). Supply rejection is missed (slow_cold 6.5 dB; fast_hot 16.0 dB, met; the typical
