@@ -95,21 +95,23 @@ after 10 to 1 mA CH takes it down to 0 while VOUT overshoots by 145 mV.
 
 ![load step at typical](doc/load_step_typical.png)
 
-CPU of the runs in the sign-off inside `bash .ci/run` on a fresh clone of a559198 (this circuit;
+CPU of the runs in the sign-off inside `bash .ci/run` on a fresh clone of 2e115a1 (this circuit;
 the same figures as above; one ngspice thread a run; each run's cpu_s from its log):
 
 | bench | runs | sum (core-minutes) | note |
 |---|---|---|---|
-| load_step (22.2 us, reltol 2e-4, 10 ns step limit, xtrtol 7) | 14 (3 corners, ff at -20 C, 10 samples) | 139.4 | the fast_hot run and samples 4 and 7 stopped on 'timestep too small' |
-| load_step, undershoot only (8 us, 2 ns step limit) | 2 (ss and tt at 1.2 V, -20 C) | 12.5 | |
-| psr (10.2 us) | 3 | 16.5 | typical stopped at 6.54 us |
-| wake (6 us) | 3 | 9.1 | |
-| fvf_loop, ea_loop, offset, bias_startup, power_down, the fault, the tests | | about 77 | the rest of the printed total |
+| load_step (22.2 us, reltol 2e-4, 10 ns step limit, xtrtol 7) | 15 (3 corners, ff at -20 C and at 1.0 V, 10 samples) | 56.1 | the fast_hot run and samples 4 and 7 stopped on 'timestep too small' |
+| load_step, undershoot only (8 us, 2 ns step limit) | 2 (ss and tt at 1.2 V, -20 C) | 4.3 | |
+| psr (10.2 us) | 3 | 6.8 | typical stopped at 7.12 us |
+| wake (6 us) | 3 | 4.3 | |
+| power_down | 1 | 1.1 | |
+| fvf_loop, ea_loop, offset, bias_startup, the fault, the tests | | about 31 | the rest of the printed total |
 
-`.ci/run` printed 253.9 core-minutes of runs and 42.0 minutes of wall time on 8 cores (LOCK PASS,
-SIGNOFF OPEN, exit 0), over the 150 core-minute bound (pending, ci_cpu). The fourteen full
-load_step runs, the same netlists and figures as on 6c06a4d, took 139.4 core-minutes against
-116.5 there: a run's CPU time on this machine varies between runs.
+`.ci/run` printed 103.6 core-minutes of runs and 16.5 minutes of wall time on 8 cores (LOCK PASS,
+SIGNOFF OPEN, exit 0), within the 150 core-minute bound. The three runs before it, on nearly the
+same netlists, printed 225.3 to 253.9 core-minutes (the fourteen full load_step runs of a559198
+took 139.4 against 56.1 for fifteen here): a run's CPU time on this machine varies by more than
+two times between runs (pending, ci_cpu).
 
 ## What changed from the 65 nm original, and why
 
