@@ -1919,7 +1919,8 @@ rising edge; times below are those of the edges.
   85 C lco1 6.01 mVpp (the release, R29), undershoot 100.26 mV, lco0 17.7 mVpp; ss, 1.2 V, -20 C
   lco10 1.01 mVpp, undershoot 101.18 mV; ff, 1.0 V, -20 C lco10 1.25 mVpp; tt and ss at 1.2 V,
   85 C lco10 0.037 and 0.017 mVpp; ff, 1.2 V, -20 C as its rows. tt, 1.0 V, -20 C stopped at 2.75
-  us and tt, 1.2 V, -20 C failed its operating point, as before.
+  us (with a 2 ns step limit every load_step row met: lco10 1.15 mVpp, toggles10 3, as before) and
+  tt, 1.2 V, -20 C failed its operating point, as before.
 - **Sign-off run with attempt 1** (`signoff run signoff/emeld.toml`, schematic): typical,
   slow_cold and ff, 1.2 V, -20 C as before to the last digit, the fast_hot load_step and mismatch
   samples 4 and 7 stop as before, and the four `*_ff_low` rows read 1.80 mV, 2.55 mVpp, 4.37 mV
