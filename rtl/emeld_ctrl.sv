@@ -156,6 +156,7 @@ module emeld_ctrl #(
   logic [1:0] lag_seen;
   logic [2:0] seen_at;
   logic [8:0] seen, prior, low, high;
+  logic       reopen;             // this bisecting decision opens the walk's bound
   assign against  = walk_dn_q ? up : down;
   assign lag_seen = 2'((walk_q - 3'd1) >> 1);
   assign seen_at  = walk_q - 3'(lag_seen);
@@ -203,6 +204,7 @@ module emeld_ctrl #(
     reopen_d    = reopen_q;
     low         = 9'd0;
     high        = 9'd0;
+    reopen      = 1'b0;
 
     // VOUT's answer to a coarse step can cross the other side of the window for a clock or two
     // (a coarse unit at the fast corners moves VOUT by about the window): a trip against the last
@@ -265,23 +267,19 @@ module emeld_ctrl #(
       end else begin
         low  = up ? x : lo_q;
         high = up ? hi_q : x;
-        lo_d = low;
-        hi_d = high;
-        dir_d = up;
-        if (10'(high) <= 10'(low) + 10'd1 && !reopen_q && against &&
-            (walk_dn_q ? walk_turn > x + 9'd1 : walk_turn + 9'd1 < x)) begin
-          // Past the bound that the walk took from its first decision against it: a decision
-          // toward the band can lag the other way's by a clock (XR rises slower than it falls
-          // near the band), so that one may have shown the code before. The band lies between
-          // the code and the turn's, and the bisection goes on there at once.
-          if (walk_dn_q) high = walk_turn;
-          else           low  = walk_turn;
-          lo_d     = low;
-          hi_d     = high;
-          reopen_d = 1'b1;
-          {c_d, f_d} = move(c_q, f_q, toward(x, 9'((10'(low) + 10'(high)) >> 1)), 1'b0);
-          wait_d   = lag_q;
-        end else if (10'(high) <= 10'(low) + 10'd1) begin
+        // Past the bound that the walk took from its first decision against it: a decision
+        // toward the band can lag the other way's by a clock (XR rises slower than it falls near
+        // the band), so that one may have shown the code before. Once after a walk the bound
+        // opens to the turn's code, and the bisection goes on to the middle.
+        reopen = 10'(high) <= 10'(low) + 10'd1 && !reopen_q && against &&
+                 (walk_dn_q ? walk_turn > x + 9'd1 : walk_turn + 9'd1 < x);
+        if (reopen && walk_dn_q) high = walk_turn;
+        if (reopen && !walk_dn_q) low = walk_turn;
+        lo_d     = low;
+        hi_d     = high;
+        reopen_d = reopen_q || reopen;
+        dir_d    = up;
+        if (10'(high) <= 10'(low) + 10'd1) begin
           // No code left between the bounds (the load moved): waiting steps from one unit.
           bisect_d = 1'b0;
           stride_d = 4'd1;
@@ -290,7 +288,8 @@ module emeld_ctrl #(
           {c_d, f_d} = move(c_q, f_q, up ? 6'sd1 : -6'sd1, 1'b0);
           wait_d   = 2'(LAG);
         end else begin
-          {c_d, f_d} = move(c_q, f_q, toward(x, probe(x, c_q, low, high, walk_dn_q)), 1'b0);
+          {c_d, f_d} = move(c_q, f_q, toward(x, reopen ? 9'((10'(low) + 10'(high)) >> 1)
+                                                       : probe(x, c_q, low, high, walk_dn_q)), 1'b0);
           wait_d   = lag_q;
         end
       end

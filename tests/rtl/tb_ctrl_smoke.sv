@@ -70,6 +70,14 @@ module tb_ctrl_smoke;
     #1 check(ec, ef, "start-done synchronised over two edges");
   endtask
 
+  // Release at zero preset, four fine steps up, then n coarse units of climb at fine 4.
+  task automatic climb_from_four(input int n);
+    restart(4'd0);
+    release_done(0, 0);
+    for (int k = 1; k <= 4; k++) up(0, k, $sformatf("up %0d", k));
+    for (int k = 1; k <= n; k++) up(k, 4, "climb");
+  endtask
+
   initial begin
     rst_n = 1'b0;
     preset = 4'd5;
@@ -171,15 +179,7 @@ module tb_ctrl_smoke;
     hold(6, 6, "hold");
 
     // A HOLD AT THE TURN, LAG 1
-    restart(4'd0);
-    release_done(0, 0);
-    up(0, 1, "up 1");
-    up(0, 2, "up 2");
-    up(0, 3, "up 3");
-    up(0, 4, "up 4");
-    up(1, 4, "climb");
-    up(2, 4, "climb");
-    up(3, 4, "climb");
+    climb_from_four(3);
     hold(2, 4, "hold at the turn: walk back");
     dn(1, 4, "walk");
     hold(0, 12, "a hold on the walk is not against it: on to the middle of the oldest step");
@@ -207,16 +207,7 @@ module tb_ctrl_smoke;
     up(3, 5, "bisect: up");
     hold(3, 5, "a first hold keeps the code");
     hold(3, 5, "hold");
-    restart(4'd0);
-    release_done(0, 0);
-    up(0, 1, "up 1");
-    up(0, 2, "up 2");
-    up(0, 3, "up 3");
-    up(0, 4, "up 4");
-    up(1, 4, "climb");
-    up(2, 4, "climb");
-    up(3, 4, "climb");
-    up(4, 4, "climb");
+    climb_from_four(4);
     dn(3, 4, "turn: walk back");
     dn(2, 4, "walk");
     up(2, 12, "against the walk at its second clock: lag 0, band 36 to 52, middle");
@@ -250,13 +241,7 @@ module tb_ctrl_smoke;
     step(0, 1'b1, 1'b0, 0, 0, "CH at coarse 0: the fine code to its end");
 
     // A TRIP AGAINST A CLIMB STEP
-    restart(4'd0);
-    release_done(0, 0);
-    up(0, 1, "up 1");
-    up(0, 2, "up 2");
-    up(0, 3, "up 3");
-    up(0, 4, "up 4");
-    up(1, 4, "climb");
+    climb_from_four(1);
     step(0, 1'b1, 1'b0, 1, 4, "CH just after a coarse step up is ignored");
     step(0, 1'b1, 1'b0, 1, 4, "and ignored a second clock");
     step(0, 1'b1, 1'b0, 0, 4, "CH still there: coarse down");
