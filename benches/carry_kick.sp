@@ -1,18 +1,14 @@
-* carry_kick: VOUT's kick when the code carries at its 10 mA settled level, frozen-code core
-* The whole analog core (error amplifier closing loop 2) at 10 mA, 200 pF lane, the code driven as
-* the controller drives it (100 ps edges through 1 kohm). Code (kc, 16) until 3 us, then the
-* carry to (kc + 1, kf2) at once; at 6 us the borrow back to (kc, 16). kick_mv / dip_mv: VOUT's
-* largest excursion above / below its level before each move, over 1 us after it. kc puts the
-* code next to the 10 mA settled code (--at kc=N): 4 at typical, 11 at slow_cold, 7 (the default)
-* at ff, 1.0 V, 85 C.
+* carry_kick: VOUT's kick at a carry and a borrow next to the 10 mA code, frozen-code core
 .include benches/emeld_core_frozen.inc
 .param iload = 0.01
+* coarse code below the carry: 4 at typical, 11 at slow_cold, 7 at ff, 1.0 V, 85 C (--at kc=N)
 .param kc = 7
 .param kf2 = 0
-* the operating-point guesses at the code before the carry
 .param nf = 16
 .param nc = {kc}
 .include benches/core_op.inc
+
+* SUPPLY, REFERENCE, LANE
 Vsup vsup 0 dc {vdd}
 Rsup vsup vin 0.1
 Ven en 0 {vdd}
@@ -21,7 +17,9 @@ Rref vrefs vref 1k
 Cref vref 0 1p
 Cl vout 0 200p
 Il vout 0 {iload}
-* carry: every fine bit from 1 to 0 (bits below kf2 stay on), coarse bit kc from 0 to 1
+
+* CODE
+* (kc, 16) to (kc + 1, kf2) at 3 us, back at 6 us
 .func fon(i) {(i < kf2) ? vdd : 0}
 VF0 f0s 0 pwl(0 {vdd} 3u {vdd} 3.0001u {fon(0)} 6u {fon(0)} 6.0001u {vdd})
 VF1 f1s 0 pwl(0 {vdd} 3u {vdd} 3.0001u {fon(1)} 6u {fon(1)} 6.0001u {vdd})
@@ -57,7 +55,7 @@ VC12 c12s 0 pwl(0 {con(12)} 3u {con(12)} 3.0001u {cnew(12)} 6u {cnew(12)} 6.0001
 VC13 c13s 0 pwl(0 {con(13)} 3u {con(13)} 3.0001u {cnew(13)} 6u {cnew(13)} 6.0001u {con(13)})
 VC14 c14s 0 pwl(0 {con(14)} 3u {con(14)} 3.0001u {cnew(14)} 6u {cnew(14)} 6.0001u {con(14)})
 VC15 c15s 0 pwl(0 {con(15)} 3u {con(15)} 3.0001u {cnew(15)} 6u {cnew(15)} 6.0001u {con(15)})
-* the controller's output buffer and route
+* controller output buffer and route
 RF0 f0s f0 1k
 RF1 f1s f1 1k
 RF2 f2s f2 1k
@@ -95,6 +93,7 @@ Xc vin 0 vout vref vout x vset xr en f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f
 .control
 set num_threads=1
 tran 1n 9u 0 2n
+* excursions over 1 us after each move, from the level before it
 meas tran v0 avg v(vout) from=2.5u to=3u
 meas tran vmax1 max v(vout) from=3u to=4u
 meas tran vmin1 min v(vout) from=3u to=4u
