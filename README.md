@@ -29,26 +29,25 @@ listed below; the datasheet comes with the model).
 State: the integral loop has a hold band and settles without dither at the three sign-off corners
 and at ff, 1.2 V, -20 C, where a hold seen while IA crosses the band no longer stops the search
 (R39; four rows of signoff/emeld.toml hold that crossing), and at ff, 1.0 V, 85 C, where XR rises a
-clock slower than it falls near the band and a carry kicks VOUT about 10 mV: a search that runs
-past the walk's bound reopens to the turn's code (R41; four more rows hold that crossing). At typical every load_step row is met
-with the code still over the 20-clock windows (toggles10 and toggles1 0, lco10 0.015 and lco1
-0.010 mVpp). At slow_cold the 10 mA window is met but the 1 mA rows are not (the release winds
-VSET down). Supply rejection is missed (slow_cold 6.5 dB; fast_hot 16.0 dB, met; the typical
-run stops), and at typical it fails once the code has settled: 14.4 dB with the 10 mA code settled before the ripple
-(a review run of the previous controller, not rerun here); the 17.12 dB read on that controller
-came from 6 to 10 us, while the code still walked down.
-The rows bind at every crossing of 1.0 to 1.2 V and -20 to 85 C: at 1.0 V and 85 C the whole
-circuit misses the zero-load accuracy at ff (R23), the 1 mA ripple at ss (R29) and the undershoot
-at tt and ss, and ss at 1.2 V, -20 C the undershoot (`make crossed-load`; signoff/pending,
-crossed_load). At 1.2 V and -20 C the fast
-path hunts after the 0 to 10 mA step and its second dip is the deeper one: 100.82 mV at ss, 99.82
-mV at tt (two project rows of signoff/emeld.toml; R40, not mended). The open fault of this revision
-is numerical: whole-circuit runs stop on 'timestep too small' at fast_hot (load_step at 14.55 us),
-in psr at typical and in two mismatch samples, so those rows have no value there. The cause is
-found and not mended (signoff/pending, timestep_stops). Every block is schematic (nothing is
-drawn yet). signoff/pending lists every unmet row with its best figure and reason,
-doc/design_notes.md each failure with its cause. Only `SIGNOFF PASS` is signed off; this state
-gives `SIGNOFF OPEN`.
+clock slower than it falls near the band and a carry kicks VOUT about 11 mV (benches/carry_kick.sp,
+frozen-code core): a search that runs past the walk's bound reopens to the turn's code (R41; four
+more rows hold that crossing). At typical every load_step row is met with the code still over the
+20-clock windows (toggles10 and toggles1 0, lco10 0.015 and lco1 0.010 mVpp). At slow_cold the 10 mA
+window is met but the 1 mA rows are not (the release winds VSET down). Supply rejection is missed
+(slow_cold 6.5 dB; fast_hot 16.0 dB, met; the typical run stops), and at typical it fails once the
+code has settled: 14.4 dB with the 10 mA code settled before the ripple (a review run of the
+previous controller, not rerun here); the 17.12 dB read on that controller came from 6 to 10 us,
+while the code still walked down. The rows bind at every crossing of 1.0 to 1.2 V and -20 to 85 C:
+at 1.0 V and 85 C the whole circuit misses the zero-load accuracy at ff (R23), the 1 mA ripple at ss
+(R29) and the undershoot at tt and ss, and ss at 1.2 V, -20 C the undershoot (`make crossed-load`;
+signoff/pending, crossed_load). At 1.2 V and -20 C the fast path hunts after the 0 to 10 mA step and
+its second dip is the deeper one: 100.82 mV at ss, 99.82 mV at tt (two project rows of
+signoff/emeld.toml; R40, not mended). The open fault of this revision is numerical: whole-circuit
+runs stop on 'timestep too small' at fast_hot (load_step at 14.55 us), in psr at typical and in two
+mismatch samples, so those rows have no value there. The cause is found and not mended
+(signoff/pending, timestep_stops). Every block is schematic (nothing is drawn yet). signoff/pending
+lists every unmet row with its best figure and reason, doc/design_notes.md each failure with its
+cause. Only `SIGNOFF PASS` is signed off; this state gives `SIGNOFF OPEN`.
 
 Figures are from `signoff run signoff/emeld.toml` on this revision (schematic netlists; the same
 rows and runs as the sign-off inside `bash .ci/run`; build/signoff/emeld/spec/table.md of a run

@@ -1864,7 +1864,8 @@ rising edge; times below are those of the edges.
   as lag 0, so the band was bounded at 112 to 128. The bisection went 120, 124, 126, 127 and 128 =
   (7,16) (9.65 us), ran out of codes with the decision still up and took waiting steps: the carry
   to (8,2) at 10.25 us lifted VOUT 10.3 mV within 50 ns (X fell 36 mV), and 131 held from 11.25
-  us. The controller before R39's trip rule read 6.93 mV and 8.70 mVpp here.
+  us. Before R39's trip rule the controller read 6.93 mV and 8.70 mVpp here (R39 attempt 1, `make
+  crossed-load`).
 - **Why the bound was wrong: XR rises slower than it falls near the band.** After the step up to
   144 XR fell from 0.75 to 0.07 V within the clock; after the step down to 128, two fine units
   under the band, it rose 0.07, 0.50, 0.95 V over two clocks. The decision at the walk's first
