@@ -6,9 +6,10 @@
 * 18 to 22 us (err1, lco1, toggles1). Figures are computed by benches/ldo_measure.py.
 .include spice/emeld_top.spice
 
-* Supply: the corner's VIN through 0.1 ohm of rail resistance.
+* Supply: the corner's VIN through the rail's resistance (0.1 ohm; --at rsup=0.2).
+.param rsup=0.1
 Vsup vsup 0 {vdd}
-Rsup vsup vin 0.1
+Rsup vsup vin {rsup}
 * VREF from the bench through 1 kohm, filtered by 1 pF at the pin.
 Vref vrefs 0 {vref}
 Rref vrefs vref 1k
