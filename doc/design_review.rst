@@ -346,3 +346,9 @@ Review of the fourth round and of its revision
      - ff, 1.0 V, 85 C: a walk bound read a clock early; a late carry kicked VOUT 10 mV
      - past the walk's bound the bisection reopens to the turn's code, once
      - rows ``*_ff_low``; loop-bench slow-rise cases
+   * - R42
+     - serious
+     - tt, 1.2 V, -20 C; slow_cold, 0.2 ohm rail: the reopening jumps a coarse boundary past a band
+       on the walk's bound
+     - not mended: three attempts (notes), pending
+     - rows ``*_tt_cold_high``, ``*_ss_rail``

@@ -31,7 +31,9 @@ and at ff, 1.2 V, -20 C, where a hold seen while IA crosses the band no longer s
 (R39; four rows of signoff/emeld.toml hold that crossing), and at ff, 1.0 V, 85 C, where XR rises a
 clock slower than it falls near the band and a carry kicks VOUT about 11 mV (benches/carry_kick.sp,
 frozen-code core): a search that runs past the walk's bound reopens to the turn's code (R41; four
-more rows hold that crossing). At typical every load_step row is met with the code still over the
+more rows hold that crossing). Where the band lies on the walk's bound at a coarse boundary (tt, 1.2
+V, -20 C, and slow_cold with the rail through 0.2 ohm) that reopening jumps past it and the 10 mA
+rows are missed (R42, not mended; rows of signoff/emeld.toml). At typical every load_step row is met with the code still over the
 20-clock windows (toggles10 and toggles1 0, lco10 0.015 and lco1 0.010 mVpp). At slow_cold the 10 mA
 window is met but the 1 mA rows are not (the release winds VSET down). Supply rejection is missed
 (slow_cold 6.5 dB; fast_hot 16.0 dB, met; the typical run stops), and at typical it fails once the
@@ -66,7 +68,9 @@ holds every value). load_step holds each load for 20 clocks after the 4 us that 
 | accuracy / ripple with mismatch, 10 samples (<= 8 mV, <= 4 mVpp) | 10 mA: seven samples 0.29 to 3.10 mV and up to 1.40 mVpp, sample 8 22.2 mV (its code stays at 0); 1 mA: samples 6, 8, 9 at 59.0, 30.4, 9.65 mV; samples 4 and 7 stopped | | | unmet |
 | accuracy / ripple at 10 mA and at 1 mA, ff, 1.2 V, -20 C (project rows, <= 8 mV, <= 4 mVpp) | | | 0.65, 0.010; 0.62, 0.003 | met |
 | accuracy / ripple at 10 mA and at 1 mA, ff, 1.0 V, 85 C (project rows, <= 8 mV, <= 4 mVpp) | | | 1.80, 2.55; 4.37, 0.73 | met |
-| undershoot at 1.2 V, -20 C (project rows, undershoot-only runs to 8 us, 2 ns step limit, <= 100 mV) | tt: 99.82 | ss: 100.82 | | unmet at ss |
+| accuracy / ripple at 10 mA and at 1 mA, tt, 1.2 V, -20 C (project rows, a run from every node at 0 V, 2 ns step limit) | 14.98, 26.33; 0.37, 0.004 | | | unmet at 10 mA (R42) |
+| accuracy / ripple at 10 mA and at 1 mA, slow_cold with the rail through 0.2 ohm (project rows) | | 4.72, 6.70; 12.39, 12.92 | | unmet (10 mA ripple: R42; 1 mA: R29) |
+| undershoot at 1.2 V, -20 C (project rows, 2 ns step limit; the ss run stops at 8 us) | tt: 99.82 | ss: 100.82 | | unmet at ss |
 | zero-load accuracy (<= 15 mV) | 3.47 | 9.44 | stopped | no value at fast_hot |
 | zero-load toggles, last 20 clocks (0) | 0 | 0 | stopped | no value at fast_hot |
 | PSR, 40 mVpp at 1 MHz, 10 mA (>= 16 dB) | stopped (7.12 us) | 6.55 | 16.00 | unmet; typical fails once the code has settled (14.4 dB), the earlier 17.12 dB was read over 6 to 10 us while the code walked down |

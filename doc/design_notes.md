@@ -1934,3 +1934,70 @@ rising edge; times below are those of the edges.
   about 3.6 us after a step would miss the 10 mA rows; the kept controller's carries there come at
   3.65 us (ff) and 3.85 us (tt). The kick's two parts (the arrays' turn-off
   against turn-on, the M2 unit's charge) are in the circuit, not mended here.
+
+## Integral loop with the band at the walk's bound: tt, 1.2 V, -20 C and slow_cold through 0.2 ohm (R42, rtl/emeld_ctrl.sv)
+Whole circuit, schematic, `signoff sim signoff/emeld.toml load_step` with every at-key given: tt,
+1.2 V, -20 C from every node at 0 V with a 2 ns step limit (`--corner typical --at vdd=1.2 --at
+temp=-20 --at tmax=2e-9 --at zstart=1`, rows `*_tt_cold_high`), and slow_cold with the rail through
+0.2 ohm (`--corner slow_cold --at rsup=0.2`, rows `*_ss_rail`; load_step's `rsup`, 0.1 ohm before).
+The code was read from a copy of the cosimulation top that logs the controller's state at each clock
+(not committed); times below are the clock edges at which the code moved.
+- **The fault, in the project's bench.** tt, 1.2 V, -20 C: err10 14.98 mV, lco10 26.33 mVpp,
+  toggles10 62 (err1 0.37 mV, lco1 0.004 mVpp met). The walk from 64 read its first decision against
+  it at its second clock (lag 0), bounding the band at 32 to 48; the bisection went 40, 44, 46 and
+  47, up on 47, and the search reopened to 55 (the carry at 8.25 us); the decision 200 ns after that
+  carry read up, as on 47, the code went to 59 and back down in waiting steps across the coarse
+  boundary (53, 49, 41, 45, 49, 47, 48), and 48 held only from 13.25 us. slow_cold through 0.2 ohm:
+  err10 4.72 mV, lco10 6.70 mVpp (err1 12.39 mV and lco1 12.92 mVpp are the release of R29): up on
+  191 at 11.05 us, reopened to 199, back through 195, 193 and 192 to 191 inside the window. On the
+  controller before R41 both held 48 and 192 (review runs with other source impedances, not rerun
+  here: 1.06 mV, 1.60 mVpp; 0.63 mV, 0.75 mVpp).
+- **Cause.** The band lies at the code that bounds the walk, or a unit short of it, and that code
+  is coarse-aligned. At tt, 1.2 V, -20 C (2,16) = 48 read up 200 and 600 ns after moves to it (the
+  attempts below) while (3,0) = 48 held, so the band sits on the coarse boundary. At slow_cold XR
+  moves for microseconds after the step: on 191 it fell from 0.68 to 0.51 V over 10.65 to 11.05 us,
+  and after the way back it rose from 0.17 to 0.47 V over 12.65 to 13.5 us, so 191 and 192 read up,
+  hold or down with time. R41's reopening takes the up on the bound less one for a bound read a
+  clock early and moves eight codes and a coarse boundary past the band; each carry or borrow
+  across it kicks VOUT by about the window. XR answers a carry only after the next sample
+  (benches/carry_kick.sp at ff, 1.0 V, 85 C, `--at kf2=8`, (7,16) to (8,8), its run deck copied to
+  write the waveform: XR first rises from 0.85 to 0.90 V and falls through 0.5 V 125 ns after the
+  move; VOUT +9.1 mV at 50 ns, -2.4 mV at 225 ns, within 0.2 mV from 550 ns), so at lag 0 the
+  decision after a reopening shows the code before.
+- **Attempt 1: the bound first, once.** One code short of the walk's bound the bisection tried the
+  bound itself (the wait of the lag found) and reopened only on a first decision there against the
+  walk. tt: up on 48 200 ns after the move, reopened to 56, and the decision after the carry read up
+  again (60, then down in waiting steps); slow_cold through 0.2 ohm: up on 192 400 ns after the
+  move, reopened to 200; ff, 1.0 V, 85 C: up on 128, 136 at 9.65 us, read up after the carry (140).
+  The runs were stopped at 13 to 14 us once the code showed this; no figures. Not kept.
+- **Attempt 2: the bound tried within two codes of it, with the longest lag's wait, and a clock more
+  after the reopening's carry.** tt: 48 tried at 7.85 us, up 600 ns later, reopened to 56 at 8.45
+  us, then 52, 50, 49 and (3,0) = 48 from 9.45 us: err10 0.40 mV, lco10 0.10 mVpp. slow_cold
+  through 0.2 ohm: up on 192 600 ns after the move, reopened to 200 at 10.85 us, back to 192 and a
+  borrow to 190 at 13.25 us: err10 4.71 mV, lco10 6.68 mVpp (missed). ff, 1.0 V, 85 C: the carry
+  came 3.85 us after the step, and the run stopped on 'timestep too small' at 15.68 us (no figures).
+  typical 0.53 mV, 0.069 mVpp, slow_cold 0.68 mV, 1.27 mVpp, ff, 1.2 V, -20 C as before. Not kept.
+- **Attempt 3: no reopening; at an even clock of a walk down the walk's code between the two
+  readings is tried first.** A decision against a walk down is XR's rise, which can lag the turn's
+  decision (a fall) by a clock, so a first decision against at clock 2 l + 2 bounds the band either
+  between path[l + 2] and path[l + 1] or between path[l + 1] and path[l]: the bounds took both and
+  path[l + 1] was tried first (wait l); a bisecting move of the coarse code at lag 0 waited a clock
+  more; past the bound, waiting steps as before R41. tt: 48 tried at 7.45 us, up, 56 at 7.65 us,
+  then 52, 50, 49 and (3,0) = 48 from 8.65 us: err10 0.40 mV, lco10 0.027 mVpp, err1 0.37 mV, lco1
+  0.003 mVpp. slow_cold through 0.2 ohm (first decision against at clock 3, nothing split): up on
+  191, a waiting step to 192 at 11.05 us, held: err10 0.63 mV, lco10 0.73 mVpp. ff, 1.0 V, 85 C: 128
+  tried at 8.85 us, up, 136 at 9.05 us (the carry 3.05 us after the step), 132, 130, and 131 from
+  10.45 us: err10 0.58 mV, lco10 0.47 mVpp, err1 4.38 mV, lco1 0.75 mVpp. slow_cold 0.64 mV, 0.76
+  mVpp, 11.73 mV, 12.27 mVpp and ff, 1.2 V, -20 C 0.65 mV, 0.010 mVpp, 0.62 mV, 0.003 mVpp, as in
+  the sign-off run; typical through 0.2 ohm 0.54 mV, 0.066 mVpp. But at typical the tried 80 read up
+  200 ns after its 16-unit move (the band is at 79), the code went to 88, and the run stopped on
+  'timestep too small' at 8.28 us, so every typical load_step row had no value. Not kept: XR answers
+  a move of sixteen fine units, like a carry, only after the next sample, so at lag 0 the tried
+  code's decision needs a clock of wait (not run: the three attempts are used). The loop bench
+  (tests/rtl/tb_ctrl_loop.sv) with attempt 3 passed every case but slow_cold 10 to 3 mA with slow
+  rises (listed before), four of the five listed misses included; with the split in a walk up as
+  well it failed four slow-rise cases (typical 10 to 3 mA, slow_cold wakes to 74 and the load at
+  code 32), as there the tried code's answer is the slow rise.
+- **Left open.** The controller is as R41 left it: the rows `accuracy_10ma_tt_cold_high`,
+  `ripple_10ma_tt_cold_high` and `ripple_10ma_ss_rail` are unmet (signoff/pending), with the figures
+  of the fault above; the 1 mA rows at slow_cold through 0.2 ohm miss with the release (R29).
