@@ -41,7 +41,8 @@ code has settled: 14.4 dB with the 10 mA code settled before the ripple (a revie
 previous controller, not rerun here); the 17.12 dB read on that controller came from 6 to 10 us,
 while the code still walked down. The rows bind at every crossing of 1.0 to 1.2 V and -20 to 85 C:
 at 1.0 V and 85 C the whole circuit misses the zero-load accuracy at ff (R23), the 1 mA ripple at ss
-(R29) and the undershoot at tt and ss, and ss at 1.2 V, -20 C the undershoot (`make crossed-load`;
+(R29) and the undershoot at tt, ss and ff (at ff where the step falls in the trough of the zero-load
+ring), and ss at 1.2 V, -20 C the undershoot (`make crossed-load`;
 signoff/pending, crossed_load). At 1.2 V and -20 C the fast path hunts after the 0 to 10 mA step and
 its second dip is the deeper one: 100.82 mV at ss, 99.82 mV at tt (two project rows of
 signoff/emeld.toml; R40, not mended). The open fault of this revision is numerical: whole-circuit
