@@ -99,23 +99,23 @@ after 10 to 1 mA CH takes it down to 0 while VOUT overshoots by 145 mV.
 
 ![load step at typical](doc/load_step_typical.png)
 
-CPU of the runs in the sign-off inside `bash .ci/run` on a fresh clone of 2e115a1 (this circuit;
+CPU of the runs in the sign-off inside `bash .ci/run` on a fresh clone of fa0d339 (this circuit;
 the same figures as above; one ngspice thread a run; each run's cpu_s from its log):
 
 | bench | runs | sum (core-minutes) | note |
 |---|---|---|---|
-| load_step (22.2 us, reltol 2e-4, 10 ns step limit, xtrtol 7) | 15 (3 corners, ff at -20 C and at 1.0 V, 10 samples) | 56.1 | the fast_hot run and samples 4 and 7 stopped on 'timestep too small' |
-| load_step, undershoot only (8 us, 2 ns step limit) | 2 (ss and tt at 1.2 V, -20 C) | 4.3 | |
-| psr (10.2 us) | 3 | 6.8 | typical stopped at 7.12 us |
-| wake (6 us) | 3 | 4.3 | |
+| load_step (22.2 us, reltol 2e-4, 10 ns step limit, xtrtol 7) | 17 (3 corners, ff at -20 C and at 1.0 V, tt at 1.2 V and -20 C from 0 V with a 2 ns step limit, slow_cold through 0.2 ohm, 10 samples) | 86.5 | the fast_hot run and samples 4 and 7 stopped on 'timestep too small'; sample 3 took 10.8, the tt run 6.7 |
+| load_step, undershoot only (8 us, 2 ns step limit) | 1 (ss at 1.2 V, -20 C) | 2.9 | |
+| psr (10.2 us) | 3 | 8.8 | typical stopped at 7.12 us |
+| wake (6 us) | 3 | 4.4 | |
 | power_down | 1 | 1.1 | |
-| fvf_loop, ea_loop, offset, bias_startup, the fault, the tests | | about 31 | the rest of the printed total |
+| fvf_loop, ea_loop, offset, bias_startup, the fault, the tests | | about 34 | the rest of the printed total |
 
-`.ci/run` printed 103.6 core-minutes of runs and 16.5 minutes of wall time on 8 cores (LOCK PASS,
-SIGNOFF OPEN, exit 0), within the 150 core-minute bound. The three runs before it, on nearly the
-same netlists, printed 225.3 to 253.9 core-minutes (the fourteen full load_step runs of a559198
-took 139.4 against 56.1 for fifteen here): a run's CPU time on this machine varies by more than
-two times between runs (pending, ci_cpu).
+`.ci/run` printed 137.4 core-minutes of runs and 22.1 minutes of wall time on 8 cores (LOCK PASS,
+SIGNOFF OPEN, exit 0), within the 150 core-minute bound by 12.6. Runs on nearly the same netlists
+printed 103.6 (2e115a1, two load_step runs fewer) and, before it, 225.3 to 253.9 core-minutes (the
+fourteen full load_step runs of a559198 took 139.4): a run's CPU time on this machine varies by more
+than two times between runs (pending, ci_cpu).
 
 ## What changed from the 65 nm original, and why
 
