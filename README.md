@@ -33,16 +33,16 @@ clock slower than it falls near the band and a carry kicks VOUT about 11 mV (ben
 frozen-code core): a search that runs past the walk's bound reopens to the turn's code (R41; four
 more rows hold that crossing). Where the band lies on the walk's bound at a coarse boundary (tt, 1.2
 V, -20 C, and slow_cold with the rail through 0.2 ohm) that reopening jumps past it and the 10 mA
-rows are missed (R42, not mended; rows of signoff/emeld.toml). At typical every load_step row is met with the code still over the
-20-clock windows (toggles10 and toggles1 0, lco10 0.015 and lco1 0.010 mVpp). At slow_cold the 10 mA
-window is met but the 1 mA rows are not (the release winds VSET down). Supply rejection is missed
-(slow_cold 6.5 dB; fast_hot 16.0 dB, met; the typical run stops), and at typical it fails once the
-code has settled: 14.4 dB with the 10 mA code settled before the ripple (a review run of the
-previous controller, not rerun here); the 17.12 dB read on that controller came from 6 to 10 us,
-while the code still walked down. The rows bind at every crossing of 1.0 to 1.2 V and -20 to 85 C:
-at 1.0 V and 85 C the whole circuit misses the zero-load accuracy at ff (R23), the 1 mA ripple at ss
-(R29) and the undershoot at tt, ss and ff (at ff where the step falls in the trough of the zero-load
-ring), and ss at 1.2 V, -20 C the undershoot (`make crossed-load`;
+rows are missed (R42, not mended; rows of signoff/emeld.toml). At typical every load_step row is met
+with the code still over the 20-clock windows (toggles10 and toggles1 0, lco10 0.015 and lco1 0.010
+mVpp). At slow_cold the 10 mA window is met but the 1 mA rows are not (the release winds VSET down).
+Supply rejection is missed (slow_cold 6.5 dB; fast_hot 16.0 dB, met; the typical run stops), and at
+typical it fails once the code has settled: 14.4 dB with the 10 mA code settled before the ripple (a
+review run of the previous controller, not rerun here); the 17.12 dB read on that controller came
+from 6 to 10 us, while the code still walked down. The rows bind at every crossing of 1.0 to 1.2 V
+and -20 to 85 C: at 1.0 V and 85 C the whole circuit misses the zero-load accuracy at ff (R23), the
+1 mA ripple at ss (R29) and the undershoot at tt, ss and ff (at ff where the step falls in the
+trough of the zero-load ring), and ss at 1.2 V, -20 C the undershoot (`make crossed-load`;
 signoff/pending, crossed_load). At 1.2 V and -20 C the fast path hunts after the 0 to 10 mA step and
 its second dip is the deeper one: 100.82 mV at ss, 99.82 mV at tt (two project rows of
 signoff/emeld.toml; R40, not mended). The open fault of this revision is numerical: whole-circuit
